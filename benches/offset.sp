@@ -1,0 +1,18 @@
+cunning_hold differential offset with zero input
+
+.include harness.inc
+.param vdd=1.8
+
+vinp    sourcep   0  0.3
+vinn    sourcen   0  0.3
+vtrack  track_on  0  0
+vhold   hold_on   0  0
+
+* three warm-up holds and five samples
+.tran 20p 82n
+.control
+save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
+run
+write offset.raw v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
+.endc
+.end

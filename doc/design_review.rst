@@ -1,0 +1,152 @@
+..
+   ------------------------------------------------------------------------
+   design_review.rst    review findings and the runs that cover them
+   ------------------------------------------------------------------------
+
+=================================
+cunning_hold design review record
+=================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed by reading and hand calculation before any design work.
+Each finding below was taken into the architecture. The table gives the failing
+case, its severity, the fix, and the test or run that covers it in this
+project. "Not built yet" means the covering part is on the pending list
+(``signoff/pending``) and nothing covers the finding today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Five deterministic third-order terms land in bin 55 and add as
+       amplitudes, so an allocation summed as powers reaches -50 dBc.
+     - high
+     - Amplitude allocation summing to -57 dBc, tone at exactly
+       47.65625 MHz, ``reltol=1e-4``.
+     - ``sfdr`` row at every corner (``benches/sfdr.sp``, tone at
+       47.65625 MHz, ``[spice] options``). The model bench that reports each
+       mechanism alone is not built yet.
+   * - DR2
+     - A 55 us whole-circuit start-up run takes 74 to 190 minutes a corner.
+     - high
+     - Start-up deck with th_bias and th_follower alone, no clock.
+     - ``startup`` row at every corner and both ramps
+       (``benches/startup.sp``).
+   * - DR3
+     - At ss, 0 C, 1.71 V with the resistor low the follower's cascode
+       source leaves saturation at 0.55 V input.
+     - high
+     - Slow cold corner is ss_000C_1v71_rlo, headroom set there.
+     - ``sfdr`` and ``function`` rows at ss_000C_1v71_rlo.
+   * - DR4
+     - The resistor alone spans 0.84 to 1.17 of typical, so an exact
+       constant-gm law leaves gm outside 20 %.
+     - high
+     - K = 4 loop in moderate inversion, resistor 2.85 um wide.
+     - ``gm_spread`` row at every corner (``measure/gm.py``). The crossing
+       runs are listed in section 3.
+   * - DR5
+     - Clock path, cap-high MIM, follower gate coupling and the cut-off
+       follower push settling past 4 ns.
+     - high
+     - Ron under 180 ohm, followers at about 300 uA.
+     - ``settling`` row at every corner, both step signs, followers and
+       loads attached (``benches/settle.sp``).
+   * - DR6
+     - At sigma 2.2 mV the 30-sample statistic exceeds 8 mV in one seed
+       set of ten.
+     - medium
+     - Sigma under 1.8 mV, follower W L of 150 um2.
+     - ``offset`` row, 30 samples. The 300-sample run outside CI is not
+       run yet.
+   * - DR7
+     - start_us, a signed SFDR difference and one side's droop could pass a
+       lone maximum by their sign.
+     - medium
+     - Magnitudes in the measurements.
+     - pytest cases of ``measure.startup`` and ``measure.droop`` with both
+       signs and both orders. The model agreement is not built yet.
+   * - DR8
+     - Mode changes entered clk unsynchronised and could cut a track phase
+       or leave a runt.
+     - medium
+     - Two-flop synchronisers and a falling-edge mode register in
+       th_clock, acknowledges back to th_ctrl.
+     - th_clock carries the fix. The testmode and logic benches are not
+       built yet.
+   * - DR9
+     - A droop bench that starts in forced hold has no opposite full scale to
+       droop towards.
+     - medium
+     - Track +full scale, enter forced hold at a clk edge, step to -full
+       scale, then the 1 us window.
+     - ``droop`` row (``benches/droop.sp``); the measurement fails when the
+       +full-scale sample was not held.
+   * - DR10
+     - No transistor run contained the controller.
+     - medium
+     - th_ctrl through d_cosim in the mode-changing benches.
+     - Not built yet. The benches drive track_on and hold_on from bench
+       sources through 1 kohm.
+   * - DR11
+     - With a boost ratio near 8, about 2.0 V appears gate to hold node, and
+       an uncascoded hold-down sees 2.2 V.
+     - medium
+     - Boost ratio bounded, cascoded hold-down, continuous track through the
+       top-plate PMOS.
+     - ``device_stress`` row at ff_000C_1v89_rlo (``benches/stress.sp``).
+   * - DR12
+     - kT/C alone understates the noise by about three times.
+     - medium
+     - Noise bench reporting both, as estimates from .noise.
+     - Not built yet.
+   * - DR13
+     - The droop leakage budget used the nominal capacitor.
+     - low
+     - 3.5 nA at cap low.
+     - ``droop`` row at ff_100C_1v89_rlo.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan raised the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The reference fails to start on the ramp, so its dead level becomes
+       the "final value" and start_us reads 0.
+     - high
+     - ``measure.startup`` takes the final value from the live operating
+       point at the same corner, fails the figure unless the ramped
+       follower current ends within 1 % of it, and fails the run when the
+       operating point itself is dead.
+     - ``startup`` row; pytest cases of a reference that never starts and
+       one that starts after the record; planted fault
+       ``tests/faults/startup_release_gate.patch``.
+   * - R2.2
+     - A 20 pF tester pin connected at the same tck edge as hold_on pulls
+       outp down, so the hold node floats while the follower is still off
+       and the held value shifts by about 70 mV for each 100 mV of missing
+       Vsg.
+     - high
+     - th_ctrl must raise out_sel first, keep tracking for the programmed
+       wait, and only then raise hold_on. The testmode bench loads test_p
+       and test_n with a stated tester load and compares the reading with
+       the sampled input.
+     - Not built yet (th_ctrl and the testmode bench).

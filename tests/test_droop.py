@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------
+# test_droop.py    droop of synthetic held outputs
+# ------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import droop, waves
+
+STEP = 80.25e-9
+
+
+def outputs(slope_p, slope_n, held=0.45):
+    time = np.arange(0, 1195e-9, 50e-12)
+    source = np.where(time < STEP, 0.5, -0.5)
+    ripple = 2e-3 * np.sin(2 * np.pi * 100e6 * time)
+    outp = 1.0 + held / 2 + slope_p * time + ripple
+    outn = 1.0 - held / 2 + slope_n * time + ripple
+    return time, source, outp, outn
+
+
+@pytest.mark.parametrize("slope_p, slope_n, worst", [
+    (3e3, 1e3, 3.0), (1e3, 3e3, 3.0), (-3e3, 1e3, 3.0), (1e3, -3e3, 3.0), (-5e3, -2e3, 5.0)])
+def test_larger_magnitude_is_taken(slope_p, slope_n, worst):
+    value, changes = droop.droop(*outputs(slope_p, slope_n))
+    assert value * 1e3 == pytest.approx(worst, abs=1e-3)
+    assert changes[0] * 1e3 == pytest.approx(slope_p * 1e-3, abs=1e-3)
+
+
+def test_sample_not_held_fails():
+    time, source, outp, outn = outputs(0.0, 0.0, held=-0.45)
+    with pytest.raises(waves.MeasureError, match="not held"):
+        droop.droop(time, source, outp, outn)
+
+
+def test_short_record_fails():
+    time, source, outp, outn = outputs(0.0, 0.0)
+    keep = time < 900e-9
+    with pytest.raises(waves.MeasureError, match="record ends"):
+        droop.droop(time[keep], source[keep], outp[keep], outn[keep])
