@@ -12,7 +12,7 @@ vholdsrc holdsrc  0  {vdd}
 rhold   holdsrc   hold_on  1k
 
 * six warm-up periods and 32 samples
-.tran 20p 382n
+.tran 50p 382n
 .control
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
 run

@@ -10,126 +10,163 @@
 
 * sampling switch
 * 16/0.15: Ron 92 to 122 ohm over the input range at ss, 100 C, 1.71 V
-xswp    hold_p gp      inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
+xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
 * boost capacitor, top plate on tp
 * 170 fF: a boost ratio near 2.7 keeps the boosted gate under 1.88 V above vss at
 * 1.89 V and 0.55 V input, since the gate-bulk voltage counts as device stress
-xcbp    tp     bp      sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+xcbp    tp     bp          sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
 
 * bottom plate to input in track, to vss in hold
-* 4/0.15: bottom plate follows the input within 0.1 ns
-xbip    bp     gp      inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
+* 6/0.15 and 4/0.15 in series: bottom plate follows the input within 0.1 ns
+xbip    bp     gp          bsp     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
++ as=1.30  ad=1.30  ps=9.87   pd=9.87
+xbsp    bsp    ctb         inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xbgp    bp     phib    vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
+xbgp    bp     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
+
+* weak bottom-plate path in continuous track
+* xbsp is open in continuous track, so the bottom plate follows the input only
+* through this 30 kohm (about 6 ns with the boost capacitor). A fast input step
+* then moves the top plate by about 15 mV instead of lifting the gate some 0.2 V
+* above vdd. Leave continuous track with a settled input, because xbsp closes
+* the remaining difference at once.
+xrwp    bsp    inp    vss  sky130_fd_pr__res_high_po  w=0.35  l=30
 
 * top plate PMOS devices, n-well on tp
 * 8/0.15: gate rise near 0.2 ns
-xtgp    gp     xp      tp      tp   sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
+xtgp    gp     xp          tp      tp   sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
 * recharges the boost capacitor within 1 ns of hold
-xchp    vdd    gp      tp      tp   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
+xchp    vdd    gp          tp      tp   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
-* continuous track holds the top plate at vdd
-xctp    vdd    ctbp    tp      tp   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
+* 4/0.15: continuous track holds the top plate at vdd against input steps
+xctp    vdd    ctb         tp      tp   sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
 * top-plate PMOS gate to top plate in hold
-xxup    xp     phi     tp      tp   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
+xxup    xp     phi_local   tp      tp   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
 + as=0.29  ad=0.29  ps=2.58   pd=2.58
-* a second pull-up, gated by the switch gate, holds xp at tp while phi rises,
-* so the phi edge coupled through xxup cannot lift xp past 1.95 V above gp
-xxcp    xp     gp      tp      tp   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
-+ as=0.29  ad=0.29  ps=2.58   pd=2.58
+* 2/0.15: holds xp at tp while phi rises, so the edge coupled through xxup and
+* xxdp cannot lift xp past 1.95 V above gp
+xxcp    xp     gp          tp      tp   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
++ as=0.58  ad=0.58  ps=4.58   pd=4.58
 
 * top-plate PMOS gate to vss in track
 * returned to vss rather than to the bottom plate, which swings below vss while the
 * boost charge is shared onto the gate
-xxdp    xp     phi     vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
+xxdp    xp     phi_local   vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
 
 * cascoded gate hold-down
 * the cascode keeps the hold-down drain near vdd - Vt while the gate is boosted
-xcgp    gp     vdd     dp      vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
+xcgp    gp     vdd         dp      vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
-xhdp    dp     phib    vss     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
+xhdp    dp     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
-
-* continuous-track inverter
-xipp    ctbp   ct      vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
-+ as=0.29  ad=0.29  ps=2.58   pd=2.58
-xinp    ctbp   ct      vss     vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15  nf=1
-+ as=0.14  ad=0.14  ps=1.58   pd=1.58
 
 * hold capacitor, four 250 fF units
-xh1p    hold_p vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
-xh2p    hold_p vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
-xh3p    hold_p vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
-xh4p    hold_p vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh1p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh2p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh3p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh4p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 
 * ------------------------------------------------------------------------
 * negative side
 * ------------------------------------------------------------------------
 
-xswn    hold_n gn      inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
+xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
-xcbn    tn     bn      sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+xcbn    tn     bn          sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
 
-xbin    bn     gn      inn     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
+xbin    bn     gn          bsn     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
++ as=1.30  ad=1.30  ps=9.87   pd=9.87
+xbsn    bsn    ctb         inn     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xbgn    bn     phib    vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
+xbgn    bn     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
 
-xtgn    gn     xn      tn      tn   sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
+xrwn    bsn    inn    vss  sky130_fd_pr__res_high_po  w=0.35  l=30
+
+xtgn    gn     xn          tn      tn   sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
-xchn    vdd    gn      tn      tn   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
+xchn    vdd    gn          tn      tn   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
-xctn    vdd    ctbn    tn      tn   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
-xxun    xn     phi     tn      tn   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
+xctn    vdd    ctb         tn      tn   sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
+xxun    xn     phi_local   tn      tn   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
 + as=0.29  ad=0.29  ps=2.58   pd=2.58
-xxcn    xn     gn      tn      tn   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
-+ as=0.29  ad=0.29  ps=2.58   pd=2.58
-
-xxdn    xn     phi     vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
+xxcn    xn     gn          tn      tn   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
 
-xcgn    gn     vdd     dn      vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
+xxdn    xn     phi_local   vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
++ as=0.58  ad=0.58  ps=4.58   pd=4.58
+
+xcgn    gn     vdd         dn      vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
-xhdn    dn     phib    vss     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
+xhdn    dn     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 
-xipn    ctbn   ct      vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
-+ as=0.29  ad=0.29  ps=2.58   pd=2.58
-xinn    ctbn   ct      vss     vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15  nf=1
-+ as=0.14  ad=0.14  ps=1.58   pd=1.58
+xh1n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh2n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh3n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 
-xh1n    hold_n vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
-xh2n    hold_n vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
-xh3n    hold_n vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
-xh4n    hold_n vss     sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
+* ------------------------------------------------------------------------
+* shared clock conditioning
+* ------------------------------------------------------------------------
+
+* slow release of the hold-downs
+* The hold-downs and bottom-plate pull-downs see phib through about 2.5 kohm, so
+* the gates are let go over some 0.1 ns. Released at the driver's full speed, the
+* hold-down's channel charge pulled the still floating gate and dp 0.12 V below
+* vss, 2.01 V from vdd. The filter also keeps the driver's overshoot on phib off
+* these gates.
+xrpb    phib   phib_local  vdd  sky130_fd_pr__res_high_po  w=0.35  l=3
+
+* filtered phi for the top-plate PMOS gate drivers
+* About 4.5 kohm takes the driver's 80 mV overshoot on phi down to 40 mV. This
+* filter must stay faster than the one on phib, so that the top-plate PMOS is on
+* before the hold-down lets go of the gate.
+xrph    phi    phi_local   vdd  sky130_fd_pr__res_high_po  w=0.35  l=3
+
+* Both resistors are placed over the vdd n-well, so the clock overshoot does not
+* appear from resistor to substrate.
+
+* continuous-track inverter, one for both sides
+* 1/0.15 pull-up: a slow rise of ctb closes xbsp and xbsn gently when continuous
+* track ends, so their gate charge does not kick the bottom plates
+xctu    ctb    ct          vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
++ as=0.29  ad=0.29  ps=2.58   pd=2.58
+xctd    ctb    ct          vss     vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  nf=1
++ as=0.29  ad=0.29  ps=2.58   pd=2.58
 
 * ------------------------------------------------------------------------
 * estimated wiring
 * ------------------------------------------------------------------------
 
 * the top-plate values include the n-well of the PMOS devices on tp
-cwgp    gp     vss     8f
-cwgn    gn     vss     8f
-cwtp    tp     vss     15f
-cwtn    tn     vss     15f
-cwbp    bp     vss     5f
-cwbn    bn     vss     5f
-cwxp    xp     vss     3f
-cwxn    xn     vss     3f
-cwip    inp    vss     15f
-cwin    inn    vss     15f
-cwhp    hold_p vss     40f
-cwhn    hold_n vss     40f
-cwph    phi    vss     20f
-cwpb    phib   vss     20f
-cwct    ct     vss     10f
+cwgp    gp          vss  8f
+cwgn    gn          vss  8f
+cwtp    tp          vss  15f
+cwtn    tn          vss  15f
+cwbp    bp          vss  5f
+cwbn    bn          vss  5f
+cwsp    bsp         vss  3f
+cwsn    bsn         vss  3f
+cwxp    xp          vss  3f
+cwxn    xn          vss  3f
+cwip    inp         vss  15f
+cwin    inn         vss  15f
+cwhp    hold_p      vss  40f
+cwhn    hold_n      vss  40f
+cwph    phi         vss  20f
+cwpb    phib        vss  20f
+cwpl    phi_local   vss  4f
+cwbl    phib_local  vss  6f
+cwct    ct          vss  10f
+cwcb    ctb         vss  6f
 
 .ends th_sampler

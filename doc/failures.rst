@@ -68,6 +68,63 @@ Follower stand-in out of headroom
    -73 dBc, and a 2.2 V follower supply confirmed -72.9 dBc from the sampler
    alone.
 
+1.3 th_clock
+------------
+
+First driver chain too slow
+   An a21oi_2 and a clkinv_2 driving an inv_16 gave a clk-to-phi fall of
+   451 ps at tt, with phi to phib skews of -107 ps and -304 ps. The
+   predrivers were far too small for the driver's gate. The chain was
+   tapered again and then restructured.
+
+One split node leaves an inverter of skew
+   Taking phi and phib from one node through a split inverter leaves one
+   path an inverter longer, and a keeper across the split only slowed both.
+   phi and phib now have separate gating paths from the clk pin.
+
+Mixed gate types skewed the edges
+   With AOI and OAI gating only the rising outputs passed through a slow PMOS
+   stack, which gave skews of +69 ps and -152 ps. NOR-NOR for phi against
+   inverter-NAND-NAND for phib balances both edges.
+
+Too few stages
+   A single gate driving inverting drivers directly gave 436 to 866 ps at tt.
+   Buffer drivers were restored.
+
+clkbuf_16 drivers fell too slowly
+   phi fell in 104 ps at ss_100C_1v71_rhi. Two buf_16 in parallel on each
+   line have more NMOS width and give 71 ps.
+
+Test decks collided
+   Parallel sizing runs wrote the same deck file and gave duplicate, wrong
+   results. Decks are now named per variant.
+
+Mode-test window overran
+   One request offset put the last request 10 ns late, so its check window
+   ran past the end of the run. The offset was corrected.
+
+1.4 Benches and measurements
+----------------------------
+
+Settling read from the first track phase
+   The first track phases start from the operating point, where the boost
+   capacitors are still empty, and the settling measurement took the first
+   one as a step that never settled (4.9999 ns at tt). The measurement now
+   skips two warm-up track phases, and the bench's steps come after them.
+
+Kit flip-flop node past the rail
+   The stress measurement first descended into the kit's standard cells and
+   found 2.27 V inside a dfxtp_1 at tt. The kit's cell netlists carry no
+   junction areas, so a floating internal node is pushed past the rail in
+   simulation where silicon clamps it. The stress row now covers the
+   project's own devices, and the kit cells are left out and said so.
+
+Input coupled onto the gate in continuous track
+   The stress bench found 2.13 V from switch gate to bulk at ff_000C_1v89_rlo
+   when the input stepped in continuous track. The bottom plate stayed tied
+   to the input, so the step was coupled through the boost capacitor onto the
+   top plate and the gate. FIX_CT
+
 2 Rows still missed
 ===================
 
