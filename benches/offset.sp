@@ -8,8 +8,8 @@ vinn    sourcen   0  0.3
 vtrack  track_on  0  0
 vhold   hold_on   0  0
 
-* three warm-up holds and five samples
-.tran 20p 82n
+* four warm-up holds and four samples
+.tran 20p 92n
 .control
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
 run

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------
 
 * sampling switch
-* 16/0.15: Ron 92 to 122 ohm over the input range at ss, 100 C, 1.71 V
+* 16/0.15: Ron 97 to 134 ohm over the input range at ss, 100 C, 1.71 V
 xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
@@ -19,7 +19,8 @@ xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  n
 xcbp    tp     bp          sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
 
 * bottom plate to input in track, to vss in hold
-* 6/0.15 and 4/0.15 in series: bottom plate follows the input within 0.1 ns
+* 6/0.15 with the 4/0.15 series switch keeps settling within 0.15 ns of a single
+* 4/0.15 device
 xbip    bp     gp          bsp     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xbsp    bsp    ctb         inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
@@ -28,11 +29,11 @@ xbgp    bp     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  n
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
 
 * weak bottom-plate path in continuous track
-* xbsp is open in continuous track, so the bottom plate follows the input only
-* through this 30 kohm (about 6 ns with the boost capacitor). A fast input step
-* then moves the top plate by about 15 mV instead of lifting the gate some 0.2 V
-* above vdd. Leave continuous track with a settled input, because xbsp closes
-* the remaining difference at once.
+* xbsp is off in continuous track, so the bottom plate follows the input only
+* through about 29 kohm (near 6 ns with the boost capacitor). A 0.5 V input step
+* in 0.1 ns then lifts the gate by about 50 mV instead of 0.24 V. Leave continuous
+* track with a settled input, because xbsp closes any remaining difference at once
+* and that step reaches the gate through the boost capacitor.
 xrwp    bsp    inp    vss  sky130_fd_pr__res_high_po  w=0.35  l=30
 
 * top plate PMOS devices, n-well on tp
@@ -119,25 +120,25 @@ xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 * ------------------------------------------------------------------------
 
 * slow release of the hold-downs
-* The hold-downs and bottom-plate pull-downs see phib through about 2.5 kohm, so
+* The hold-downs and bottom-plate pull-downs see phib through about 3.7 kohm, so
 * the gates are let go over some 0.1 ns. Released at the driver's full speed, the
-* hold-down's channel charge pulled the still floating gate and dp 0.12 V below
-* vss, 2.01 V from vdd. The filter also keeps the driver's overshoot on phib off
-* these gates.
+* channel charge of the hold-down pulled the still floating gate and dp 0.12 V
+* below vss, 2.01 V from vdd. The filter also keeps the overshoot of the phib
+* driver off these gates.
 xrpb    phib   phib_local  vdd  sky130_fd_pr__res_high_po  w=0.35  l=3
 
 * filtered phi for the top-plate PMOS gate drivers
-* About 4.5 kohm takes the driver's 80 mV overshoot on phi down to 40 mV. This
-* filter must stay faster than the one on phib, so that the top-plate PMOS is on
-* before the hold-down lets go of the gate.
+* About 3.7 kohm takes the 80 mV overshoot of the phi driver down to 40 mV. This
+* filter carries a third of the gate load of the phib filter and must stay the
+* faster one, so that the top-plate PMOS is on before the hold-down lets go.
 xrph    phi    phi_local   vdd  sky130_fd_pr__res_high_po  w=0.35  l=3
 
 * Both resistors are placed over the vdd n-well, so the clock overshoot does not
 * appear from resistor to substrate.
 
 * continuous-track inverter, one for both sides
-* 1/0.15 pull-up: a slow rise of ctb closes xbsp and xbsn gently when continuous
-* track ends, so their gate charge does not kick the bottom plates
+* 1/0.15 pull-up: ctb rises slowly when continuous track ends, so the gate charge
+* of xbsp and xbsn does not kick the bottom plates
 xctu    ctb    ct          vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
 + as=0.29  ad=0.29  ps=2.58   pd=2.58
 xctd    ctb    ct          vss     vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  nf=1

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import raw, waves
 
-WARMUP = 3
+WARMUP = 4
 
 
 def transfer(time, clock, vdd, inp, inn, outp, outn, warmup=WARMUP):

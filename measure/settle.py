@@ -8,7 +8,7 @@ from measure import raw, waves
 
 BAND      = 1e-3
 STEP_MIN  = 0.2
-WARMUP    = 2
+WARMUP    = 4
 
 
 def settle_time(time, node, target, start, stop):
@@ -34,7 +34,8 @@ def steps(time, clock, vdd, node, target):
     """(start, stop, sign) of each track phase after the warm-up that opens on a full-scale step.
 
     The first track phases start from the operating point, where the boost
-    capacitors are still empty, so they are left out.
+    capacitors are still empty and th_clock's flip-flops hold whatever state
+    the solver left, so they are left out.
     """
     rising, falling = waves.clock_edges(time, clock, vdd)
     found = []

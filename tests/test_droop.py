@@ -7,11 +7,11 @@ import pytest
 
 from measure import droop, waves
 
-STEP = 80.25e-9
+STEP = 100.25e-9
 
 
 def outputs(slope_p, slope_n, held=0.45):
-    time = np.arange(0, 1195e-9, 50e-12)
+    time = np.arange(0, 1215e-9, 50e-12)
     source = np.where(time < STEP, 0.5, -0.5)
     ripple = 2e-3 * np.sin(2 * np.pi * 100e6 * time)
     outp = 1.0 + held / 2 + slope_p * time + ripple

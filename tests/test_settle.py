@@ -21,9 +21,9 @@ def hold_node(time, target, tau):
 
 
 def target(time, low, high):
-    """low, high from mid-hold of the third period, low again from mid-hold of the fifth."""
+    """low, high from mid-hold of the fifth period, low again from mid-hold of the seventh."""
     level = np.full_like(time, low)
-    level[(time > 29.5e-9) & (time < 49.5e-9)] = high
+    level[(time > 49.5e-9) & (time < 69.5e-9)] = high
     return level
 
 
@@ -32,7 +32,7 @@ def expected(tau, step):
 
 
 def test_exponential_settling_time():
-    time = np.arange(0, 60e-9, 2e-12)
+    time = np.arange(0, 80e-9, 2e-12)
     source = target(time, 0.05, 0.55)
     node = hold_node(time, source, 0.3e-9)
     rise, fall = settle.worst(time, synthetic.clock(time), synthetic.VDD, [(node, source)])
@@ -42,7 +42,7 @@ def test_exponential_settling_time():
 
 @pytest.mark.parametrize("slow_side", [0, 1])
 def test_slower_side_wins_in_either_order(slow_side):
-    time = np.arange(0, 60e-9, 2e-12)
+    time = np.arange(0, 80e-9, 2e-12)
     up, down = target(time, 0.05, 0.55), target(time, 0.55, 0.05)
     taus = [0.3e-9, 0.3e-9]
     taus[slow_side] = 0.6e-9
@@ -53,16 +53,24 @@ def test_slower_side_wins_in_either_order(slow_side):
 
 
 def test_never_settling_gives_whole_track_phase():
-    time = np.arange(0, 60e-9, 2e-12)
+    time = np.arange(0, 80e-9, 2e-12)
     source = target(time, 0.05, 0.55)
     node = hold_node(time, source, 3e-9)
     rise, _ = settle.worst(time, synthetic.clock(time), synthetic.VDD, [(node, source)])
     assert rise == pytest.approx(5e-9, abs=0.02e-9)
 
 
+def test_steps_in_warm_up_are_ignored():
+    time = np.arange(0, 80e-9, 2e-12)
+    source = np.where((time > 9.5e-9) & (time < 29.5e-9), 0.55, 0.05)
+    node = hold_node(time, source, 3e-9)
+    with pytest.raises(waves.MeasureError, match="both signs"):
+        settle.worst(time, synthetic.clock(time), synthetic.VDD, [(node, source)])
+
+
 def test_one_sign_only_fails():
-    time = np.arange(0, 40e-9, 2e-12)
-    source = np.where(time > 29.5e-9, 0.55, 0.05)
+    time = np.arange(0, 60e-9, 2e-12)
+    source = np.where(time > 49.5e-9, 0.55, 0.05)
     node = hold_node(time, source, 0.3e-9)
     with pytest.raises(waves.MeasureError, match="both signs"):
         settle.worst(time, synthetic.clock(time), synthetic.VDD, [(node, source)])
