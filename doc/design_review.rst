@@ -52,7 +52,7 @@ project. "Not built yet" means the covering part is on the pending list
      - high
      - K = 4 loop in moderate inversion, resistor 2.85 um wide.
      - ``gm_spread`` row at every corner (``measure/gm.py``). The crossing
-       runs are listed in section 3.
+       runs are not done yet.
    * - DR5
      - Clock path, cap-high MIM, follower gate coupling and the cut-off
        follower push settling past 4 ns.

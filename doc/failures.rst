@@ -55,7 +55,7 @@ Boost capacitor too large for the stress limit
    and gate to bulk counts as device stress. 170 fF gives 1.869 V, and Ron
    stays at 92 to 122 ohm at ss_100C_1v71_rhi. The boost capacitor is
    therefore about 2.7 times the gate and its parasitics, not the 4 times of
-   the plan, and the body-effect allowance is still met (section 2).
+   the plan, and the sfdr row is still met.
 
 Switch test bench sink doubled
    A number formatter wrote 50 uA as 0.0001, so Ron read 240 ohm instead of
@@ -123,9 +123,76 @@ Input coupled onto the gate in continuous track
    The stress bench found 2.13 V from switch gate to bulk at ff_000C_1v89_rlo
    when the input stepped in continuous track. The bottom plate stayed tied
    to the input, so the step was coupled through the boost capacitor onto the
-   top plate and the gate. FIX_CT
+   top plate and the gate. A series switch on ctb now takes the bottom plate
+   off the input in continuous track, and a 29 kohm res_high_po lets it
+   follow slowly, so the step lifts the gate by about 50 mV instead of
+   0.24 V.
 
-2 Rows still missed
-===================
+Gate pulled below vss at every track start
+   The hold-down released at the driver's full speed while the gate was still
+   floating, and its channel charge pulled the gate and the cascode node to
+   -0.12 V, 2.01 V from vdd. The hold-downs and bottom-plate pull-downs now
+   take phib through about 3.7 kohm, and the top-plate PMOS gate drivers take
+   phi through a second, faster filter, so the top-plate PMOS is on before
+   the hold-down lets go. The filters also keep the clock drivers' overshoot
+   (1.97 V on phi at ff_000C_1v89_rlo) off these gates.
 
-No attempt is recorded yet.
+Local continuous-track inverter kicked past the limit
+   Each side's small ct inverter kicked to 1.96 V when continuous track
+   began. One shared inverter with a heavier load now peaks at 1.91 V.
+
+Top-plate PMOS gate against the switch gate
+   At the start of track the pair reached 1.944 V. The second pull-up was
+   widened to 2 um, and every pair on that gate stays at or under 1.932 V.
+
+Settling read from a track phase that never opened
+   With the reworked sampler the operating point at ss_000C_1v71_rlo left
+   every flip-flop of th_clock high, so phi stayed low until 32.5 ns and the
+   settling measurement read 5.00 ns for a track phase that never opened. The
+   flip-flops have no reset and flush within 3.5 clock periods, so the
+   settling steps now come after four periods and the function, offset and
+   droop benches wait as long.
+
+2 Attempts at missed rows
+=========================
+
+2.1 device_stress at ff_000C_1v89_rlo
+-------------------------------------
+
+The row was missed at 2.129 V by the first sampler in the whole circuit. Each
+attempt below was run with the stress bench at ff_000C_1v89_rlo on the
+schematic, and the figure is the peak it printed.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 20
+
+   * - Change
+     - Peak (V)
+   * - first sampler, bottom plate on the input in continuous track
+     - 2.129
+   * - 100 fF more on phi and phib, nothing else
+     - 2.006
+   * - top-plate PMOS gate pull-up 3 um and bottom-plate pull-down 4 um
+     - 2.014
+   * - hold-down cut to 2 um
+     - 1.978
+   * - skewed local inverter driving the hold-down
+     - 1.978
+   * - per-side latch keeping the bottom plate off until the next hold
+     - 2.146
+   * - shared latch with a three-input gate for the series switch
+     - 2.05
+   * - phib filter alone, no phi filter
+     - 1.970
+   * - phi filter of 1 um, 2 um and 6 um length
+     - 1.954, 1.945, 1.945
+   * - phi filter 4 um, phib filter 2 um
+     - 1.944
+   * - series switch on ctb with a 29 kohm follower path, both filters 3 um, shared ct inverter, wider continuous-track and gate pull-ups
+     - 1.942
+
+The last line is the design now in ``circuits/th_sampler.spice``, and the row
+is met with 8 mV of margin.

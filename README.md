@@ -22,7 +22,40 @@ outputs and a copy of the bias current to tester pins.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of `signoff run signoff/cunning_hold.toml`
+on 2026-12-25, condensed. Every figure comes from the schematic of all five
+blocks with estimated wire loads. None comes from an extracted layout or from
+the real-number model, neither of which is built yet, so the sfdr row does not
+yet hold the extracted core that the specification asks for. device_stress is
+the project's own row (peak voltage between any two terminals of the project's
+own devices, kit standard cells left out).
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 0.9, at most 1.05 | 0.96084 |  | tt_027C_1v80 | met on the schematic |
+| function | at least 0.9, at most 1.05 | 0.95917 |  | ff_100C_1v89_rlo | met on the schematic |
+| sfdr | at least 54 | 63.706 | dB | ff_100C_1v89_rlo | met on the schematic |
+| sfdr_stretch | at least 60 | 63.706 | dB | ff_100C_1v89_rlo | met on the schematic (stretch) |
+| settling | at most 4 | 2.7364 | ns | ss_100C_1v71_rhi | met on the schematic |
+| feedthrough | at most -50 | -92.942 | dB | ff_100C_1v89_rlo | met on the schematic (stretch) |
+| droop | at most 4 | 0.1466 | mV | ff_100C_1v89_rlo | met on the schematic |
+| offset | at least -8, at most 8 | -3.8818 | mV | tt_027C_1v80, 3sigma of 30 samples | met on the schematic |
+| gm_spread | at least 0.8, at most 1.2 | 1.1752 |  | ff_000C_1v89_rlo | met on the schematic |
+| bias_stability | at most -2 | -5.5322 | dB | ff_100C_1v89_rlo | met on the schematic |
+| startup | at most 2 | 0 | us | tt_027C_1v80 ramp_us=1 | met on the schematic |
+| power | at most 3.2 | 1.4027 | mW | tt_027C_1v80 | met on the schematic |
+| model_agreement | at most 3 | - | dB | - | not built yet (pending) |
+| logic_bench | at most 0 | - |  | - | not built yet (pending) |
+| logic_reset | at most 0 | - |  | - | not built yet (pending) |
+| flow_setup | at least 0 | - | ns | - | not built yet (pending) |
+| flow_hold | at least 0 | - | ns | - | not built yet (pending) |
+| flow_violations | at most 0 | - |  | - | not built yet (pending) |
+| device_stress | at most 1.95 | 1.9423 | V | ff_000C_1v89_rlo | met on the schematic |
+
+The spectrum below is the sfdr bench at tt_027C_1v80 on the schematic, written
+by `make sim`.
+
+![held output spectrum](doc/sfdr_spectrum.png)
 
 ## 2 Blocks
 
@@ -47,7 +80,9 @@ The project needs `signoff`, the sign-off command installed on the machine
 `signoff/cunning_hold.limits.toml` and holds each figure to the specification.
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not yet met
 and parts not yet built are listed in `signoff/pending`, and a run with open
-items ends in `SIGNOFF OPEN`.
+items ends in `SIGNOFF OPEN`. The project is not signed off today: the drawn
+core, the model, the controller and the parts in the pending list are not
+built yet.
 
 The two commands are these.
 
