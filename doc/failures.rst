@@ -8,7 +8,14 @@ cunning_hold failures
 =======================
 
 Each failure met while designing is kept here with its cause and its fix.
-Section 2 records every attempt at a row that is still missed.
+Section 2 records every attempt at a row that was missed. No row of the
+specification is missed on the schematic today.
+
+The figures in sections 1.1 to 1.3 come from each block's own test decks,
+run by hand with plain ngspice on the schematic while the block was sized.
+Those decks are not kept in the project. The figures in section 1.4 and
+section 2 come from the project's benches in ``benches/``, run with
+``signoff sim`` on the schematic.
 
 1 Design failures
 =================
