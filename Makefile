@@ -7,8 +7,14 @@ CONFIG  := signoff/cunning_hold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_027C_1v80
 SFDR_RUN = build/signoff/cunning_hold.sim.sfdr/spec/sfdr/$(CORNER)
+JOBS    ?= $(shell nproc)
 
-.PHONY: sim test pytest signoff pending clean
+# crossings of the specification's ranges, run outside CI
+CROSSINGS       := ff_100C_1v71_rlo,ff_100C_1v89_rhi,ss_000C_1v71_rhi,sf_027C_1v80,fs_027C_1v80
+CROSSING_BENCH  := function sfdr settle feedthrough droop offset gm bias_loop startup power testmux forced_hold stress
+STRESS_CROSSING := ss_000C_1v89_rhi
+
+.PHONY: sim test pytest signoff pending clean crossings mismatch corners-doc
 
 # main job: SFDR at one corner, with its spectrum
 sim:
@@ -30,6 +36,23 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# every transistor row's bench at the crossings, and stress at the highest boost ratio
+crossings:
+	signoff sim runs/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	signoff sim runs/crossings.toml stress --corner $(STRESS_CROSSING) -j $(JOBS) --out build/crossings_stress
+
+# offset over 300 samples and SFDR over 20, at tt_027C_1v80
+mismatch:
+	signoff sim signoff/cunning_hold.toml offset --corner tt_027C_1v80 --samples 300 \
+	    -j $(JOBS) --out build/mismatch_offset
+	signoff sim runs/mismatch.toml sfdr --corner tt_027C_1v80 --samples 20 \
+	    -j $(JOBS) --out build/mismatch_sfdr
+
+corners-doc:
+	$(PYTHON) runs/report.py --crossings build/crossings --crossings build/crossings_stress \
+	    --corners $(CROSSINGS),$(STRESS_CROSSING) \
+	    --offset build/mismatch_offset --sfdr build/mismatch_sfdr --output doc/corners.rst
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,191 @@
+# ------------------------------------------------------------------------
+# report.py    crossing and mismatch tables for doc/corners.rst
+# ------------------------------------------------------------------------
+"""Write doc/corners.rst from the run folders of `make crossings` and `make mismatch`."""
+
+import argparse
+import csv
+import datetime
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class ReportError(Exception):
+    """A run folder that does not hold what the report needs."""
+
+
+# ---------------------------------------------------------------- reading runs
+def values(folder):
+    """[(row, where, value, unit, netlist)] of a run's values.csv."""
+    path = pathlib.Path(folder) / "spec" / "values.csv"
+    if not path.exists():
+        raise ReportError(f"{path} is missing, so that run was not made or did not finish")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ReportError(f"{path} holds no figure")
+    return [(row["row"], row["where"], float(row["value"]), row["unit"], row["netlist"]) for row in rows]
+
+
+def statuses(folder):
+    """{row text: status} of a run's table.md."""
+    path = pathlib.Path(folder) / "spec" / "table.md"
+    if not path.exists():
+        raise ReportError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) >= 8:
+            found[cells[0]] = (cells[1], cells[7])
+    return found
+
+
+def samples(folder, bench, names):
+    """[{name: value}] of every sample's post.log, in sample order."""
+    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*_sample_*/post.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if not logs:
+        raise ReportError(f"{folder} holds no sample of {bench}")
+    found = []
+    for log in logs:
+        printed = {}
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                printed[match[1]] = float(match[2])
+        missing = [name for name in names if name not in printed]
+        if missing:
+            raise ReportError(f"{log} does not print {', '.join(missing)}")
+        found.append(printed)
+    return found
+
+
+# ---------------------------------------------------------------- tables
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def abouts(config):
+    """{row name: about text} of a configuration and everything it includes."""
+    path = pathlib.Path(config)
+    data = tomllib.loads(path.read_text())
+    found = abouts(data["include"]) if "include" in data else {}
+    found.update({spec["name"]: spec.get("about", spec["name"]) for spec in data.get("spec", [])})
+    return found
+
+
+def crossing_table(folders, corners, config):
+    figures = [figure for folder in folders for figure in values(folder)]
+    status = {}
+    for folder in folders:
+        status.update(statuses(folder))
+    about = abouts(config)
+    order = list(dict.fromkeys(row for row, *_ in figures))
+    grid = {(row, where.split(",")[0]): value for row, where, value, *_ in figures}
+    units = {row: unit for row, _, _, unit, _ in figures}
+    netlists = sorted({netlist for *_, netlist in figures})
+    rows = []
+    for row in order:
+        cells = [f"{grid[(row, corner)]:.4g}" if (row, corner) in grid else "not run" for corner in corners]
+        if about.get(row) not in status:
+            raise ReportError(f"row {row} has no status in the runs' table.md")
+        limit, verdict = status[about[row]]
+        rows.append([row, limit, units[row], *cells, verdict])
+    return rows, netlists
+
+
+def mismatch_offset(folder):
+    offsets = np.array([sample["offset_mv"] for sample in samples(folder, "offset", ["offset_mv"])])
+    mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+    return len(offsets), mean, sigma
+
+
+def mismatch_sfdr(folder):
+    found = samples(folder, "sfdr", ["sfdr_db", "spur_bin"])
+    worst = min(found, key=lambda sample: sample["sfdr_db"])
+    return len(found), worst["sfdr_db"], int(worst["spur_bin"]), float(np.median([s["sfdr_db"] for s in found]))
+
+
+# ---------------------------------------------------------------- document
+def revision():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ReportError("git describe failed, so the run cannot be named")
+    return result.stdout.strip()
+
+
+def write(args):
+    corners = args.corners.split(",")
+    rows, netlists = crossing_table(args.crossings, corners, args.config)
+    count, mean, sigma = mismatch_offset(args.offset)
+    sfdr_count, sfdr_low, spur_bin, sfdr_median = mismatch_sfdr(args.sfdr)
+    made_on = datetime.date.fromtimestamp(
+        (pathlib.Path(args.crossings[0]) / "spec" / "values.csv").stat().st_mtime).isoformat()
+    made = f"on {made_on} at revision {revision()}"
+
+    text = [
+        "..",
+        "   Generated by runs/report.py (make corners-doc) from the run folders of",
+        "   make crossings and make mismatch. Edit the generator, not this file.",
+        "",
+        "===================================",
+        "cunning_hold crossings and mismatch",
+        "===================================",
+        "",
+        "These runs are made outside CI, because they take longer than CI aims at.",
+        "",
+        "1 Crossings",
+        "===========",
+        "",
+        f"The table below was made by ``make crossings`` {made}, on the "
+        f"{' and '.join(netlists)} netlists. Each figure is the bench's own at that crossing, "
+        "and the last column is the status signoff gave the row over these crossings. "
+        "A row with its own corner in CI (power, droop) is run here at every crossing as well.",
+        "",
+        *list_table(["Row", "Limit", "Unit", *corners, "Status"], rows,
+                    [14, 10, 6, *[10] * len(corners), 16]),
+        "2 Mismatch",
+        "==========",
+        "",
+        f"The table below was made by ``make mismatch`` {made}, at tt_027C_1v80 with signoff's "
+        "fixed seeds.",
+        "",
+        *list_table(["Run", "Samples", "Result"], [
+            ["offset", count, f"mean {mean:.3f} mV, sigma {sigma:.3f} mV, mean - 3 sigma "
+                              f"{mean - 3 * sigma:.3f} mV, mean + 3 sigma {mean + 3 * sigma:.3f} mV"],
+            ["sfdr", sfdr_count, f"lowest {sfdr_low:.2f} dB with its largest spur in bin {spur_bin}, "
+                                 f"median {sfdr_median:.2f} dB"],
+        ], [10, 10, 60]),
+    ]
+    pathlib.Path(args.output).write_text("\n".join(text))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--crossings", required=True, action="append")
+    parser.add_argument("--corners", required=True)
+    parser.add_argument("--config", default="runs/crossings.toml")
+    parser.add_argument("--offset", required=True)
+    parser.add_argument("--sfdr", required=True)
+    parser.add_argument("--output", default="doc/corners.rst")
+    args = parser.parse_args()
+    try:
+        write(args)
+    except (ReportError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
