@@ -8,7 +8,7 @@
 * clkinv_2 for the phib gating, separate from the register clock so that
 * flop loading does not move the phib edge against phi
 xinclk  clk                      vss vss vdd vdd clkb            sky130_fd_sc_hd__clkinv_2
-* clkinv_2 drives seven flop and latch clock pins
+* clkinv_2 drives eight flop and latch clock pins
 xinreg  clk                      vss vss vdd vdd clkb_reg        sky130_fd_sc_hd__clkinv_2
 
 * two-flop synchronisers
@@ -21,7 +21,19 @@ xhold2  clkb_reg hold_s1         vss vss vdd vdd hold_s2         sky130_fd_sc_hd
 * hold_s2 masks track_s2, so forced hold wins when both lines are high
 xnext   hold_s2  track_s2        vss vss vdd vdd track_next_b    sky130_fd_sc_hd__or2b_1
 xmtrack clkb_reg track_next_b    vss vss vdd vdd mode_track_b    sky130_fd_sc_hd__dfxtp_1
-xmhold  clkb_reg hold_s2         vss vss vdd vdd mode_hold mode_hold_b  sky130_fd_sc_hd__dfxbp_1
+xmhold  clkb_reg hold_next       vss vss vdd vdd mode_hold mode_hold_b  sky130_fd_sc_hd__dfxbp_1
+
+* forced hold only through normal mode
+* In continuous track the switch gates sit at vdd and the boost capacitors are
+* not charged to vdd, so a sample taken at the end of continuous track is not
+* bootstrapped. Forced hold is therefore held off until the register has shown
+* no continuous track for two falling edges. The first normal sample then
+* recharges the boost capacitors in its hold phase, and forced hold begins at
+* the end of the bootstrapped track phase that follows.
+* mode_track_b one falling edge late
+xwtrack clkb_reg mode_track_b    vss vss vdd vdd was_track_b     sky130_fd_sc_hd__dfxtp_1
+* forced hold only after two edges without continuous track
+xhnext  hold_s2  mode_track_b was_track_b  vss vss vdd vdd hold_next  sky130_fd_sc_hd__and3_1
 
 * track latch, open while clk is high
 * Continuous track is passed on only while clk is high, where phi is high
@@ -60,15 +72,17 @@ xackhd  mode_hold                vss vss vdd vdd ack_hold        sky130_fd_sc_hd
 * The kit's cell netlists carry no junction areas, so each value is local
 * wiring plus the drain junctions of the cell that drives the net.
 cwclkb   clkb             vss  3f
-cwclkr   clkb_reg         vss  8f
+cwclkr   clkb_reg         vss  9f
 cwts1    track_s1         vss  2f
 cwts2    track_s2         vss  2f
 cwhs1    hold_s1          vss  2f
 cwhs2    hold_s2          vss  3f
 cwtn     track_next_b     vss  2f
-cwmt     mode_track_b     vss  2f
+cwmt     mode_track_b     vss  3f
 cwmh     mode_hold        vss  4f
 cwmhb    mode_hold_b      vss  2f
+cwwt     was_track_b      vss  2f
+cwhn     hold_next        vss  2f
 cwtb     track_b          vss  3f
 cwtr     track            vss  2f
 cwcotb   clk_or_track_b   vss  3f

@@ -150,3 +150,33 @@ A second reading of the plan raised the two cases below.
        and test_n with a stated tester load and compares the reading with
        the sampled input.
      - Not built yet (th_ctrl and the testmode bench).
+
+3 Cases from the review of the first circuit
+============================================
+
+The whole circuit as first built was reviewed with short simulations on the
+schematic. Each case it raised is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.3
+     - Forced hold entered straight from continuous track (tt_027C_1v80,
+       0.4 V differential input). Each switch gate falls from vdd instead of
+       from its bootstrapped level, so the injected charge follows the
+       input. The differential error of the held value is 3.94 mV, against
+       0.96 mV for a normal sample.
+     - medium-high
+     - th_clock enters forced hold only through normal mode. The request is
+       held off until two falling clk edges have passed without continuous
+       track, so the boost capacitors are recharged in one normal hold phase
+       and the gates fall from their bootstrapped level.
+     - ``forced_hold_error`` row at every corner, at most 1 mV
+       (``benches/forced_hold.sp``), entered from normal mode and from
+       continuous track by bench edges on track_on and hold_on.

@@ -16,6 +16,8 @@ run by hand with plain ngspice on the schematic while the block was sized.
 Those decks are not kept in the project. The figures in section 1.4 and
 section 2 come from the project's benches in ``benches/``, run with
 ``signoff sim`` on the schematic.
+An entry in sections 1.1 to 1.3 that names one of these benches took its
+figures from that bench.
 
 1 Design failures
 =================
@@ -109,6 +111,20 @@ Test decks collided
 Mode-test window overran
    One request offset put the last request 10 ns late, so its check window
    ran past the end of the run. The offset was corrected.
+
+Forced hold entered straight from continuous track
+   When hold_on rose as track_on fell, the mode register went from
+   continuous track to forced hold at one falling edge. In continuous track
+   each switch gate sits at vdd and the boost capacitor holds vdd minus the
+   input, so the gate fell from vdd and the charge it injected followed the
+   input. The forced_hold bench at tt_027C_1v80 on the schematic gave
+   2.855 mV between the value held from continuous track and a normal
+   sample, against 0.0004 mV when entered from normal mode. th_clock now
+   delays the forced-hold request by a flop (xwtrack) and an and3 (xhnext)
+   until two falling edges have passed without continuous track. The first
+   normal sample recharges the boost capacitors and forced hold begins at
+   the end of the bootstrapped track phase after it. The same run then gave
+   0.0031 mV.
 
 1.4 Benches and measurements
 ----------------------------
