@@ -124,7 +124,8 @@ Forced hold entered straight from continuous track
    until two falling edges have passed without continuous track. The first
    normal sample recharges the boost capacitors and forced hold begins at
    the end of the bootstrapped track phase after it. The same run then gave
-   0.0031 mV.
+   0.0031 mV, and the bench gave 0.0016 to 0.0043 mV at the other four
+   corners.
 
 1.4 Benches and measurements
 ----------------------------
