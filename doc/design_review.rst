@@ -180,3 +180,14 @@ schematic. Each case it raised is given in the table below.
      - ``forced_hold_error`` row at every corner, at most 1 mV
        (``benches/forced_hold.sp``), entered from normal mode and from
        continuous track by bench edges on track_on and hold_on.
+   * - R3.4
+     - The test-pin transmission gates are nearly off in mid-range at
+       ss_000C_1v71_rlo: 18 kohm at 0.9 V and 11 kohm at 1.0 V, so 20 pF on
+       a tester pin needs about 2.2 us to settle to 1 mV. The project's
+       testmux bench found 22.1 kohm as the largest value from 0.4 to 1.6 V.
+     - medium
+     - Both halves of the test_p and test_n gates in lvt, 8 um NMOS and
+       16 um PMOS (0.35 um, the lvt PMOS minimum). The largest on-resistance
+       is now 331 to 817 ohm over the five corners.
+     - ``testmux_ron`` row at every corner, at most 2 kohm
+       (``benches/testmux.sp``, both outputs swept from 0.4 to 1.6 V).

@@ -127,7 +127,18 @@ Forced hold entered straight from continuous track
    0.0031 mV, and the bench gave 0.0016 to 0.0043 mV at the other four
    corners.
 
-1.4 Benches and measurements
+1.4 th_testmux
+--------------
+
+Test-pin gates nearly off in mid-range
+   With plain devices (4 um NMOS, 8 um PMOS) both halves of each test-pin
+   transmission gate were weak in mid-range at ss_000C_1v71_rlo, where the
+   plain PMOS threshold is near 1 V. The testmux bench on the schematic gave
+   22.1 kohm there (2.84 kohm at tt_027C_1v80). lvt devices of the same sizes
+   gave 1.70 kohm, which left little margin, and 8 um lvt NMOS with 16 um
+   lvt PMOS gave 817 ohm there and 331 to 674 ohm at the other corners.
+
+1.5 Benches and measurements
 ----------------------------
 
 Settling read from the first track phase
