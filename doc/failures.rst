@@ -13,8 +13,8 @@ specification is missed on the schematic today.
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
-Those decks are not kept in the project. The figures in section 1.4 and
-section 2 come from the project's benches in ``benches/``, run with
+Those decks are not kept in the project. The figures in sections 1.4, 1.5
+and 2 come from the project's benches in ``benches/``, run with
 ``signoff sim`` on the schematic.
 An entry in sections 1.1 to 1.3 that names one of these benches took its
 figures from that bench.
