@@ -7,8 +7,9 @@ CONFIG  := signoff/cunning_hold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_027C_1v80
 SFDR_RUN = build/signoff/cunning_hold.sim.sfdr/spec/sfdr/$(CORNER)
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest signoff pending clean
+.PHONY: sim test pytest layout layout-png signoff pending clean
 
 # main job: SFDR at one corner, with its spectrum
 sim:
@@ -16,10 +17,24 @@ sim:
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) -m measure.sfdr --plot doc/sfdr_spectrum.png \
 	    --title "held output spectrum, schematic, $(CORNER)"
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn core, rebuilt from nothing each time
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/th_sampler.tcl \
+	    < /dev/null > magic.log 2>&1
+	@if grep -q "Error parsing" build/layout/magic.log || ! test -s build/layout/th_sampler.gds; then \
+	    tail -5 build/layout/magic.log; echo "layout: th_sampler was not built"; exit 1; fi
+	@grep "bounding box" build/layout/magic.log
+
+layout-png: layout
+	klayout -zz -r layout/th_sampler_png.py -rd gds=build/layout/th_sampler.gds \
+	    -rd png=doc/th_sampler_layout.png
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

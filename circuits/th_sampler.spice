@@ -144,30 +144,4 @@ xctu    ctb    ct          vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  n
 xctd    ctb    ct          vss     vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  nf=1
 + as=0.29  ad=0.29  ps=2.58   pd=2.58
 
-* ------------------------------------------------------------------------
-* estimated wiring
-* ------------------------------------------------------------------------
-
-* the top-plate values include the n-well of the PMOS devices on tp
-cwgp    gp          vss  8f
-cwgn    gn          vss  8f
-cwtp    tp          vss  15f
-cwtn    tn          vss  15f
-cwbp    bp          vss  5f
-cwbn    bn          vss  5f
-cwsp    bsp         vss  3f
-cwsn    bsn         vss  3f
-cwxp    xp          vss  3f
-cwxn    xn          vss  3f
-cwip    inp         vss  15f
-cwin    inn         vss  15f
-cwhp    hold_p      vss  40f
-cwhn    hold_n      vss  40f
-cwph    phi         vss  20f
-cwpb    phib        vss  20f
-cwpl    phi_local   vss  4f
-cwbl    phib_local  vss  6f
-cwct    ct          vss  10f
-cwcb    ctb         vss  6f
-
 .ends th_sampler
