@@ -8,24 +8,24 @@
 
 # Widths are the netlist's totals, and each finger gets w/nf. Row devices are
 # placed in table order from the outer edge towards the centre line, with
-# their guard rings on the vss rail. Positions of the upper devices are the
-# distance of their centre from the centre line (row top) or the centre line
-# (row centre). Exits: left strips, gate, right strips, n-well tie.
+# their guard rings on the vss rail, so the devices on the switch gate and on
+# the top plate stay together under the boost capacitor. Exits: left strips,
+# gate, right strips, n-well tie.
 #
 #   stem  model  w     l     nf  row    place  left        gate        right       tie
 set devices {
-    sw    nfet   16    0.15  8   main   -      in          g           hold        -
     bs    nfet   4     0.15  2   main   -      bs          ctb         in          -
-    bi    nfet   6     0.15  2   main   -      b           g           bs          -
     bg    nfet   2     0.15  1   main   -      b           phib_local  vss         -
-    ct    pfet   4     0.15  2   main   -      t           ctb         vdd         t
-    ch    pfet   2     0.15  1   main   -      vdd         g           t           t
+    hd    nfet   6     0.15  2   main   -      vss         phib_local  d           -
+    bi    nfet   6     0.15  2   main   -      b           g           bs          -
+    sw    nfet   16    0.15  8   main   -      in          g           hold        -
+    cg    nfet   6     0.15  2   main   -      d           vdd         g           -
     tg    pfet   8     0.15  4   main   -      t           x           g           t
     xc    pfet   2     0.15  1   main   -      x           g           t           t
+    ch    pfet   2     0.15  1   main   -      vdd         g           t           t
     xu    pfet   1     0.15  1   main   -      x           phi_local   t           t
+    ct    pfet   4     0.15  2   main   -      t           ctb         vdd         t
     xd    nfet   2     0.15  1   main   -      x           phi_local   vss         -
-    cg    nfet   6     0.15  2   main   -      d           vdd         g           -
-    hd    nfet   6     0.15  2   main   -      vss         phib_local  d           -
 }
 
 # shared devices on the centre line, not mirrored
@@ -62,7 +62,7 @@ set ring_gap       2.4
 set rail_y         17.0
 set track_pitch    0.8
 set track_width    0.4
-set tracks {vss hold d x g t b bs in vdd ctb phi_local phib_local ct phi phib}
+set tracks {vss d x g t b bs in vdd ctb phi_local phib_local ct phi phib}
 
 set side_nets {hold d x g t b bs in}
 set labels {vdd vss inp inn phi phib ct hold_p hold_n}
@@ -126,7 +126,9 @@ proc stub {net x y1 y2} {
     global stubs
     foreach other $stubs {
         lassign $other other_net other_x low high
-        if {$other_net ne $net && abs($other_x - $x) < 0.7 \
+        set apart [expr {abs($other_x - $x)}]
+        set merged [expr {$other_net eq $net && $apart < 0.25}]
+        if {!$merged && $apart < 0.7 \
                 && min($y1, $y2) < $high + 0.35 && max($y1, $y2) > $low - 0.35} {
             error "m3 of $net at x $x clashes with m3 of $other_net at x $other_x"
         }
@@ -329,8 +331,7 @@ foreach {stem model w l nf row place left gate right tie} $centre_devices {
 # vss rail on the n-type guard rings
 # ------------------------------------------------------------------------
 
-set rail_end [expr {$row_extent + 2.2}]
-set hold_edge [expr {$row_extent + 3.2}]
+set rail_end [expr {$row_extent + 2.5}]
 rect m1 -$rail_end [expr {$rail_y - 0.145}] $rail_end [expr {$rail_y + 0.145}]
 proc rail_contacts {x ring_x} {
     global rail_y
@@ -348,7 +349,7 @@ foreach {i centre ring_y} $placements {
 rail_contacts 0 $centre_ring
 
 # rail to the vss track at both ends
-foreach x [list [expr {-$row_extent - 1.5}] [expr {$row_extent + 1.5}]] {
+foreach x [list [expr {-$row_extent - 1.8}] [expr {$row_extent + 1.8}]] {
     via via1 $x $rail_y
     exit_to vss $x $rail_y
 }
@@ -423,7 +424,16 @@ foreach side {p n} sign {-1 1} {
     set x [expr {$sign * $boost_place}]
     set y [expr {$upper_y + 2.0 + $plate_y}]
     place $name $x $y $flip
+    # top plate down the column of a row exit on the same net where one lies under the plate
     set top_x [expr {$x + $flip * -2.5}]
+    foreach entry $exits {
+        lassign $entry net exit_x
+        set u [expr {$flip * ($exit_x - $x)}]
+        if {$net eq "t$side" && $u > -$boost_w / 2.0 && $u < $boost_w / 2.0 - 1.5
+                && abs($u + 1.0) < abs($flip * ($top_x - $x) + 1.0)} {
+            set top_x $exit_x
+        }
+    }
     set via_y [expr {$y - $boost_l / 2.0 - 1.7}]
     rect m4 [expr {$top_x - 0.5}] $via_y [expr {$top_x + 0.5}] [expr {$y - $boost_l / 2.0 + 1.0}]
     via via3 $top_x $via_y
@@ -480,6 +490,21 @@ rect m3 -$sheet_x -$array_top $sheet_x $array_top
 # turned by 180 degrees, so hold_p and hold_n see the same wiring.
 set near_y [expr {$array_top + 1.6}]
 set far_y  [expr {$array_top + 2.8}]
+
+# The switch output drops straight onto its upper bus, on m4 for the far bus
+# and on m3 for the near one, and the same column runs down the array's edge
+# on m4 to the lower bus. The edge keeps clear of the outer units' top plates.
+set drops {}
+foreach entry $exits {
+    lassign $entry net x y
+    if {[string match hold_* $net]} {dict set drops $net [list $x $y]}
+}
+set drop_x [expr {abs([lindex [dict get $drops hold_p] 0])}]
+set hold_edge [expr {max($drop_x, $sheet_x + 1.2)}]
+if {$hold_edge > $drop_x && $hold_edge - $drop_x < 1.1} {
+    error "the switch output at $drop_x lands beside the array edge at $hold_edge"
+}
+
 foreach row_sign {1 -1} near_side {n p} far_side {p n} {
     set near_low 1e9
     set near_high -1e9
@@ -512,13 +537,19 @@ foreach row_sign {1 -1} near_side {n p} far_side {p n} {
             [expr {max($far_high, $far_edge) + 0.5}] [expr {$y + 0.3}]
 }
 
-# each side's hold net runs on m4 from its channel track down the array's edge
 foreach side {p n} sign {-1 1} {
-    set x [expr {$sign * $hold_edge}]
-    set y [track_of hold_$side]
-    rect m4 [expr {$x - 0.5}] [expr {-$far_y - 0.3}] [expr {$x + 0.5}] $y
-    via via3 $x $y
-    exit_to hold_$side $x $y
+    lassign [dict get $drops hold_$side] x y
+    set edge [expr {$sign * $hold_edge}]
+    if {$side eq "p"} {
+        via via3 $x $y
+        rect m4 [expr {$x - 0.5}] [expr {$far_y - 0.3}] [expr {$x + 0.5}] $y
+        lappend stubs [list hold_p $x [expr {$far_y - 0.3}] $y]
+    } else {
+        rect m3 [expr {$x - 0.3}] [expr {$near_y - 0.3}] [expr {$x + 0.3}] $y
+        lappend stubs [list hold_n $x [expr {$near_y - 0.3}] $y]
+    }
+    via via2 $x $y
+    rect m4 [expr {$edge - 0.5}] [expr {-$far_y - 0.3}] [expr {$edge + 0.5}] [expr {$far_y + 0.3}]
 }
 
 # vss from the rail to the bottom plate between the rows, on m2 under the buses
@@ -535,6 +566,7 @@ foreach x [list [expr {-$hold_pitch_x - 0.5}] -0.7 [expr {$hold_pitch_x - 0.7}]]
 set spans {}
 foreach entry $exits {
     lassign $entry net x y
+    if {[string match hold_* $net]} {continue}
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] low high
         dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -549,6 +581,7 @@ dict for {net span} $spans {
 }
 foreach entry $exits {
     lassign $entry net x y
+    if {[string match hold_* $net]} {continue}
     stub $net $x $y [track_of $net]
 }
 
@@ -556,7 +589,7 @@ foreach entry $exits {
 # port labels
 # ------------------------------------------------------------------------
 
-foreach {port net} {vdd vdd inp inp inn inn phi phi phib phib ct ct hold_p hold_p hold_n hold_n} {
+foreach {port net} {vdd vdd inp inp inn inn phi phi phib phib ct ct} {
     lassign [dict get $spans $net] low high
     set y [track_of $net]
     box values [grid $low]um [grid [expr {$y - 0.1}]]um [grid [expr {$low + 0.2}]]um [grid [expr {$y + 0.1}]]um
@@ -564,6 +597,11 @@ foreach {port net} {vdd vdd inp inp inn inn phi phi phib phib ct ct hold_p hold_
 }
 box values [grid -$rail_end]um [grid [expr {$rail_y - 0.1}]]um [grid [expr {-$rail_end + 0.2}]]um [grid [expr {$rail_y + 0.1}]]um
 label vss c metal1
+foreach port {hold_p hold_n} sign {-1 1} {
+    set x [expr {$sign * $hold_edge}]
+    box values [grid [expr {$x - 0.2}]]um [grid -1.0]um [grid [expr {$x + 0.2}]]um [grid 1.0]um
+    label $port c metal4
+}
 
 # ------------------------------------------------------------------------
 # save
