@@ -15,7 +15,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 sim:
 	signoff sim $(CONFIG) sfdr --corner $(CORNER)
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) -m measure.sfdr --plot doc/sfdr_spectrum.png \
-	    --title "held output spectrum, schematic, $(CORNER)"
+	    --title "held output spectrum, extracted core, $(CORNER)"
 
 test: pytest layout signoff pending
 

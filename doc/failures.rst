@@ -15,7 +15,10 @@ The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
 Those decks are not kept in the project. The figures in section 1.4 and
 section 2 come from the project's benches in ``benches/``, run with
-``signoff sim`` on the schematic.
+``signoff sim`` on the schematic. Section 1.5 comes from builds of
+``layout/th_sampler.tcl``, the drawn checks of ``signoff/th_sampler.toml``, and
+benches run with ``signoff sim`` on the extracted core, each named where it
+is given.
 
 1 Design failures
 =================
@@ -159,6 +162,51 @@ Settling read from a track phase that never opened
    flip-flops have no reset and flush within 3.5 clock periods, so the
    settling steps now come after four periods and the function, offset and
    droop benches wait as long.
+
+1.5 th_sampler layout
+---------------------
+
+Half the hold units missing
+   Magic refuses to place a generated cell exactly on top of an identical
+   one, and the generator places each new device where the previous one was
+   left. Units 2, 4, 6 and 8 of the hold array were never placed. Each
+   device is now generated at its own spot and then moved.
+
+Hold column across the channel
+   The first hold column left its channel track through an m3 via pad that a
+   tp drop crossed, which the script's own drop check refused. The column
+   was first moved beyond the transistor row, and is now gone: each switch
+   output drops straight onto its bus beside the array.
+
+First DRC run
+   Magic and the kit's KLayout deck found five faults. The via1 pad on each
+   first strip stood 0.12 um from the gate link, so the pad is now 0.26 um
+   across the strip. The via pad on a lone gate contact stood 0.115 um from
+   the strip ends, so it is now flat. The unused gate pad of a one-finger
+   device is 0.067 um2 as generated, under the 0.083 um2 minimum, so it is
+   widened. The m3 near bus stood 0.4 um from the hold array's bottom plate
+   and the top-plate via 0.4 um from the boost capacitor, against 1.2 um to
+   a bottom plate and 1.34 um to the MIM, so both moved away. The via stack
+   at the end of the hold column was under the m3 minimum area, so its m3
+   pad is larger.
+
+Same-net drops too close
+   After the gate and top-plate devices were grouped, three tp drops stood
+   0.28 um apart, which is a spacing fault although they share a net. The
+   boost capacitor's top-plate drop now takes the column of a row exit on tp
+   that lies under the plate, and the script refuses drops of one net that
+   come within 0.7 um without touching.
+
+Boost ratio lower on the extracted core
+   The boost charge is shared with the switch gate's and the top plate's
+   wiring, which came out at 22 fF and 39 fF on the first layout against
+   the 8 fF and 15 fF estimated. The ron bench at ss_100C_1v71_rhi gave
+   148.3 ohm on that extracted core against 115.9 ohm on the schematic
+   without wire loads. Placing the gate and top-plate devices together under
+   the boost capacitor took gp to 18.6 fF and Ron to 143.9 ohm (extracted,
+   same bench and corner), against the row's 180 ohm. The settle bench at
+   ss_100C_1v71_rhi gave 3.03 ns with the first layout and 2.97 ns with the
+   second, against 2.74 ns on the schematic with estimated wire loads.
 
 2 Attempts at missed rows
 =========================

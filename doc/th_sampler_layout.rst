@@ -1,0 +1,176 @@
+..
+   ------------------------------------------------------------------------
+   th_sampler_layout.rst    drawn sampler core, floorplan and figures
+   ------------------------------------------------------------------------
+
+=======================
+th_sampler drawn core
+=======================
+
+th_sampler is the drawn core of cunning_hold. It is built by the Magic Tcl
+script ``layout/th_sampler.tcl`` from the kit's device generators
+(nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po), with every wire painted
+as a box. The extracted netlist (capacitance only) replaces the schematic of
+th_sampler in every bench of ``signoff/cunning_hold.toml``.
+
+1 Floorplan
+===========
+
+The two sides mirror each other about the vertical centre line, the positive
+side on the left. The shared devices (the continuous-track inverter and both
+clock filters) sit on the centre line. From the bottom, the core holds the
+regions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Region
+     - Contents
+   * - hold array
+     - eight 250 fF cap_mim_m3_1 units on one m3 bottom plate (vss), with
+       their buses above and below
+   * - transistor row
+     - the 24 switch-side transistors and the inverter pull-down, their guard
+       rings on one m1 vss rail
+   * - channel
+     - one m2 track a net, 15 tracks; every device terminal reaches its
+       track on an m3 drop
+   * - upper row
+     - both boost capacitors, both 29 kohm bottom-plate resistors (laid
+       flat), the two clock filters and the inverter pull-up
+
+The devices on the switch gate (gp) and on the top plate (tp) are placed
+together in the transistor row under their boost capacitor, so that these
+two nets stay short. Their extracted wiring sets the boost ratio, since the
+boost charge is shared with it.
+
+Every device keeps the guard ring that the generator draws. The rings of the
+n-channel devices and of the two 29 kohm resistors are p-taps, and vss is the
+only substrate tie. Each top-plate p-channel device sits in its own n-well,
+and its n-tap ring is tied to that side's top plate (tp or tn) at one corner.
+The clock filters and the inverter pull-up each have their own n-well tied to
+vdd. Every well therefore has its tap inside the cell.
+
+All device sizes and positions come from one table at the top of the script.
+The transistor row is placed in table order from the outer edge to the
+centre line, so a resized or added device is one edit of that table.
+
+2 Hold capacitor array
+======================
+
+Each 1 pF hold capacitor is four 250 fF units (11.03 um square) in a 2 by 4
+array, interleaved with the other side's units in the common-centroid pattern
+below (A on hold_p, B on hold_n). Both sides have their centroid at the
+array's centre, so a linear gradient in either direction moves both equally.
+
+=======  =====  =====  =====  =====
+Row      1      2      3      4
+=======  =====  =====  =====  =====
+upper    A      B      B      A
+lower    B      A      A      B
+=======  =====  =====  =====  =====
+
+The upper row's top plates leave upwards and the lower row's downwards, each
+on an m4 column to a bus outside the array. The near bus is on m3 and the far
+bus on m4, so the far side's columns cross the near bus. The lower row's
+wiring is the upper row's turned by 180 degrees, so hold_p and hold_n see the
+same bus lengths. Each switch output drops straight onto its upper bus (m4 on
+the positive side, m3 on the negative side) and continues down the array's
+edge on m4 to its lower bus. All units face the same way. The units share one
+m3 bottom plate, which is tied to the vss rail on m2 between the rows of
+units.
+
+3 Ports
+=======
+
+Every port is labelled on metal in the top cell, as in the table below.
+
+========  ======  =============================================
+Port      Layer   Place
+========  ======  =============================================
+vdd       m2      vdd track of the channel
+vss       m1      vss rail under the transistor row
+inp, inn  m2      input tracks of the channel
+phi       m2      phi track, at the phi filter
+phib      m2      phib track, at the phib filter
+ct        m2      ct track, between the inverter's two devices
+hold_p    m4      column at the array's left edge
+hold_n    m4      column at the array's right edge
+========  ======  =============================================
+
+4 Area and wiring
+=================
+
+The bounding box is 117.06 um by 62.26 um, 7288 um2. The width is set by the
+transistor row.
+
+The extracted wiring totals 366 fF (the pex figure th_sampler.wiring_fF),
+against the 244 fF of estimated wire loads that the schematic used to carry.
+The nets that matter most are given in the table below, each net's total with
+every neighbour counted.
+
+==================  ===============  ===============
+Net                 Extracted (fF)   Estimate (fF)
+==================  ===============  ===============
+hold_p, hold_n      69.4, 70.0       40
+tp, tn              37.7, 37.8       15
+gp, gn              18.6, 18.6       8
+bp, bn              23.6, 23.6       5
+inp, inn            14.1, 14.2       15
+==================  ===============  ===============
+
+5 Checks and figures
+====================
+
+``make layout`` builds ``build/layout/th_sampler.gds`` from nothing, and
+``signoff/th_sampler.toml`` holds the core to the kit's KLayout deck and
+Magic's full rules (no violation), to its schematic (40 devices and 9 ports
+match) and to its own row. That row is the switch on-resistance at the end of
+a track phase, read with 50 uA drawn from each hold node over the input range
+0.05 to 0.55 V on either side (``benches/th_sampler_ron.sp``). The settling
+budget of the architecture allows at most 180 ohm.
+
+The on-resistance figures are given in the table below, from the ron bench on
+the extracted core unless marked. The worst is at the top of the input range
+at every corner.
+
+==================================  ===========  ===========
+Corner                              Ron (ohm)    Least (ohm)
+==================================  ===========  ===========
+tt_027C_1v80                        100.8        71.1
+ss_100C_1v71_rhi                    143.9        100.4
+ss_000C_1v71_rlo                    135.7        81.6
+ff_000C_1v89_rlo                    79.4         56.2
+ff_100C_1v89_rlo                    103.7        67.3
+ss_100C_1v71_rhi, schematic         115.9        92.4
+==================================  ===========  ===========
+
+The schematic line has no wire loads at all. The difference is the boost
+charge shared with the extracted wiring of the switch gate and top plate.
+
+The whole-circuit benches with the extracted core give the figures below.
+The schematic column is the same bench on the schematic with its estimated
+wire loads, before they were removed: function and settling from the results
+table of ``README.md``, and sfdr run again at that revision.
+
+=========  ==================  ==============  ===========
+Bench      Corner              Extracted core  Schematic
+=========  ==================  ==============  ===========
+function   tt_027C_1v80        0.958           0.961
+sfdr       tt_027C_1v80        65.4 dB         69.2 dB
+settle     ss_100C_1v71_rhi    2.97 ns         2.74 ns
+=========  ==================  ==============  ===========
+
+A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
+unit of the lower row to the wrong side, and the layout-versus-schematic check
+must fail on it.
+
+6 Picture
+=========
+
+The picture below is written by ``make layout-png`` from the built GDS.
+
+.. image:: th_sampler_layout.png
+   :alt: th_sampler layout, hold array below, transistor row, channel and
+         upper row above

@@ -24,11 +24,13 @@ outputs and a copy of the bias current to tester pins.
 
 The table below is `spec/table.md` of `signoff run signoff/cunning_hold.toml`
 on 2026-12-25, condensed. Every figure comes from the schematic of all five
-blocks with estimated wire loads. None comes from an extracted layout or from
-the real-number model, neither of which is built yet, so the sfdr row does not
-yet hold the extracted core that the specification asks for. device_stress is
-the project's own row (peak voltage between any two terminals of the project's
-own devices, kit standard cells left out).
+blocks with estimated wire loads, run before th_sampler was drawn, and none
+from the real-number model, which is not built yet. device_stress is the
+project's own row (peak voltage between any two terminals of the project's
+own devices, kit standard cells left out). Every bench now simulates the
+extracted th_sampler core, and the runs made with it so far (function and sfdr
+at tt_027C_1v80, settling at ss_100C_1v71_rhi) are given in
+`doc/th_sampler_layout.rst`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -52,7 +54,7 @@ own devices, kit standard cells left out).
 | flow_violations | at most 0 | - |  | - | not built yet (pending) |
 | device_stress | at most 1.95 | 1.9423 | V | ff_000C_1v89_rlo | met on the schematic |
 
-The spectrum below is the sfdr bench at tt_027C_1v80 on the schematic, written
+The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
 
 ![held output spectrum](doc/sfdr_spectrum.png)
@@ -63,7 +65,7 @@ The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 
 | Block | File | Contents |
 |---|---|---|
-| th_sampler | `circuits/th_sampler.spice` | both bootstrapped nfet_01v8 switches, boost capacitors, 1 pF cap_mim_m3_1 hold capacitors in four units each |
+| th_sampler | `circuits/th_sampler.spice` | both bootstrapped nfet_01v8 switches, boost capacitors, 1 pF cap_mim_m3_1 hold capacitors in four units each; drawn by `layout/th_sampler.tcl` (`doc/th_sampler_layout.rst`) |
 | th_follower | `circuits/th_follower.spice` | two pfet_01v8_lvt followers with wide-swing cascode current sources |
 | th_bias | `circuits/th_bias.spice` | constant-gm reference (K = 4, res_high_po), start-up, cascode bias, test-current leg |
 | th_clock | `circuits/th_clock.spice` | clock buffers, two-flop synchronisers, falling-edge mode register, switch drivers, in sky130_fd_sc_hd cells |
@@ -80,16 +82,17 @@ The project needs `signoff`, the sign-off command installed on the machine
 `signoff/cunning_hold.limits.toml` and holds each figure to the specification.
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not yet met
 and parts not yet built are listed in `signoff/pending`, and a run with open
-items ends in `SIGNOFF OPEN`. The project is not signed off today: the drawn
-core, the model, the controller and the parts in the pending list are not
-built yet.
+items ends in `SIGNOFF OPEN`. The project is not signed off today: the
+model, the controller and the parts in the pending list are not built yet.
 
-The two commands are these.
+The commands are these.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the sfdr bench at tt_027C_1v80, printing SFDR and writing `doc/sfdr_spectrum.png` |
-| `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | builds `build/layout/th_sampler.gds` from `layout/th_sampler.tcl` in Magic, from nothing |
+| `make layout-png` | the layout, then its picture `doc/th_sampler_layout.png` |
+| `make test` | pytest, the layout, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib) and calls
 `make test`.
