@@ -208,6 +208,19 @@ Boost ratio lower on the extracted core
    ss_100C_1v71_rhi gave 3.03 ns with the first layout and 2.97 ns with the
    second, against 2.74 ns on the schematic with estimated wire loads.
 
+SFDR lower on the extracted core
+   The sfdr bench gave 65.4 dB at tt_027C_1v80 and 61.7 dB at
+   ff_100C_1v89_rlo with the extracted core, against 69.2 dB and 63.7 dB on
+   the schematic with estimated wire loads. Two hand runs of the
+   ff_100C_1v89_rlo deck in ngspice, on the extracted netlist with some of
+   its capacitors taken out, separate the causes. Without those on gp, gn, tp
+   and tn it gave 63.9 dB, and without those on hold_p and hold_n 61.5 dB.
+   The boost charge is shared with about 35 fF of gate and top-plate wiring
+   to nodes that stay still in track (vss, vdd, xp, ctb, phi_local, dp),
+   against the 23 fF estimated, so the switch's Vgs follows the input more.
+   Both rows are met, and the next sizing of the bootstrap should count this
+   wiring.
+
 2 Attempts at missed rows
 =========================
 

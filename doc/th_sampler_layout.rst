@@ -152,13 +152,15 @@ charge shared with the extracted wiring of the switch gate and top plate.
 The whole-circuit benches with the extracted core give the figures below.
 The schematic column is the same bench on the schematic with its estimated
 wire loads, before they were removed: function and settling from the results
-table of ``README.md``, and sfdr run again at that revision.
+table of ``README.md``, and sfdr run again at that revision. The sfdr row
+needs 54 dB and its stretch goal 60 dB.
 
 =========  ==================  ==============  ===========
 Bench      Corner              Extracted core  Schematic
 =========  ==================  ==============  ===========
 function   tt_027C_1v80        0.958           0.961
 sfdr       tt_027C_1v80        65.4 dB         69.2 dB
+sfdr       ff_100C_1v89_rlo    61.7 dB         63.7 dB
 settle     ss_100C_1v71_rhi    2.97 ns         2.74 ns
 =========  ==================  ==============  ===========
 

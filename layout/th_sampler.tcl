@@ -9,30 +9,30 @@
 # Widths are the netlist's totals, and each finger gets w/nf. Row devices are
 # placed in table order from the outer edge towards the centre line, with
 # their guard rings on the vss rail, so the devices on the switch gate and on
-# the top plate stay together under the boost capacitor. Exits: left strips,
-# gate, right strips, n-well tie.
+# the top plate stay together under the boost capacitor. Instances are
+# x<stem>p and x<stem>n, and the side nets (b bs d g in t x hold) take the
+# side's letter. Exits: left strips, gate, right strips, n-well tie.
 #
-#   stem  model  w     l     nf  row    place  left        gate        right       tie
+#   stem  model  w     l     nf  left        gate        right       tie
 set devices {
-    bs    nfet   4     0.15  2   main   -      bs          ctb         in          -
-    bg    nfet   2     0.15  1   main   -      b           phib_local  vss         -
-    hd    nfet   6     0.15  2   main   -      vss         phib_local  d           -
-    bi    nfet   6     0.15  2   main   -      b           g           bs          -
-    sw    nfet   16    0.15  8   main   -      in          g           hold        -
-    cg    nfet   6     0.15  2   main   -      d           vdd         g           -
-    tg    pfet   8     0.15  4   main   -      t           x           g           t
-    xc    pfet   2     0.15  1   main   -      x           g           t           t
-    ch    pfet   2     0.15  1   main   -      vdd         g           t           t
-    xu    pfet   1     0.15  1   main   -      x           phi_local   t           t
-    ct    pfet   4     0.15  2   main   -      t           ctb         vdd         t
-    xd    nfet   2     0.15  1   main   -      x           phi_local   vss         -
+    bs    nfet   4     0.15  2   bs          ctb         in          -
+    bg    nfet   2     0.15  1   b           phib_local  vss         -
+    hd    nfet   6     0.15  2   vss         phib_local  d           -
+    bi    nfet   6     0.15  2   b           g           bs          -
+    sw    nfet   16    0.15  8   in          g           hold        -
+    cg    nfet   6     0.15  2   d           vdd         g           -
+    tg    pfet   8     0.15  4   t           x           g           t
+    xc    pfet   2     0.15  1   x           g           t           t
+    ch    pfet   2     0.15  1   vdd         g           t           t
+    xu    pfet   1     0.15  1   x           phi_local   t           t
+    ct    pfet   4     0.15  2   t           ctb         vdd         t
+    xd    nfet   2     0.15  1   x           phi_local   vss         -
 }
 
-# shared devices on the centre line, not mirrored
-set centre_devices {
-    xctd  nfet   1     0.15  1   main   0      ctb         ct          vss         -
-    xctu  pfet   1     0.15  1   top    0      ctb         ct          vdd         vdd
-}
+# shared inverter on the centre line, not mirrored (pull-down in the row, pull-up above the channel)
+#   name  model  w     l     nf  left        gate        right       tie
+set inverter_down {xctd  nfet   1     0.15  1   ctb         ct          vss         -}
+set inverter_up   {xctu  pfet   1     0.15  1   ctb         ct          vdd         vdd}
 
 # boost capacitor and bottom-plate resistor of each side (distance from the centre line)
 set boost_w        9.07
@@ -65,7 +65,6 @@ set track_width    0.4
 set tracks {vss d x g t b bs in vdd ctb phi_local phib_local ct phi phib}
 
 set side_nets {hold d x g t b bs in}
-set labels {vdd vss inp inn phi phib ct hold_p hold_n}
 
 # ------------------------------------------------------------------------
 # drawing helpers
@@ -175,6 +174,15 @@ proc ring {name} {
     return [list [expr {$right * 0.005}] [expr {$top * 0.005}]]
 }
 
+# ring of a device as the generator would draw it, from a copy that is deleted again
+proc ring_of {model w l nf} {
+    generate sky130_fd_pr__${model}_01v8 probe w [expr {double($w) / $nf}] l $l nf $nf
+    set size [ring probe]
+    select cell probe
+    delete
+    return $size
+}
+
 proc side_net {net side} {
     global side_nets
     if {[lsearch -exact $side_nets $net] < 0} {return $net}
@@ -275,28 +283,19 @@ box values 0 0 0 0
 # transistor row, both sides
 # ------------------------------------------------------------------------
 
-# ring half-widths first, from a generated copy of each device
-set widths {}
-foreach {stem model w l nf row place left gate right tie} $devices {
-    generate sky130_fd_pr__${model}_01v8 probe_$stem w [expr {double($w) / $nf}] l $l nf $nf
-    lassign [ring probe_$stem] ring_x ring_y
-    lappend widths $ring_x $ring_y
-    select cell probe_$stem
-    delete
-}
-
-# from the centre line outwards, past the shared xctd on x = 0
-set centre_ring 0.79
+# from the centre line outwards, past the shared pull-down on x = 0
 set order {}
-foreach {stem model w l nf row place left gate right tie} $devices {
+set widths {}
+foreach {stem model w l nf left gate right tie} $devices {
     lappend order [list $stem $model $w $l $nf $left $gate $right $tie]
+    lappend widths [ring_of $model $w $l $nf]
 }
+lassign $inverter_down name model w l nf
+lassign [ring_of $model $w $l $nf] centre_ring
 set position $centre_ring
 set placements {}
 for {set i [expr {[llength $order] - 1}]} {$i >= 0} {incr i -1} {
-    lassign [lindex $order $i] stem
-    lassign [lindex $widths [expr {2 * $i}]] ring_x
-    set ring_y [lindex $widths [expr {2 * $i + 1}]]
+    lassign [lindex $widths $i] ring_x ring_y
     set centre [expr {$position + $ring_gap + $ring_x}]
     set position [expr {$centre + $ring_x}]
     lappend placements $i $centre $ring_y
@@ -317,18 +316,13 @@ foreach {i centre ring_y} $placements {
 }
 
 # shared inverter pull-down on the centre line
-foreach {stem model w l nf row place left gate right tie} $centre_devices {
-    if {$row ne "main"} {continue}
-    generate sky130_fd_pr__${model}_01v8 probe_$stem w [expr {double($w) / $nf}] l $l nf $nf
-    lassign [ring probe_$stem] ring_x ring_y
-    select cell probe_$stem
-    delete
-    mos $stem $model $w $l $nf $place [expr {$rail_y + $ring_y}] 1 $left $gate $right $tie top
-    set row_top [expr {max($row_top, $rail_y + 2 * $ring_y)}]
-}
+lassign $inverter_down name model w l nf left gate right tie
+lassign [ring_of $model $w $l $nf] ring_x ring_y
+mos $name $model $w $l $nf 0 [expr {$rail_y + $ring_y}] 1 $left $gate $right $tie top
+set row_top [expr {max($row_top, $rail_y + 2 * $ring_y)}]
 
 # ------------------------------------------------------------------------
-# vss rail on the n-type guard rings
+# vss rail on the p-tap guard rings
 # ------------------------------------------------------------------------
 
 set rail_end [expr {$row_extent + 2.5}]
@@ -342,7 +336,7 @@ proc rail_contacts {x ring_x} {
 foreach {i centre ring_y} $placements {
     lassign [lindex $order $i] stem model
     if {$model ne "nfet"} {continue}
-    set ring_x [lindex $widths [expr {2 * $i}]]
+    lassign [lindex $widths $i] ring_x
     rail_contacts -$centre $ring_x
     rail_contacts $centre $ring_x
 }
@@ -384,14 +378,9 @@ proc track_of {net} {
 # ------------------------------------------------------------------------
 
 # shared inverter pull-up between the clock filters
-foreach {stem model w l nf row place left gate right tie} $centre_devices {
-    if {$row ne "top"} {continue}
-    generate sky130_fd_pr__${model}_01v8 probe_$stem w [expr {double($w) / $nf}] l $l nf $nf
-    lassign [ring probe_$stem] ring_x ring_y
-    select cell probe_$stem
-    delete
-    mos $stem $model $w $l $nf $place [expr {$upper_y + $ring_y}] 1 $left $gate $right $tie bottom
-}
+lassign $inverter_up name model w l nf left gate right tie
+lassign [ring_of $model $w $l $nf] ring_x ring_y
+mos $name $model $w $l $nf 0 [expr {$upper_y + $ring_y}] 1 $left $gate $right $tie bottom
 
 # clock filters, phi to phi_local at -x and phib to phib_local at +x
 foreach name {xrph xrpb} sign {-1 1} ends {{phi phi_local} {phib phib_local}} {
@@ -419,7 +408,6 @@ foreach side {p n} sign {-1 1} {
 
     set name xcb$side
     generate sky130_fd_pr__cap_mim_m3_1 $name w $boost_w l $boost_l
-    set plate_x [expr {$boost_w / 2.0 + 0.93}]
     set plate_y [expr {$boost_l / 2.0 + 0.2}]
     set x [expr {$sign * $boost_place}]
     set y [expr {$upper_y + 2.0 + $plate_y}]
@@ -464,16 +452,16 @@ set hold_plate_y [expr {$hold_l / 2.0 + 0.2}]
 set hold_top     [expr {$hold_l / 2.0 - 0.195}]
 set array_top    [expr {$hold_pitch_y / 2.0 + $hold_plate_y}]
 
-set unit 0
+set units {}
 set stub_x {}
 foreach pattern $hold_pattern row_sign {1 -1} {
     set column 0
     foreach letter $pattern {
         set x [expr {($column - 1.5) * $hold_pitch_x}]
         set y [expr {$row_sign * $hold_pitch_y / 2.0}]
-        incr unit
         set side [expr {$letter eq "A" ? "p" : "n"}]
-        set name xh$unit$side
+        dict incr units $side
+        set name xh[dict get $units $side]$side
         generate sky130_fd_pr__cap_mim_m3_1 $name w $hold_w l $hold_l
         place $name $x $y
         lappend stub_x [list $row_sign $side [expr {$x - 0.73}] [expr {$y + $row_sign * $hold_top}]]
