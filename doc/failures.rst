@@ -221,6 +221,15 @@ SFDR lower on the extracted core
    Both rows are met, and the next sizing of the bootstrap should count this
    wiring.
 
+Device stress closer to its limit on the extracted core
+   The stress bench at ff_000C_1v89_rlo gave 1.9479 V with the extracted
+   core, against 1.9423 V on the schematic, on the negative switch's gate to
+   bulk. The extraction puts 9.5 fF between tp and bp, in parallel with the
+   170 fF boost capacitor, which raises the boost ratio. 7.9 fF of it comes
+   with the generated MIM itself, as an extraction of the capacitor alone
+   shows. The row is met with 2 mV of margin, and the next sizing of the
+   bootstrap should count this capacitance.
+
 2 Attempts at missed rows
 =========================
 

@@ -120,6 +120,15 @@ bp, bn              23.6, 23.6       5
 inp, inn            14.1, 14.2       15
 ==================  ===============  ===============
 
+Much of this is not wiring. A generated MIM extracted alone gives a
+capacitance between its own plates beside the device: 11.4 fF for an
+11.03 um unit and 7.9 fF for the 9.07 um boost capacitor. That accounts for
+46 fF of each hold node's total and for most of the 9.5 fF between tp and bp.
+The kit's MIM model already carries a perimeter term (0.19 fF/um), so this
+fringe may be counted twice. The figures here keep it, because it is in the
+netlist that the sign-off simulates. Between tp and bp it acts as a larger
+boost capacitor.
+
 5 Checks and figures
 ====================
 
@@ -147,22 +156,32 @@ ss_100C_1v71_rhi, schematic         115.9        92.4
 ==================================  ===========  ===========
 
 The schematic line has no wire loads at all. The difference is the boost
-charge shared with the extracted wiring of the switch gate and top plate.
+charge shared with the wiring of the switch gate and top plate to nodes that
+stay still in track.
 
 The whole-circuit benches with the extracted core give the figures below.
 The schematic column is the same bench on the schematic with its estimated
-wire loads, before they were removed: function and settling from the results
-table of ``README.md``, and sfdr run again at that revision. The sfdr row
-needs 54 dB and its stretch goal 60 dB.
+wire loads, before they were removed: function, settling and stress from the
+results table of ``README.md``, and sfdr run again at that revision. The sfdr
+row needs 54 dB and its stretch goal 60 dB.
 
 =========  ==================  ==============  ===========
 Bench      Corner              Extracted core  Schematic
 =========  ==================  ==============  ===========
 function   tt_027C_1v80        0.958           0.961
 sfdr       tt_027C_1v80        65.4 dB         69.2 dB
+sfdr       ss_100C_1v71_rhi    66.8 dB
+sfdr       ss_000C_1v71_rlo    64.8 dB
+sfdr       ff_000C_1v89_rlo    65.8 dB
 sfdr       ff_100C_1v89_rlo    61.7 dB         63.7 dB
 settle     ss_100C_1v71_rhi    2.97 ns         2.74 ns
+stress     ff_000C_1v89_rlo    1.948 V         1.942 V
 =========  ==================  ==============  ===========
+
+Every figure is within its row. The device_stress row allows 1.95 V, so the
+extracted core leaves 2 mV of margin there. The lower SFDR and the higher
+stress are both the bootstrap's sensitivity to the capacitance on gp and tp,
+recorded in the failure notes.
 
 A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
 unit of the lower row to the wrong side, and the layout-versus-schematic check
