@@ -169,12 +169,15 @@ row needs 54 dB and its stretch goal 60 dB.
 Bench      Corner              Extracted core  Schematic
 =========  ==================  ==============  ===========
 function   tt_027C_1v80        0.958           0.961
+function   ff_100C_1v89_rlo    0.957           0.959
 sfdr       tt_027C_1v80        65.4 dB         69.2 dB
 sfdr       ss_100C_1v71_rhi    66.8 dB
 sfdr       ss_000C_1v71_rlo    64.8 dB
 sfdr       ff_000C_1v89_rlo    65.8 dB
 sfdr       ff_100C_1v89_rlo    61.7 dB         63.7 dB
+settle     tt_027C_1v80        2.32 ns
 settle     ss_100C_1v71_rhi    2.97 ns         2.74 ns
+settle     ss_000C_1v71_rlo    2.57 ns
 stress     ff_000C_1v89_rlo    1.948 V         1.942 V
 =========  ==================  ==============  ===========
 
