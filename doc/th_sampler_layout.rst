@@ -54,7 +54,11 @@ vdd. Every well therefore has its tap inside the cell.
 
 All device sizes and positions come from one table at the top of the script.
 The transistor row is placed in table order from the outer edge to the
-centre line, so a resized or added device is one edit of that table.
+centre line, and each connection from above the channel finds its own free
+column, so a resized or added device is one edit of that table. A trial edit
+(the switch at 20/0.15 in ten fingers, the continuous-track pull-up at 6/0.15
+in three, and one added transistor) built without errors, passed DRC and
+matched the netlist edited alike.
 
 2 Hold capacitor array
 ======================

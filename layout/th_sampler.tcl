@@ -119,9 +119,9 @@ proc via {kind x y} {
     }
 }
 
-# vertical m3 from y1 to y2 at x, with a via2 at each end
+# m3 drops so far, and whether a new one would come too close to one of another net
 set stubs {}
-proc stub {net x y1 y2} {
+proc clash {net x y1 y2} {
     global stubs
     foreach other $stubs {
         lassign $other other_net other_x low high
@@ -129,13 +129,20 @@ proc stub {net x y1 y2} {
         set merged [expr {$other_net eq $net && $apart < 0.25}]
         if {!$merged && $apart < 0.7 \
                 && min($y1, $y2) < $high + 0.35 && max($y1, $y2) > $low - 0.35} {
-            error "m3 of $net at x $x clashes with m3 of $other_net at x $other_x"
+            return "m3 of $net at x $x clashes with m3 of $other_net at x $other_x"
         }
     }
+    return ""
+}
+
+# a checked m3 drop, drawn with the tracks once every column is known
+set drops_m3 {}
+proc stub {net x y1 y2} {
+    global stubs drops_m3
+    set problem [clash $net $x $y1 $y2]
+    if {$problem ne ""} {error $problem}
     lappend stubs [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    via via2 $x $y1
-    via via2 $x $y2
+    lappend drops_m3 [list $net $x $y1 $y2]
 }
 
 # exits wait until every device is placed, then each goes to its net's track
@@ -548,13 +555,41 @@ foreach x [list [expr {-$hold_pitch_x - 0.5}] -0.7 [expr {$hold_pitch_x - 0.7}]]
 }
 
 # ------------------------------------------------------------------------
-# channel tracks and stubs
+# channel tracks and drops
 # ------------------------------------------------------------------------
 
-set spans {}
+# Row exits keep their columns, which the row's spacing keeps apart. An exit
+# from above takes the nearest free column and reaches it on an m2 jog, so a
+# resized row needs no new positions above the channel.
 foreach entry $exits {
     lassign $entry net x y
-    if {[string match hold_* $net]} {continue}
+    if {[string match hold_* $net] || $y > $channel_top} {continue}
+    stub $net $x $y [track_of $net]
+}
+foreach entry $exits {
+    lassign $entry net x y
+    if {[string match hold_* $net] || $y < $channel_top} {continue}
+    set track [track_of $net]
+    set column ""
+    for {set step 0} {$step <= 40 && $column eq ""} {incr step} {
+        if {$step > 0 && $step < 8} {continue}
+        foreach shift [list [expr {$step * 0.1}] [expr {-$step * 0.1}]] {
+            set candidate [expr {$x + $shift}]
+            if {$column eq "" && [clash $net $candidate $y $track] eq ""} {
+                set column $candidate
+            }
+        }
+    }
+    if {$column eq ""} {error "no free column near x $x for $net"}
+    if {abs($column - $x) > 0.001} {
+        rect m2 $x [expr {$y - 0.13}] $column [expr {$y + 0.13}]
+    }
+    stub $net $column $y $track
+}
+
+set spans {}
+foreach entry $drops_m3 {
+    lassign $entry net x
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] low high
         dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -567,10 +602,11 @@ dict for {net span} $spans {
     set y [track_of $net]
     rect m2 [expr {$low - 0.5}] [expr {$y - $track_width / 2.0}] [expr {$high + 0.5}] [expr {$y + $track_width / 2.0}]
 }
-foreach entry $exits {
-    lassign $entry net x y
-    if {[string match hold_* $net]} {continue}
-    stub $net $x $y [track_of $net]
+foreach entry $drops_m3 {
+    lassign $entry net x y1 y2
+    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    via via2 $x $y1
+    via via2 $x $y2
 }
 
 # ------------------------------------------------------------------------
