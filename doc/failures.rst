@@ -197,6 +197,16 @@ Same-net drops too close
    that lies under the plate, and the script refuses drops of one net that
    come within 0.7 um without touching.
 
+Upper connections fixed in place
+   A trial edit of the device table (a wider switch, a wider pull-up and one
+   added transistor) shifted the transistor row, and the bottom-plate
+   resistor's input drop landed on a vdd drop, which the script refused. The
+   first free-column search then jogged that drop past the end of its
+   track, which left the resistor open and an m2 spacing fault. Connections
+   from above the channel now take the nearest free column at least 0.8 um
+   away on an m2 jog, and the tracks are drawn after every column is known.
+   The same trial edit then passed DRC and matched its edited netlist.
+
 Boost ratio lower on the extracted core
    The boost charge is shared with the switch gate's and the top plate's
    wiring, which came out at 22 fF and 39 fF on the first layout against
