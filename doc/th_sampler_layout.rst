@@ -17,9 +17,9 @@ th_sampler in every bench of ``signoff/cunning_hold.toml``.
 ===========
 
 The two sides mirror each other about the vertical centre line, the positive
-side on the left. The shared devices (the continuous-track inverter and both
-clock filters) sit on the centre line. From the bottom, the core holds the
-regions below.
+side on the left. The shared continuous-track inverter sits on the centre
+line, with the phi and phib filters on either side of it. From the bottom,
+the core holds the regions below.
 
 .. list-table::
    :header-rows: 1
@@ -68,12 +68,12 @@ array, interleaved with the other side's units in the common-centroid pattern
 below (A on hold_p, B on hold_n). Both sides have their centroid at the
 array's centre, so a linear gradient in either direction moves both equally.
 
-=======  =====  =====  =====  =====
-Row      1      2      3      4
-=======  =====  =====  =====  =====
-upper    A      B      B      A
-lower    B      A      A      B
-=======  =====  =====  =====  =====
+=======  ========  ========  ========  ========
+Row      Column 1  Column 2  Column 3  Column 4
+=======  ========  ========  ========  ========
+upper    A         B         B         A
+lower    B         A         A         B
+=======  ========  ========  ========  ========
 
 The upper row's top plates leave upwards and the lower row's downwards, each
 on an m4 column to a bus outside the array. The near bus is on m3 and the far
