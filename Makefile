@@ -12,7 +12,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: sim test pytest layout layout-png signoff pending clean
 
 # main job: SFDR at one corner, with its spectrum
-sim:
+sim: layout
 	signoff sim $(CONFIG) sfdr --corner $(CORNER)
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) -m measure.sfdr --plot doc/sfdr_spectrum.png \
 	    --title "held output spectrum, extracted core, $(CORNER)"

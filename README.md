@@ -89,7 +89,7 @@ The commands are these.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the sfdr bench at tt_027C_1v80, printing SFDR and writing `doc/sfdr_spectrum.png` |
+| `make sim` | the layout, then the sfdr bench at tt_027C_1v80, printing SFDR and writing `doc/sfdr_spectrum.png` |
 | `make layout` | builds `build/layout/th_sampler.gds` from `layout/th_sampler.tcl` in Magic, from nothing |
 | `make layout-png` | the layout, then its picture `doc/th_sampler_layout.png` |
 | `make test` | pytest, the layout, then `signoff run` on every configuration in `signoff/`, then the pending list |
