@@ -14,18 +14,34 @@ CROSSINGS       := ff_100C_1v71_rlo,ff_100C_1v89_rhi,ss_000C_1v71_rhi,sf_027C_1v
 CROSSING_BENCH  := function sfdr settle feedthrough droop offset gm bias_loop startup power testmux forced_hold stress
 STRESS_CROSSING := ss_000C_1v89_rhi
 
-.PHONY: sim test pytest signoff pending clean crossings mismatch corners-doc
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: sim test pytest layout layout-png signoff pending clean crossings mismatch corners-doc
 
 # main job: SFDR at one corner, with its spectrum
-sim:
+sim: layout
 	signoff sim $(CONFIG) sfdr --corner $(CORNER)
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) -m measure.sfdr --plot doc/sfdr_spectrum.png \
-	    --title "held output spectrum, schematic, $(CORNER)"
+	    --title "held output spectrum, extracted core, $(CORNER)"
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn core, rebuilt from nothing each time
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/th_sampler.tcl \
+	    < /dev/null > magic.log 2>&1
+	@if grep -q "Error parsing" build/layout/magic.log || ! test -s build/layout/th_sampler.gds; then \
+	    tail -5 build/layout/magic.log; echo "layout: th_sampler was not built"; exit 1; fi
+	@grep "bounding box" build/layout/magic.log
+
+layout-png: layout
+	klayout -zz -r layout/th_sampler_png.py -rd gds=build/layout/th_sampler.gds \
+	    -rd png=doc/th_sampler_layout.png
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -38,12 +54,12 @@ pending:
 	@cat signoff/pending
 
 # every transistor row's bench at the crossings, and stress at the highest boost ratio
-crossings:
+crossings: layout
 	signoff sim runs/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	signoff sim runs/crossings.toml stress --corner $(STRESS_CROSSING) -j $(JOBS) --out build/crossings_stress
 
 # offset over 300 samples and SFDR over 20, at tt_027C_1v80
-mismatch:
+mismatch: layout
 	signoff sim signoff/cunning_hold.toml offset --corner tt_027C_1v80 --samples 300 \
 	    -j $(JOBS) --out build/mismatch_offset
 	signoff sim runs/mismatch.toml sfdr --corner tt_027C_1v80 --samples 20 \

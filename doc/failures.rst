@@ -15,9 +15,11 @@ The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
 Those decks are not kept in the project. The figures in sections 1.4, 1.5
 and 2 come from the project's benches in ``benches/``, run with
-``signoff sim`` on the schematic.
-An entry in sections 1.1 to 1.3 that names one of these benches took its
-figures from that bench.
+``signoff sim`` on the schematic. An entry in sections 1.1 to 1.3 that names
+one of these benches took its figures from that bench. Section 1.6 comes
+from builds of ``layout/th_sampler.tcl``, the drawn checks of
+``signoff/th_sampler.toml``, and benches run with ``signoff sim`` on the
+extracted core, each named where it is given.
 
 1 Design failures
 =================
@@ -187,6 +189,83 @@ Settling read from a track phase that never opened
    flip-flops have no reset and flush within 3.5 clock periods, so the
    settling steps now come after four periods and the function, offset and
    droop benches wait as long.
+
+1.6 th_sampler layout
+---------------------
+
+Half the hold units missing
+   Magic refuses to place a generated cell exactly on top of an identical
+   one, and the generator places each new device where the previous one was
+   left. Units 2, 4, 6 and 8 of the hold array were never placed. Each
+   device is now generated at its own spot and then moved.
+
+Hold column across the channel
+   The first hold column left its channel track through an m3 via pad that a
+   tp drop crossed, which the script's own drop check refused. The column
+   was first moved beyond the transistor row, and is now gone: each switch
+   output drops straight onto its bus beside the array.
+
+First DRC run
+   Magic and the kit's KLayout deck found five faults. The via1 pad on each
+   first strip stood 0.12 um from the gate link, so the pad is now 0.26 um
+   across the strip. The via pad on a lone gate contact stood 0.115 um from
+   the strip ends, so it is now flat. The unused gate pad of a one-finger
+   device is 0.067 um2 as generated, under the 0.083 um2 minimum, so it is
+   widened. The m3 near bus stood 0.4 um from the hold array's bottom plate
+   and the top-plate via 0.4 um from the boost capacitor, against 1.2 um to
+   a bottom plate and 1.34 um to the MIM, so both moved away. The via stack
+   at the end of the hold column was under the m3 minimum area, so its m3
+   pad is larger.
+
+Same-net drops too close
+   After the gate and top-plate devices were grouped, three tp drops stood
+   0.28 um apart, which is a spacing fault although they share a net. The
+   boost capacitor's top-plate drop now takes the column of a row exit on tp
+   that lies under the plate, and the script refuses drops of one net that
+   come within 0.7 um without touching.
+
+Upper connections fixed in place
+   A trial edit of the device table (a wider switch, a wider pull-up and one
+   added transistor) shifted the transistor row, and the bottom-plate
+   resistor's input drop landed on a vdd drop, which the script refused. The
+   first free-column search then jogged that drop past the end of its
+   track, which left the resistor open and an m2 spacing fault. Connections
+   from above the channel now take the nearest free column at least 0.8 um
+   away on an m2 jog, and the tracks are drawn after every column is known.
+   The same trial edit then passed DRC and matched its edited netlist.
+
+Boost ratio lower on the extracted core
+   The boost charge is shared with the switch gate's and the top plate's
+   wiring, which came out at 22 fF and 39 fF on the first layout against
+   the 8 fF and 15 fF estimated. The ron bench at ss_100C_1v71_rhi gave
+   148.3 ohm on that extracted core against 115.9 ohm on the schematic
+   without wire loads. Placing the gate and top-plate devices together under
+   the boost capacitor took gp to 18.6 fF and Ron to 143.9 ohm (extracted,
+   same bench and corner), against the row's 180 ohm. The settle bench at
+   ss_100C_1v71_rhi gave 3.03 ns with the first layout and 2.97 ns with the
+   second, against 2.74 ns on the schematic with estimated wire loads.
+
+SFDR lower on the extracted core
+   The sfdr bench gave 65.4 dB at tt_027C_1v80 and 61.7 dB at
+   ff_100C_1v89_rlo with the extracted core, against 69.2 dB and 63.7 dB on
+   the schematic with estimated wire loads. Two hand runs of the
+   ff_100C_1v89_rlo deck in ngspice, on the extracted netlist with some of
+   its capacitors taken out, separate the causes. Without those on gp, gn, tp
+   and tn it gave 63.9 dB, and without those on hold_p and hold_n 61.5 dB.
+   The boost charge is shared with about 35 fF of gate and top-plate wiring
+   to nodes that stay still in track (vss, vdd, xp, ctb, phi_local, dp),
+   against the 23 fF estimated, so the switch's Vgs follows the input more.
+   Both rows are met, and the next sizing of the bootstrap should count this
+   wiring.
+
+Device stress closer to its limit on the extracted core
+   The stress bench at ff_000C_1v89_rlo gave 1.9479 V with the extracted
+   core, against 1.9423 V on the schematic, on the negative switch's gate to
+   bulk. The extraction puts 9.5 fF between tp and bp, in parallel with the
+   170 fF boost capacitor, which raises the boost ratio. 7.9 fF of it comes
+   with the generated MIM itself, as an extraction of the capacitor alone
+   shows. The row is met with 2 mV of margin, and the next sizing of the
+   bootstrap should count this capacitance.
 
 2 Attempts at missed rows
 =========================
