@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# stress.py    peak voltage across the terminals of every device
+# stress.py    terminal stress and junction bias of every device
 # ------------------------------------------------------------------------
 
 import itertools
@@ -125,14 +125,62 @@ def peak_stress(plot, listed):
     return worst
 
 
+def junctions(model, nodes):
+    """(label, anode, cathode) of every junction of one kit device.
+
+    vss is the only substrate tie, so the substrate is the global ground.
+    """
+    kind = model.lower().removeprefix("sky130_fd_pr__")
+    if kind.startswith(("nfet_", "pfet_")):
+        if len(nodes) != 4:
+            raise waves.MeasureError(f"{model} has {len(nodes)} nodes, not drain, gate, source and bulk")
+        drain, _, source, bulk = nodes
+        if kind.startswith("nfet_"):
+            return [("drain", bulk, drain), ("source", bulk, source)]
+        return [("drain", drain, bulk), ("source", source, bulk), ("well", "0", bulk)]
+    if kind.startswith("res_"):
+        if len(nodes) != 3:
+            raise waves.MeasureError(f"{model} has {len(nodes)} nodes, not two ends and a body")
+        return [("well", "0", nodes[2])]
+    if kind.startswith("cap_mim_"):
+        return []
+    raise waves.MeasureError(f"{model} has no known junctions")
+
+
+def junction_forward(plot, listed):
+    """(largest forward bias in volts, device, junction, time) over every junction.
+
+    A run in which every junction stays reversed or at zero gives 0.
+    """
+    time = plot["time"]
+    zero = np.zeros_like(time)
+
+    def voltage(node):
+        return zero if node == "0" else plot[f"v({node})"]
+
+    worst = (0.0, "", "", float(time[0]))
+    for name, model, nodes in listed:
+        for label, anode, cathode in junctions(model, nodes):
+            if anode == cathode:
+                continue
+            bias = voltage(anode) - voltage(cathode)
+            index = int(np.argmax(bias))
+            if bias[index] > worst[0]:
+                worst = (float(bias[index]), f"{name} ({model})", label, float(time[index]))
+    return worst
+
+
 def measure():
     found, top = subcircuits(read_netlist(waves.run_file("run.sp")))
     listed = list(devices(found, top))
     if not listed:
         raise waves.MeasureError("the deck holds no kit device")
-    value, name, pair = peak_stress(raw.read(waves.run_file("stress.raw")), listed)
+    plot = raw.read(waves.run_file("stress.raw"))
+    value, name, pair = peak_stress(plot, listed)
     print(f"worst device: {name}, terminals {pair[0]} and {pair[1]}, of {len(listed)} devices", file=sys.stderr)
-    return {"stress_v": value}
+    forward, where, junction, instant = junction_forward(plot, listed)
+    print(f"most forward junction: {where or 'none'} {junction}, at {instant * 1e9:.3f} ns", file=sys.stderr)
+    return {"stress_v": value, "junction_forward_v": forward}
 
 
 if __name__ == "__main__":
