@@ -14,9 +14,10 @@ xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  n
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
 * boost capacitor, top plate on tp
-* 170 fF: a boost ratio near 2.7 keeps the boosted gate under 1.88 V above vss at
-* 1.89 V and 0.55 V input, since the gate-bulk voltage counts as device stress
-xcbp    tp     bp          sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+* 200 fF: the boosted gate shares its charge with about 70 fF of gate and wiring,
+* so in plain track it stays under vdd (1.73 V at ff, 0 C, 1.89 V and 0.55 V in).
+* The top plate then never rises far above vdd, which the vdd wells below rely on.
+xcbp    tp     bp          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 
 * bottom plate to input in track, to vss in hold
 * 6/0.15 with the 4/0.15 series switch keeps settling within 0.15 ns of a single
@@ -25,34 +26,50 @@ xbip    bp     gp          bsp     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  n
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xbsp    bsp    ctb         inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xbgp    bp     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
+* 8/0.15 on the slow phib filter: holds the bottom plate while the boost charge
+* is shared onto the gate at the start of track, until xbip conducts. With 2/0.15
+* let go at the hold-down's speed the bottom plate swung to -0.40 V.
+xbgp    bp     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
++ as=1.45  ad=1.45  ps=11.45  pd=11.45
 
 * weak bottom-plate path in continuous track
 * xbsp is off in continuous track, so the bottom plate follows the input only
-* through about 29 kohm (near 6 ns with the boost capacitor). A 0.5 V input step
-* in 0.1 ns then lifts the gate by about 50 mV instead of 0.24 V. Leave continuous
-* track with a settled input, because xbsp closes any remaining difference at once
-* and that step reaches the gate through the boost capacitor.
-xrwp    bsp    inp    vss  sky130_fd_pr__res_high_po  w=0.35  l=30
+* through about 13 kohm (near 2.7 ns with the boost capacitor). Any difference left
+* when continuous track ends is closed by xbsp at once and reaches the gate
+* through the boost capacitor, so the path is kept fast enough to settle within
+* the ten or so nanoseconds that a start in continuous track can last.
+xrwp    bsp    inp    vss  sky130_fd_pr__res_high_po  w=0.35  l=12
 
-* top plate PMOS devices, n-well on tp
-* 8/0.15: gate rise near 0.2 ns
+* top-plate PMOS, n-well on tp
+* 8/0.15: gate rise near 0.2 ns. Only this device sits in the tp well, whose
+* diffusions are all at tp or below it.
 xtgp    gp     xp          tp      tp   sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
+
+* top-plate devices in an n-well at vdd
+* The top plate runs from about 1.2 V to vdd, so a p+ diffusion at vdd inside a
+* tp well would be forward-biased by up to 0.65 V. These devices share one vdd
+* well instead, where tp is at most a few tens of millivolts above vdd.
 * recharges the boost capacitor within 1 ns of hold
-xchp    vdd    gp          tp      tp   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
-* 4/0.15: continuous track holds the top plate at vdd against input steps
-xctp    vdd    ctb         tp      tp   sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
+xchp    vdd    gp          tp      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-* top-plate PMOS gate to top plate in hold
-xxup    xp     phi_local   tp      tp   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
-+ as=0.29  ad=0.29  ps=2.58   pd=2.58
-* 2/0.15: holds xp at tp while phi rises, so the edge coupled through xxup and
-* xxdp cannot lift xp past 1.95 V above gp
-xxcp    xp     gp          tp      tp   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
+* continuous track holds the top plate at vdd
+xctp    vdd    ctb         tp      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
+* 8/0.15: continuous track holds the gate at vdd directly. A 0.5 V input step in
+* 0.1 ns reaches the gate through the switch's own capacitance, and through xtgp
+* and xctp alone it lifted the gate 46 mV above vdd; with this clamp 22 mV.
+xcvp    vdd    ctb         gp      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
++ as=1.45  ad=1.45  ps=11.45  pd=11.45
+* 3/0.15 from vdd: xtgp goes off at the sampling edge at a rate that does not
+* depend on the signal. Pulled up from tp, its rate followed the input and the
+* SFDR fell to 52 dB.
+xxup    xp     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
++ as=0.65  ad=0.65  ps=5.37   pd=5.37
+* 4/0.15: ties xp to the top plate while the gate is low, so the phi edge coupled
+* through xxup and xxdp cannot lift xp far above vdd
+xxcp    xp     gp          tp      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
 
 * top-plate PMOS gate to vss in track
 * returned to vss rather than to the bottom plate, which swings below vss while the
@@ -66,6 +83,10 @@ xcgp    gp     vdd         dp      vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  n
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xhdp    dp     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
+* keeps the hold-down on until xp has turned xtgp on, so the gate never floats
+* at the start of track, whichever filter is the faster
+xhxp    dp     xp          vss     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
 
 * hold capacitor, four 250 fF units
 xh1p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
@@ -80,27 +101,29 @@ xh4p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
-xcbn    tn     bn          sky130_fd_pr__cap_mim_m3_1  w=9.07   l=9.07
+xcbn    tn     bn          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 
 xbin    bn     gn          bsn     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xbsn    bsn    ctb         inn     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xbgn    bn     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
+xbgn    bn     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
++ as=1.45  ad=1.45  ps=11.45  pd=11.45
 
-xrwn    bsn    inn    vss  sky130_fd_pr__res_high_po  w=0.35  l=30
+xrwn    bsn    inn    vss  sky130_fd_pr__res_high_po  w=0.35  l=12
 
 xtgn    gn     xn          tn      tn   sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
-xchn    vdd    gn          tn      tn   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
-xctn    vdd    ctb         tn      tn   sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
+xchn    vdd    gn          tn      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xxun    xn     phi_local   tn      tn   sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
-+ as=0.29  ad=0.29  ps=2.58   pd=2.58
-xxcn    xn     gn          tn      tn   sky130_fd_pr__pfet_01v8  w=2   l=0.15  nf=1
-+ as=0.58  ad=0.58  ps=4.58   pd=4.58
+xctn    vdd    ctb         tn      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
+xcvn    vdd    ctb         gn      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
++ as=1.45  ad=1.45  ps=11.45  pd=11.45
+xxun    xn     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
++ as=0.65  ad=0.65  ps=5.37   pd=5.37
+xxcn    xn     gn          tn      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
 
 xxdn    xn     phi_local   vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
@@ -109,6 +132,8 @@ xcgn    gn     vdd         dn      vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  n
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xhdn    dn     phib_local  vss     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  nf=2
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
+xhxn    dn     xn          vss     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
++ as=0.87  ad=0.87  ps=6.87   pd=6.87
 
 xh1n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 xh2n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
@@ -119,40 +144,53 @@ xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 * shared clock conditioning
 * ------------------------------------------------------------------------
 
-* slow release of the hold-downs
-* The hold-downs and bottom-plate pull-downs see phib through about 3.7 kohm, so
-* the gates are let go over some 0.1 ns. Released at the driver's full speed, the
-* channel charge of the hold-down pulled the still floating gate and dp 0.12 V
-* below vss, 2.01 V from vdd. The filter also keeps the overshoot of the phib
-* driver off these gates.
-xrpb    phib   phib_local  vdd  sky130_fd_pr__res_high_po  w=0.35  l=3
+* filtered phib for the hold-downs
+* About 5 kohm keeps the overshoot of the phib driver off the hold-down gates and
+* sets the sampling edge. The hold-down engages slightly before xp has turned
+* xtgp off, so the gate is already pulled down when the turn-off charge of xtgp
+* arrives. Engaged after xtgp was off, that charge lifted a gate left at vdd by
+* continuous track to 1.97 V.
+xrpb    phib   phib_local  phib  sky130_fd_pr__res_high_po  w=0.35  l=4
+
+* slow phib for the bottom-plate pull-downs
+* About 21 kohm lets the bottom plates go some 0.3 ns after the gates start to
+* rise, once xbip and xbin conduct.
+xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=20
 
 * filtered phi for the top-plate PMOS gate drivers
-* About 3.7 kohm takes the 80 mV overshoot of the phi driver down to 40 mV. This
-* filter carries a third of the gate load of the phib filter and must stay the
-* faster one, so that the top-plate PMOS is on before the hold-down lets go.
-xrph    phi    phi_local   vdd  sky130_fd_pr__res_high_po  w=0.35  l=3
+* About 7 kohm takes the 0.1 V overshoot of the phi driver down to 30 mV at
+* 1.89 V.
+xrph    phi    phi_local   phi   sky130_fd_pr__res_high_po  w=0.35  l=6
 
-* Both resistors are placed over the vdd n-well, so the clock overshoot does not
-* appear from resistor to substrate.
+* The clock filter resistors are placed over n-wells tied to their driven ends.
+* Over the vdd well the phi undershoot put 1.95 V between resistor and well, and
+* over the substrate the overshoot would do the same.
+
+* filtered ct
+* The ct driver bumps 55 mV above vdd just before each edge. About 60 kohm keeps
+* that off the inverter gates and slows both ctb edges.
+xrct    ct     ct_local    ct    sky130_fd_pr__res_high_po  w=0.35  l=60
 
 * continuous-track inverter, one for both sides
-* 1/0.15 pull-up: ctb rises slowly when continuous track ends, so the gate charge
-* of xbsp and xbsn does not kick the bottom plates
-xctu    ctb    ct          vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
+xctu    ctb    ct_local    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
 + as=0.29  ad=0.29  ps=2.58   pd=2.58
-xctd    ctb    ct          vss     vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  nf=1
+xctd    ctb    ct_local    vss     vss  sky130_fd_pr__nfet_01v8  w=1   l=0.15  nf=1
 + as=0.29  ad=0.29  ps=2.58   pd=2.58
+* 100 fF holds ctb against the gate swing coupled through xcvp and xcvn, and
+* slows its edges, so continuous track is entered and left gently. Entered at
+* the inverter's speed, the rising top plates lifted phi_local to 1.94 V; left
+* at that speed, the clamps' channel charge lifted the gates to 1.93 V.
+xccb    ctb    vss         sky130_fd_pr__cap_mim_m3_1  w=7   l=7
 
 * ------------------------------------------------------------------------
 * estimated wiring
 * ------------------------------------------------------------------------
 
-* the top-plate values include the n-well of the PMOS devices on tp
+* the top-plate values include the n-well of xtgp
 cwgp    gp          vss  8f
 cwgn    gn          vss  8f
-cwtp    tp          vss  15f
-cwtn    tn          vss  15f
+cwtp    tp          vss  12f
+cwtn    tn          vss  12f
 cwbp    bp          vss  5f
 cwbn    bn          vss  5f
 cwsp    bsp         vss  3f
@@ -167,7 +205,9 @@ cwph    phi         vss  20f
 cwpb    phib        vss  20f
 cwpl    phi_local   vss  4f
 cwbl    phib_local  vss  6f
+cwbs    phib_slow   vss  4f
 cwct    ct          vss  10f
 cwcb    ctb         vss  6f
+cwcl    ct_local    vss  2f
 
 .ends th_sampler
