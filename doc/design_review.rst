@@ -150,3 +150,47 @@ A second reading of the plan raised the two cases below.
        and test_n with a stated tester load and compares the reading with
        the sampled input.
      - Not built yet (th_ctrl and the testmode bench).
+
+3 Cases from the review of the first circuit
+============================================
+
+A review of the whole first circuit, with short simulations on the schematic,
+raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The top-plate PMOS is still on when the hold-down pulls the gate
+       down, so the top plate falls to 1.16 V on every sample and the p+
+       drains at vdd inside the top-plate well are forward-biased by up to
+       0.65 V. At the start of track the bottom plate swings to -0.40 V.
+     - high
+     - xchp and xctp sit in an n-well at vdd, so no diffusion at vdd is left
+       in the top-plate well. xp is pulled up from vdd and turns the
+       top-plate PMOS off within the hold-down's edge, which is timed by its
+       own phib filter. The hold-down engages slightly first, because the
+       reverse order let the PMOS turn-off charge lift a gate left at vdd by
+       continuous track to 1.97 V, so the top plate still falls by up to
+       0.30 V at tt before the PMOS is off. The bottom-plate pull-down is
+       8/0.15 on a slower phib filter and holds the bottom plate until xbip
+       conducts.
+     - ``junction_forward`` row at every corner (``measure/stress.py``);
+       pytest cases of known forward bias in both device types and both
+       orders, and of a missing node.
+   * - R3.2
+     - The stress row runs where the boost ratio is lowest. At
+       ss_000C_1v89 with res and cap high stress_v is 1.954 V, and the
+       boosted gate is 1.922 V in plain track.
+     - high
+     - Boost ratio lowered (1.826 V in plain track there), clock filter
+       resistors over wells tied to their driven ends, gate clamp to vdd in
+       continuous track, ct filtered and ctb slowed by 100 fF.
+     - ``device_stress_boost`` row at ss_100C_1v71_rhi, 0 C and 100 C at
+       1.89 V, beside ``device_stress`` at ff_000C_1v89_rlo.

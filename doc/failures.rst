@@ -13,8 +13,8 @@ specification is missed on the schematic today.
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
-Those decks are not kept in the project. The figures in section 1.4 and
-section 2 come from the project's benches in ``benches/``, run with
+Those decks are not kept in the project. The figures in sections 1.4 and 1.5
+and section 2 come from the project's benches in ``benches/``, run with
 ``signoff sim`` on the schematic.
 
 1 Design failures
@@ -160,6 +160,85 @@ Settling read from a track phase that never opened
    settling steps now come after four periods and the function, offset and
    droop benches wait as long.
 
+1.5 th_sampler after the first whole-circuit review
+---------------------------------------------------
+
+Each figure below is from the stress bench unless another bench is named, run
+on the schematic. "At 1.89 V" means ss_100C_1v71_rhi run at 0 C and 1.89 V.
+
+Top-plate well forward-biased in track
+   xchp and xctp had their n-well on the top plate and a p+ drain at vdd. The
+   top plate sits at the input plus the shared boost voltage, so at low input
+   it stays 0.45 V below vdd through the whole track phase, and it fell to
+   1.16 V at each sampling edge. junction_forward_v was 0.65 V at
+   tt_027C_1v80, 0.73 V at ff_000C_1v89_rlo and 0.65 V at 1.89 V. No boost
+   ratio can keep the top plate within 0.3 V of vdd at low input and under
+   1.92 V at high input, so both devices moved into an n-well at vdd, where
+   the top plate stays within 30 mV of the well. The figure fell to 0.29 V at
+   tt_027C_1v80.
+
+Bottom plate below vss at the start of track
+   The 2/0.15 bottom-plate pull-down let go with the hold-down, before the gate
+   had turned xbip on, and the boost charge shared onto the gate pulled the
+   floating bottom plate to -0.40 V at tt_027C_1v80 and -0.37 V at 1.89 V. The
+   pull-down is now 8/0.15 on its own 21 kohm phib filter and lets go about
+   0.3 ns later. The largest forward bias left in the five corners is
+   0.16 V, on the bottom plate in the first track phase after the operating
+   point at ss_000C_1v71_rlo.
+
+Clock filter resistor against its well
+   The phi and phib filter resistors were placed over the vdd n-well, and the
+   phi driver's undershoot put 1.954 V between resistor and well at 1.89 V.
+   Each well is now tied to the resistor's driven end.
+
+ct driver bump
+   The ct driver bumps 55 mV above vdd before each edge, which gave 1.946 V
+   from gate to source on the continuous-track inverter at 1.89 V. ct now
+   reaches the inverter through about 60 kohm.
+
+Input step in continuous track
+   The gate is held at vdd in continuous track, and a 0.5 V input step in
+   0.1 ns lifted it through the switch's own capacitance by 46 mV to 1.934 V
+   at 1.89 V, with the gate held through xtgp and xctp alone. A direct 8/0.15
+   clamp from vdd to the gate brings the peak to 1.911 V.
+
+Entering and leaving continuous track
+   With the clamp, the top plates rose so fast on entering continuous track
+   that they lifted phi_local to 1.953 V through the gate capacitance of xxup
+   at ff_000C_1v89_rlo, and on leaving it the clamps' channel charge lifted
+   the gates to 1.93 V. A slower inverter (1/1.5 pull-down, 1/0.3 pull-up) cut
+   the first but let the gate swing coupled through the clamps push ctb to
+   1.949 V. A 100 fF MIM capacitor on ctb with the original 1/0.15 inverter
+   slows both edges and holds ctb.
+
+Turn-off instant followed the signal
+   With the hold-down gated by xp and xp pulled up from the top plate, the
+   pull-up's drive and so the turn-off instant followed the input: the gate
+   fell 268 ps after phi at 0.55 V input and 474 ps at 0.05 V, in a short
+   sfdr run at tt_027C_1v80 with the internal nodes saved. The sfdr bench gave
+   51.75 dB at tt_027C_1v80. xp is now pulled up from vdd, and the hold-down
+   is timed by the phib filter alone, which gives 77.8 dB there.
+
+Turn-off charge of the top-plate PMOS
+   With xp pulled up from vdd and the hold-down gated by xp, xtgp went off
+   before the gate was pulled down, and its channel charge lifted the gate by
+   about 70 mV. After continuous track the gate is at vdd, so it reached
+   1.978 V at ff_000C_1v89_rlo. Gating both hold-down devices by xp left the
+   cascode node floating in track and gave 2.29 V, and gating only the upper
+   one still gave 2.01 V. The hold-down is timed by the phib filter again and
+   engages slightly before xp rises, and a 4/0.15 device gated by xp keeps it
+   on at the start of track until xtgp conducts, so the gate never floats.
+   The top plate is therefore still pulled down with the gate for a moment:
+   at 0.55 V input it falls from 1.70 V to 1.40 V at tt_027C_1v80 and from
+   1.82 V to 1.45 V at 1.89 V before xtgp is off, against 0.65 V before the
+   change. That charge comes back through xchp within the hold phase, and no
+   junction is forward-biased by it.
+
+xp above vdd at the start of track
+   The phi_local edge, coupled through xxup and xxdp, lifted xp to 1.935 V
+   while the gate was at vss. xxcp, kept at 4/0.15 in the vdd well, ties xp to
+   the recharged top plate in hold and brings it under 1.92 V.
+
 2 Attempts at missed rows
 =========================
 
@@ -203,3 +282,100 @@ The attempts are listed in the table below, in the order they were made.
 
 The last line is the design now in ``circuits/th_sampler.spice``, and the row
 is met with 8 mV of margin.
+
+2.2 device_stress with 30 mV of margin, and junction_forward
+------------------------------------------------------------
+
+The review of the first circuit asked for stress_v of 1.92 V or less wherever
+device_stress runs, including ss_100C_1v71_rhi at 0 C and 100 C with 1.89 V,
+and for junction_forward_v of 0.3 V or less. Each attempt below was run with
+the stress bench on the schematic. "tt" is tt_027C_1v80, "ff" is
+ff_000C_1v89_rlo and "ss, 0 C" is ss_100C_1v71_rhi at 0 C and 1.89 V.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 14 20
+
+   * - Change
+     - stress_v (V)
+     - junction_forward_v (V)
+     - Run
+   * - first circuit
+     - 1.852, 1.942, 1.954
+     - 0.649, 0.730, 0.650
+     - tt, ff, ss, 0 C
+   * - xchp and xctp in a vdd well, 152 fF boost capacitor, hold-down gated
+       by xp, 4/0.15 xxup, phib filter 12 um, filter wells on the driven
+       ends, ct filtered through 12 um
+     - 1.851, 1.984
+     - 0.288, 0.366
+     - tt, ss, 0 C
+   * - 160 fF, 8/0.15 bottom-plate pull-down on a 20 um phib filter, xctp
+       8/0.15, xchp and xxcp 4/0.15, xxup 3/0.15, ct filter 20 um,
+       continuous-track bottom-plate path 15 um
+     - 1.845, 1.936
+     - 0.121, 0.248
+     - tt, ss, 0 C
+   * - 170 fF, phi filter 5 um, xctp back to 4/0.15, 8/0.15 gate clamp in
+       continuous track
+     - 1.953, 1.945
+     - 0.105, 0.107
+     - ff, ss, 0 C
+   * - 200 fF, ct filter 60 um
+     - 1.942, 1.931
+     - 0.106, 0.108
+     - ff, ss, 0 C
+   * - continuous-track inverter pull-down 1/0.5
+     - 1.929
+     - 0.106
+     - ff
+   * - inverter pull-down 1/1.5, pull-up 1/0.3
+     - 1.949
+     - 0.105
+     - ff
+   * - xp pulled up from vdd, xxcp removed, 1/0.15 inverter with 100 fF on
+       ctb
+     - 1.978
+     - 0.088
+     - ff
+   * - both hold-down devices gated by xp, xtgp 6/0.15, phi filter 7 um
+     - 2.289
+     - 0.351
+     - ff
+   * - only the upper hold-down device gated by xp, xtgp 8/0.15
+     - 2.007
+     - 0.117
+     - ff
+   * - hold-down on a 3 um phib filter, bottom-plate pull-down on its own
+       20 um filter
+     - 1.941
+     - 0.122
+     - ff
+   * - 2/0.15 hold device gated by xp, phi filter 5 um
+     - 1.942
+     - 0.078
+     - ff
+   * - phi filter 10 um
+     - 1.948
+     - 0.212
+     - ff
+   * - phi filter 5 um, xxcp back at 4/0.15 in the vdd well
+     - 1.921, 1.937
+     - 0.114, 0.123
+     - ff, ss, 0 C
+   * - hold device 4/0.15, phi filter 6 um
+     - 1.921, 1.927
+     - 0.142, 0.170
+     - ff, ss, 0 C
+   * - phib filter 4 um
+     - 1.912, 1.920
+     - 0.112, 0.115
+     - ff, ss, 0 C
+   * - continuous-track bottom-plate path 12 um
+     - 1.919, 1.914
+     - 0.115, 0.098
+     - ss, 0 C; ss_100C_1v71_rhi at 100 C and 1.89 V
+
+The last line is the design now in ``circuits/th_sampler.spice``.
