@@ -36,8 +36,8 @@ xbgp    bp     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  n
 * xbsp is off in continuous track, so the bottom plate follows the input only
 * through about 13 kohm (near 2.7 ns with the boost capacitor). Any difference left
 * when continuous track ends is closed by xbsp at once and reaches the gate
-* through the boost capacitor, so the path is kept fast enough to settle within
-* the ten or so nanoseconds that a start in continuous track can last.
+* through the boost capacitor. The path settles within the 10 ns or so that
+* continuous track can last after a start from the operating point.
 xrwp    bsp    inp    vss  sky130_fd_pr__res_high_po  w=0.35  l=12
 
 * top-plate PMOS, n-well on tp
@@ -61,9 +61,8 @@ xctp    vdd    ctb         tp      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  n
 * and xctp alone it lifted the gate 46 mV above vdd; with this clamp 22 mV.
 xcvp    vdd    ctb         gp      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
-* 3/0.15 from vdd: xtgp goes off at the sampling edge at a rate that does not
-* depend on the signal. Pulled up from tp, its rate followed the input and the
-* SFDR fell to 52 dB.
+* 3/0.15 from vdd: xp rises at the sampling edge at a rate that does not depend
+* on the signal. Pulled up from tp, it took 0.2 to 0.4 ns depending on the input.
 xxup    xp     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
 + as=0.65  ad=0.65  ps=5.37   pd=5.37
 * 4/0.15: ties xp to the top plate while the gate is low, so the phi edge coupled

@@ -9,7 +9,9 @@ cunning_hold failures
 
 Each failure met while designing is kept here with its cause and its fix.
 Section 2 records every attempt at a row that was missed. No row of the
-specification is missed on the schematic today.
+specification was missed on the schematic in the last whole run. The sampler
+repair of section 1.5 has since been run through the stress, sfdr, settle and
+function benches only.
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
@@ -378,4 +380,9 @@ The attempts are listed in the table below, in the order they were made.
      - 0.115, 0.098
      - ss, 0 C; ss_100C_1v71_rhi at 100 C and 1.89 V
 
-The last line is the design now in ``circuits/th_sampler.spice``.
+The last line is the design now in ``circuits/th_sampler.spice``. With it the
+stress bench gave stress_v of 1.739 to 1.912 V and junction_forward_v of 0.098
+to 0.164 V at the five corners, and 1.919 V and 1.914 V at ss_100C_1v71_rhi at
+0 C and 100 C with 1.89 V. The same sweep at ss_000C_1v71_rlo, which no row
+asks for, gave 1.926 V at 0 C: the low resistor filters less of the phi
+driver's overshoot on phi_local.
