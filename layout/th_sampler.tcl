@@ -16,36 +16,50 @@
 #   stem  model  w     l     nf  left        gate        right       tie
 set devices {
     bs    nfet   4     0.15  2   bs          ctb         in          -
-    bg    nfet   2     0.15  1   b           phib_local  vss         -
+    bg    nfet   8     0.15  4   b           phib_slow   vss         -
     hd    nfet   6     0.15  2   vss         phib_local  d           -
+    hx    nfet   4     0.15  2   d           x           vss         -
     bi    nfet   6     0.15  2   b           g           bs          -
     sw    nfet   16    0.15  8   in          g           hold        -
     cg    nfet   6     0.15  2   d           vdd         g           -
     tg    pfet   8     0.15  4   t           x           g           t
-    xc    pfet   2     0.15  1   x           g           t           t
-    ch    pfet   2     0.15  1   vdd         g           t           t
-    xu    pfet   1     0.15  1   x           phi_local   t           t
-    ct    pfet   4     0.15  2   t           ctb         vdd         t
+    xc    pfet   4     0.15  2   x           g           t           vdd
+    ch    pfet   4     0.15  2   vdd         g           t           vdd
+    cv    pfet   8     0.15  4   vdd         ctb         g           vdd
+    xu    pfet   3     0.15  2   x           phi_local   vdd         vdd
+    ct    pfet   4     0.15  2   t           ctb         vdd         vdd
     xd    nfet   2     0.15  1   x           phi_local   vss         -
 }
 
 # shared inverter on the centre line, not mirrored (pull-down in the row, pull-up above the channel)
 #   name  model  w     l     nf  left        gate        right       tie
-set inverter_down {xctd  nfet   1     0.15  1   ctb         ct          vss         -}
-set inverter_up   {xctu  pfet   1     0.15  1   ctb         ct          vdd         vdd}
+set inverter_down {xctd  nfet   1     0.15  1   ctb         ct_local    vss         -}
+set inverter_up   {xctu  pfet   1     0.15  1   ctb         ct_local    vdd         vdd}
 
 # boost capacitor and bottom-plate resistor of each side (distance from the centre line)
-set boost_w        9.07
-set boost_l        9.07
-set boost_place    13.0
+set boost_w        9.84
+set boost_l        9.84
+set boost_place    23.0
 set weak_w         0.35
-set weak_l         30
-set weak_place     38.5
+set weak_l         12
+set weak_place     55.0
 
-# clock filters over the vdd n-well (phi side at -x, phib side at +x)
+# Shared filters, each over its own n-well tied to the driven end. Upright
+# ones stand beside the inverter pull-up, flat ones lie above the boost
+# capacitors.
+#   name  l     x       lie      driven  filtered
+set filters {
+    xrph  6     -4.0    upright  phi     phi_local
+    xrpb  4     4.0     upright  phib    phib_local
+    xrct  60    0.0     flat     ct      ct_local
+    xrbs  20    48.0    flat     phib    phib_slow
+}
 set filter_w       0.35
-set filter_l       3
-set filter_place   4.0
+
+# ctb hold capacitor, on the positive side's free corner
+set ctb_w          7
+set ctb_l          7
+set ctb_place      -40.0
 
 # hold capacitor units, ABBA over BAAB (A = positive side)
 set hold_w         11.03
@@ -62,7 +76,7 @@ set ring_gap       2.4
 set rail_y         17.0
 set track_pitch    0.8
 set track_width    0.4
-set tracks {vss d x g t b bs in vdd ctb phi_local phib_local ct phi phib}
+set tracks {vss d x g t b bs in vdd ctb ct_local phi_local phib_local phib_slow ct phi phib}
 
 set side_nets {hold d x g t b bs in}
 
@@ -384,41 +398,33 @@ proc track_of {net} {
 # upper devices
 # ------------------------------------------------------------------------
 
-# shared inverter pull-up between the clock filters
+# shared inverter pull-up between the phi and phib filters
 lassign $inverter_up name model w l nf left gate right tie
 lassign [ring_of $model $w $l $nf] ring_x ring_y
 mos $name $model $w $l $nf 0 [expr {$upper_y + $ring_y}] 1 $left $gate $right $tie bottom
 
-# clock filters, phi to phi_local at -x and phib to phib_local at +x
-foreach name {xrph xrpb} sign {-1 1} ends {{phi phi_local} {phib phib_local}} {
-    generate sky130_fd_pr__res_high_po_0p35 $name w $filter_w l $filter_l n_guard 1
-    lassign [ring $name] ring_x ring_y
-    set x [expr {$sign * $filter_place}]
-    set y [expr {$upper_y + $ring_y}]
-    place $name $x $y
-    set end [expr {$filter_l / 2.0 + 1.0}]
-    via via1 $x [expr {$y - $end}]
-    exit_to [lindex $ends 1] $x [expr {$y - $end}]
-    set jog [expr {$x + $sign * ($ring_x + 0.7)}]
-    via via1 $x [expr {$y + $end}]
-    rect m2 $x [expr {$y + $end - 0.13}] $jog [expr {$y + $end + 0.13}]
-    exit_to [lindex $ends 0] $jog [expr {$y + $end}]
-    set tie_x [expr {$x - $sign * $ring_x}]
-    via mcon $tie_x [expr {$y + $ring_y}]
-    via via1 $tie_x [expr {$y + $ring_y}]
-    exit_to vdd $tie_x [expr {$y + $ring_y}]
+# MIM with both plates brought down to exits on m2 just below it, so that a
+# drop moved to a free column still reaches them
+proc mim {name w l x y flip top bottom top_x} {
+    generate sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    place $name $x $y $flip
+    set via_y [expr {$y - $l / 2.0 - 1.7}]
+    rect m4 [expr {$top_x - 0.5}] $via_y [expr {$top_x + 0.5}] [expr {$y - $l / 2.0 + 1.0}]
+    via via3 $top_x $via_y
+    via via2 $top_x $via_y
+    exit_to $top $top_x $via_y
+    set bottom_x [expr {$x + $flip * 1.5}]
+    rect m3 [expr {$bottom_x - 0.15}] $via_y [expr {$bottom_x + 0.15}] [expr {$y - $l / 2.0 - 0.1}]
+    via via2 $bottom_x $via_y
+    exit_to $bottom $bottom_x $via_y
 }
 
 # boost capacitor and weak bottom-plate path of each side
 foreach side {p n} sign {-1 1} {
     set flip [expr {-$sign}]
 
-    set name xcb$side
-    generate sky130_fd_pr__cap_mim_m3_1 $name w $boost_w l $boost_l
-    set plate_y [expr {$boost_l / 2.0 + 0.2}]
     set x [expr {$sign * $boost_place}]
-    set y [expr {$upper_y + 2.0 + $plate_y}]
-    place $name $x $y $flip
+    set y [expr {$upper_y + 2.0 + $boost_l / 2.0 + 0.2}]
     # top plate down the column of a row exit on the same net where one lies under the plate
     set top_x [expr {$x + $flip * -2.5}]
     foreach entry $exits {
@@ -429,13 +435,7 @@ foreach side {p n} sign {-1 1} {
             set top_x $exit_x
         }
     }
-    set via_y [expr {$y - $boost_l / 2.0 - 1.7}]
-    rect m4 [expr {$top_x - 0.5}] $via_y [expr {$top_x + 0.5}] [expr {$y - $boost_l / 2.0 + 1.0}]
-    via via3 $top_x $via_y
-    exit_to t$side $top_x $via_y
-    set bottom_x [expr {$x + $flip * 1.5}]
-    rect m3 [expr {$bottom_x - 0.15}] $via_y [expr {$bottom_x + 0.15}] [expr {$y - $plate_y + 0.1}]
-    exit_to b$side $bottom_x $via_y
+    mim xcb$side $boost_w $boost_l $x $y $flip t$side b$side $top_x
 
     set name xrw$side
     generate sky130_fd_pr__res_high_po_0p35 $name w $weak_w l $weak_l
@@ -448,6 +448,45 @@ foreach side {p n} sign {-1 1} {
         via via1 [expr {$x + $flip * $u}] $y
         exit_to $net [expr {$x + $flip * $u}] $y
     }
+}
+
+# ctb capacitor, bottom plate on vss
+set y [expr {$upper_y + 2.0 + $ctb_l / 2.0 + 0.2}]
+mim xccb $ctb_w $ctb_l $ctb_place $y 1 ctb vss [expr {$ctb_place - 2.5}]
+
+# shared filters
+set flat_y [expr {$upper_y + 2.0 + $boost_l + 0.4 + 1.5}]
+foreach {name l x lie driven filtered} $filters {
+    generate sky130_fd_pr__res_high_po_0p35 $name w $filter_w l $l n_guard 1
+    lassign [ring $name] ring_x ring_y
+    set end [expr {$l / 2.0 + 1.0}]
+    if {$lie eq "upright"} {
+        # filtered end down, driven end up and out on an m2 jog, tie at the inner top corner
+        set sign [expr {$x < 0 ? -1 : 1}]
+        set y [expr {$upper_y + $ring_y}]
+        place $name $x $y
+        via via1 $x [expr {$y - $end}]
+        exit_to $filtered $x [expr {$y - $end}]
+        set jog [expr {$x + $sign * ($ring_x + 0.7)}]
+        via via1 $x [expr {$y + $end}]
+        rect m2 $x [expr {$y + $end - 0.13}] $jog [expr {$y + $end + 0.13}]
+        exit_to $driven $jog [expr {$y + $end}]
+        set tie_x [expr {$x - $sign * $ring_x}]
+        set tie_y [expr {$y + $ring_y}]
+    } else {
+        # filtered end left, driven end right with the tie on the ring below it
+        set y [expr {$flat_y + $ring_x}]
+        place $name $x $y 1 1
+        via via1 [expr {$x - $end}] $y
+        exit_to $filtered [expr {$x - $end}] $y
+        via via1 [expr {$x + $end}] $y
+        set tie_x [expr {$x + $end}]
+        set tie_y [expr {$y - $ring_x}]
+        rect m2 [expr {$tie_x - 0.13}] $tie_y [expr {$tie_x + 0.13}] $y
+    }
+    via mcon $tie_x $tie_y
+    via via1 $tie_x $tie_y
+    exit_to $driven $tie_x $tie_y
 }
 
 # ------------------------------------------------------------------------
