@@ -22,12 +22,12 @@ set devices {
     bi    nfet   6     0.15  2   b           g           bs          -
     sw    nfet   16    0.15  8   in          g           hold        -
     cg    nfet   6     0.15  2   d           vdd         g           -
+    cv    pfet   8     0.15  4   vdd         ctb         g           vdd
     tg    pfet   8     0.15  4   t           x           g           t
     xc    pfet   4     0.15  2   x           g           t           vdd
     ch    pfet   4     0.15  2   vdd         g           t           vdd
-    cv    pfet   8     0.15  4   vdd         ctb         g           vdd
-    xu    pfet   3     0.15  2   x           phi_local   vdd         vdd
     ct    pfet   4     0.15  2   t           ctb         vdd         vdd
+    xu    pfet   3     0.15  2   x           phi_local   vdd         vdd
     xd    nfet   2     0.15  1   x           phi_local   vss         -
 }
 
@@ -76,7 +76,7 @@ set ring_gap       2.4
 set rail_y         17.0
 set track_pitch    0.8
 set track_width    0.4
-set tracks {vss d x g t b bs in vdd ctb ct_local phi_local phib_local phib_slow ct phi phib}
+set tracks {in g t b bs vss x d vdd ctb ct_local phi_local phib_local phib_slow ct phi phib}
 
 set side_nets {hold d x g t b bs in}
 
