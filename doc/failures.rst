@@ -267,6 +267,37 @@ Device stress closer to its limit on the extracted core
    shows. The row is met with 2 mV of margin, and the next sizing of the
    bootstrap should count this capacitance.
 
+ctb capacitor's bottom plate left open
+   In the first layout of the repaired netlist, the bottom-plate drop of the
+   ctb capacitor clashed with a row exit and was moved 1.1 um to a free
+   column on an m2 jog. The plate's exit was on m3 alone, so the jog met
+   nothing, and LVS found vss short of one MIM bottom plate. Every MIM exit
+   now carries a via to m2.
+
+ct filter drops beside the boost capacitors
+   The 60 um ct filter, laid flat above the boost capacitors, drops from its
+   ends at 31 um from the centre line. With the boost capacitors centred at
+   24 um these drops stood 1.0 um from a bottom plate (the KLayout deck asks
+   for 1.2 um) and 1.27 um from the MIM (Magic asks for 1.34 um). The boost
+   capacitors now sit at 23 um.
+
+Switch on-resistance over its row on the extracted core
+   The repaired netlist boosts the gate less, and on the extracted core the
+   wiring of gp and tp lowers the boost further. The ron bench at
+   ss_000C_1v71_rlo gave 221.8 ohm on the first layout of the repaired
+   netlist (extracted), against 139.2 ohm on the schematic. A hand run of
+   that deck with the extracted capacitors on gp, tp and bp taken out left
+   the gate at 1.676 V at the end of track, against 1.581 V with them and
+   1.680 V on the schematic, so the wiring is the whole cause. The first
+   layout had the continuous-track pull-up of each top plate 24 um from the
+   top-plate PMOS, and the gate track beside xp. With the top-plate devices
+   side by side under the boost capacitor, and the gate track between the
+   input and top-plate tracks, the same bench gave 206.6 ohm (extracted,
+   ss_000C_1v71_rlo) and 188.7 ohm at ss_100C_1v71_rhi, both above the
+   row's 180 ohm. About 27 fF of gate and top-plate wiring still goes to
+   nodes that stay still in track. The row needs a larger boost capacitor
+   in the netlist (see section 2.2).
+
 2 Attempts at missed rows
 =========================
 

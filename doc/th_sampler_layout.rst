@@ -18,8 +18,8 @@ th_sampler in every bench of ``signoff/cunning_hold.toml``.
 
 The two sides mirror each other about the vertical centre line, the positive
 side on the left. The shared continuous-track inverter sits on the centre
-line, with the phi and phib filters on either side of it. From the bottom,
-the core holds the regions below.
+line, with the phi and phib filters on either side of its pull-up. From the
+bottom, the core holds the regions below.
 
 .. list-table::
    :header-rows: 1
@@ -31,34 +31,64 @@ the core holds the regions below.
      - eight 250 fF cap_mim_m3_1 units on one m3 bottom plate (vss), with
        their buses above and below
    * - transistor row
-     - the 24 switch-side transistors and the inverter pull-down, their guard
+     - the 28 switch-side transistors and the inverter pull-down, their guard
        rings on one m1 vss rail
    * - channel
-     - one m2 track a net, 15 tracks; every device terminal reaches its
+     - one m2 track a net, 17 tracks; every device terminal reaches its
        track on an m3 drop
    * - upper row
-     - both boost capacitors, both 29 kohm bottom-plate resistors (laid
-       flat), the two clock filters and the inverter pull-up
+     - both boost capacitors, both 13 kohm bottom-plate resistors (laid
+       flat), the phi and phib filters (upright), the ctb capacitor on the
+       positive side and the inverter pull-up
+   * - top row
+     - the ct filter across the centre and the slow phib filter on the
+       negative side, both laid flat above the boost capacitors
 
 The devices on the switch gate (gp) and on the top plate (tp) are placed
 together in the transistor row under their boost capacitor, so that these
 two nets stay short. Their extracted wiring sets the boost ratio, since the
-boost charge is shared with it.
+boost charge is shared with it. For the same reason the gate track lies
+between the input and top-plate tracks, and the top-plate track beside the
+bottom-plate track, whose coupling adds to the boost capacitor. Both of
+those neighbours move with the input, unlike a supply or a clock.
 
-Every device keeps the guard ring that the generator draws. The rings of the
-n-channel devices and of the two 29 kohm resistors are p-taps, and vss is the
-only substrate tie. Each top-plate p-channel device sits in its own n-well,
-and its n-tap ring is tied to that side's top plate (tp or tn) at one corner.
-The clock filters and the inverter pull-up each have their own n-well tied to
-vdd. Every well therefore has its tap inside the cell.
+The transistor row, from the outer edge to the centre line, is given in the
+table below. Each device sits in the guard ring that the generator draws.
 
-All device sizes and positions come from one table at the top of the script.
+========  =====================================  ==========================
+Device    Connections (drain, gate, source)      Well or ring
+========  =====================================  ==========================
+xbs       bs, ctb, in                            p-tap on vss
+xbg       b, phib_slow, vss                      p-tap on vss
+xhd       d, phib_local, vss                     p-tap on vss
+xhx       d, x, vss                              p-tap on vss
+xbi       b, g, bs                               p-tap on vss
+xsw       hold, g, in                            p-tap on vss
+xcg       g, vdd, d                              p-tap on vss
+xcv       vdd, ctb, g                            n-well on vdd
+xtg       g, x, t                                n-well on t
+xxc       x, g, t                                n-well on vdd
+xch       vdd, g, t                              n-well on vdd
+xct       vdd, ctb, t                            n-well on vdd
+xxu       x, phi_local, vdd                      n-well on vdd
+xxd       x, phi_local, vss                      p-tap on vss
+========  =====================================  ==========================
+
+The rings of the n-channel devices and of the two bottom-plate resistors are
+p-taps, and vss is the only substrate tie. The top-plate PMOS xtg sits alone
+in an n-well tied to its side's top plate (tp or tn). Every other p-channel
+device has its own n-well tied to vdd, because the top plate falls to about
+1.2 V and a p+ diffusion at vdd in a top-plate well would be forward-biased.
+Each filter resistor lies over its own n-well, whose n-tap ring is tied to
+the resistor's driven end (phi, phib or ct). Every well therefore has its tap
+inside the cell.
+
+All device sizes and positions come from tables at the top of the script.
 The transistor row is placed in table order from the outer edge to the
 centre line, and each connection from above the channel finds its own free
-column, so a resized or added device is one edit of that table. A trial edit
-(the switch at 20/0.15 in ten fingers, the continuous-track pull-up at 6/0.15
-in three, and one added transistor) built without errors, passed DRC and
-matched the netlist edited alike.
+column, so a resized or added device is one edit of a table. A MIM's plate
+exits carry a via to m2, so that a drop moved to a free column still
+reaches them.
 
 2 Hold capacitor array
 ======================
@@ -98,7 +128,7 @@ vss       m1      vss rail under the transistor row
 inp, inn  m2      input tracks of the channel
 phi       m2      phi track, at the phi filter
 phib      m2      phib track, at the phib filter
-ct        m2      ct track, between the inverter's two devices
+ct        m2      ct track, at the ct filter's driven end
 hold_p    m4      column at the array's left edge
 hold_n    m4      column at the array's right edge
 ========  ======  =============================================
@@ -106,32 +136,38 @@ hold_n    m4      column at the array's right edge
 4 Area and wiring
 =================
 
-The bounding box is 117.06 um by 62.26 um, 7288 um2. The width is set by the
-transistor row.
+The bounding box is 143.06 um by 68.48 um, 9797 um2. The width is set by the
+transistor row, and the top row adds about 4 um of height.
 
-The extracted wiring totals 366 fF (the pex figure th_sampler.wiring_fF),
-against the 244 fF of estimated wire loads that the schematic used to carry.
-The nets that matter most are given in the table below, each net's total with
-every neighbour counted.
+The extracted wiring totals 501 fF (the pex figure th_sampler.wiring_fF of
+``signoff run signoff/th_sampler.toml``). The nets that matter most are given
+in the table below, each net's total with every neighbour counted, from the
+same extraction.
 
-==================  ===============  ===============
-Net                 Extracted (fF)   Estimate (fF)
-==================  ===============  ===============
-hold_p, hold_n      69.4, 70.0       40
-tp, tn              37.7, 37.8       15
-gp, gn              18.6, 18.6       8
-bp, bn              23.6, 23.6       5
-inp, inn            14.1, 14.2       15
-==================  ===============  ===============
+==================  ===============  ==========================================
+Net                 Extracted (fF)   Largest parts (fF)
+==================  ===============  ==========================================
+hold_p, hold_n      71.0, 71.3       62.5 to vss
+tp, tn              27.6, 27.7       10.2 to bp, 5.3 to vss, 3.9 to vdd
+gp, gn              21.5, 21.4       5.3 to vss, 5.0 to vdd, 3.8 to tp
+bp, bn              28.1, 28.1       10.2 to tp, 9.4 to vss
+inp, inn            12.1, 12.2       3.7 to vss, 3.0 to hold
+ctb                 45.3             17.4 to vss, 13.2 to vdd
+phib_local          23.7             8.6 to phib_slow, 7.7 to vss
+phib_slow           26.0             10.6 to vss, 8.6 to phib_local
+==================  ===============  ==========================================
 
 Much of this is not wiring. A generated MIM extracted alone gives a
-capacitance between its own plates beside the device: 11.4 fF for an
-11.03 um unit and 7.9 fF for the 9.07 um boost capacitor. That accounts for
-46 fF of each hold node's total and for most of the 9.5 fF between tp and bp.
-The kit's MIM model already carries a perimeter term (0.19 fF/um), so this
-fringe may be counted twice. The figures here keep it, because it is in the
-netlist that the sign-off simulates. Between tp and bp it acts as a larger
-boost capacitor.
+capacitance between its own plates beside the device (11.4 fF for an
+11.03 um unit), which accounts for 46 fF of each hold node's total and for
+most of the capacitance between tp and bp. The kit's MIM model already
+carries a perimeter term (0.19 fF/um), so this fringe may be counted twice.
+The figures here keep it, because it is in the netlist that the sign-off
+simulates. Between tp and bp it acts as a larger boost capacitor.
+
+The boost charge is shared with about 27 fF of gate and top-plate wiring to
+nodes that stay still in track (vss, vdd, xp, dp, ctb), 13.8 fF of it on gp
+and 13.1 fF on tp.
 
 5 Checks and figures
 ====================

@@ -76,7 +76,7 @@ set ring_gap       2.4
 set rail_y         17.0
 set track_pitch    0.8
 set track_width    0.4
-set tracks {in g t b bs vss x d vdd ctb ct_local phi_local phib_local phib_slow ct phi phib}
+set tracks {in g t b bs x d vss ct_local vdd ctb phi_local phib_local phib_slow phib ct phi}
 
 set side_nets {hold d x g t b bs in}
 
