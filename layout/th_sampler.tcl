@@ -76,6 +76,12 @@ set ring_gap       2.4
 set rail_y         17.0
 set track_pitch    0.8
 set track_width    0.4
+# Track order matters. The gate track lies between tracks that follow the
+# input, and the top-plate track beside the bottom plate's, so the boost
+# charge is shared with little else. ct_local is held only through 60 kohm
+# and lies between the supplies, since a clock track beside it lifted it
+# above vdd. phib_slow lies between phib_local and phib, which fall with it,
+# because its own load delays the release of the bottom plates.
 set tracks {in g t b bs x d vss ct_local vdd ctb phi_local phib_local phib_slow phib ct phi}
 
 set side_nets {hold d x g t b bs in}
