@@ -9,7 +9,8 @@ cunning_hold failures
 
 Each failure met while designing is kept here with its cause and its fix.
 Section 2 records every attempt at a row that was missed. No row of the
-specification is missed on the schematic today.
+specification is missed on the schematic today. The switch_ron row of the
+drawn th_sampler core is missed on its extracted netlist (section 2.2).
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
@@ -281,22 +282,41 @@ ct filter drops beside the boost capacitors
    for 1.2 um) and 1.27 um from the MIM (Magic asks for 1.34 um). The boost
    capacitors now sit at 23 um.
 
+ct_local lifted by the phi_local track
+   The first channel order put the ct_local track beside phi_local. The
+   stress bench at ss_100C_1v71_rhi with temp=0 and vdd=1.89 gave 1.974 V
+   (extracted), between vss and the gate of xctd. At the first phi edge in
+   continuous track, phi_local rose and lifted ct_local, which is held only
+   through 60 kohm, from 1.89 V to 1.97 V. The ct_local track now lies
+   between the vss and vdd tracks, and its coupling to phi_local fell from
+   0.98 fF to 0.22 fF in the extraction.
+
 Switch on-resistance over its row on the extracted core
-   The repaired netlist boosts the gate less, and on the extracted core the
-   wiring of gp and tp lowers the boost further. The ron bench at
-   ss_000C_1v71_rlo gave 221.8 ohm on the first layout of the repaired
-   netlist (extracted), against 139.2 ohm on the schematic. A hand run of
-   that deck with the extracted capacitors on gp, tp and bp taken out left
-   the gate at 1.676 V at the end of track, against 1.581 V with them and
-   1.680 V on the schematic, so the wiring is the whole cause. The first
-   layout had the continuous-track pull-up of each top plate 24 um from the
-   top-plate PMOS, and the gate track beside xp. With the top-plate devices
-   side by side under the boost capacitor, and the gate track between the
-   input and top-plate tracks, the same bench gave 206.6 ohm (extracted,
-   ss_000C_1v71_rlo) and 188.7 ohm at ss_100C_1v71_rhi, both above the
-   row's 180 ohm. About 27 fF of gate and top-plate wiring still goes to
-   nodes that stay still in track. The row needs a larger boost capacitor
-   in the netlist (see section 2.2).
+   The ron bench at ss_000C_1v71_rlo gave 221.8 ohm on the first layout of
+   the repaired netlist (extracted), against 139.2 ohm on the schematic.
+   Hand runs of that deck in ngspice, on the extracted netlist with some of
+   its capacitors taken out, separate the causes. Without those on gp, tp
+   and bp, the gate stood at 1.676 V at the end of track, against 1.581 V
+   with them and 1.680 V on the schematic. The boost charge is shared with
+   about 27 fF of gate and top-plate wiring to nodes that stay still in
+   track, and the repaired netlist has less boost to spare than the first.
+   Placing the continuous-track pull-up of each top plate beside the other
+   top-plate devices (it stood 24 um away), and the gate track between the
+   input and top-plate tracks, gave 206.6 ohm (same bench and corner,
+   extracted). Moving ct_local off phi_local (above) also took phib_slow
+   away from phib_local, and the figure rose to 282.4 ohm. The extracted
+   wiring of phib_slow (about 28 fF, most of it the 126 um track across
+   both sides) delays the release of the bottom plates. While a bottom
+   plate is still held, part of the boost charge is lost, and the gate
+   ended 40 mV lower. With phib_slow between the phib_local and phib
+   tracks, which fall with it, the bench gave 198.5 ohm at
+   ss_000C_1v71_rlo and 184.2 ohm at ss_100C_1v71_rhi (extracted), both
+   above the row's 180 ohm. A hand run of the ss_000C_1v71_rlo deck on that
+   extraction without the capacitors on phib_slow gave 151.0 ohm. Placing
+   xbg beside xbi shortened the phib_slow track to 98 um but also its
+   coupling to phib_local and phib, and gave 200.1 ohm, so it was not kept.
+   The row is missed on the extracted core, and the repair belongs in the
+   netlist (section 2.2).
 
 2 Attempts at missed rows
 =========================
@@ -341,3 +361,37 @@ The attempts are listed in the table below, in the order they were made.
 
 The last line is the design now in ``circuits/th_sampler.spice``, and the row
 is met with 8 mV of margin.
+
+2.2 switch_ron on the extracted core
+------------------------------------
+
+The row of ``signoff/th_sampler.toml`` was missed by the first layout of
+the repaired netlist. Each attempt below was run with the ron bench at
+ss_000C_1v71_rlo on the extracted core, and the figure is the worst
+on-resistance it printed. The schematic gives 139.2 ohm at that corner.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 20
+
+   * - Change
+     - Ron (ohm)
+   * - first layout of the repaired netlist
+     - 221.8
+   * - top-plate devices side by side, gate track between the input and top-plate tracks
+     - 206.6
+   * - ct_local between the supply tracks, phib_slow beside vss
+     - 282.4
+   * - phib_slow between phib_local and phib
+     - 198.5
+   * - xbg beside xbi, shorter phib_slow track
+     - 200.1
+
+The fourth line is the layout now in ``layout/th_sampler.tcl``. The row
+stays missed at ss_000C_1v71_rlo and ss_100C_1v71_rhi. The layout holds no
+further large saving on gp, tp or phib_slow, so the repair needs a netlist
+change that counts the extracted wiring: a shorter xrbs, so that the
+bottom plates are released as early as on the schematic, or a larger boost
+capacitor, checked against device_stress_boost. Neither was simulated here.
