@@ -153,9 +153,12 @@ xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 xrpb    phib   phib_local  phib  sky130_fd_pr__res_high_po  w=0.35  l=4
 
 * slow phib for the bottom-plate pull-downs
-* About 21 kohm lets the bottom plates go some 0.3 ns after the gates start to
-* rise, once xbip and xbin conduct.
-xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=20
+* About 12 kohm lets the bottom plates go once xbip and xbin conduct, as the
+* gates start to rise. The drawn phib_slow track adds about 28 fF, so the
+* 21 kohm of the schematic released them too late on the extracted core and
+* lost part of the boost charge (failure notes, switch_ron on the extracted
+* core).
+xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=12
 
 * filtered phi for the top-plate PMOS gate drivers
 * About 7 kohm takes the 0.1 V overshoot of the phi driver down to 30 mV at
