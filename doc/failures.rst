@@ -8,9 +8,10 @@ cunning_hold failures
 =======================
 
 Each failure met while designing is kept here with its cause and its fix.
-Section 2 records every attempt at a row that was missed. No row of the
-specification is missed on the schematic today. The switch_ron row of the
-drawn th_sampler core is missed on its extracted netlist (section 2.2).
+Section 2 records every attempt at a row that was missed. No row is missed
+today at the bench runs named here, on the schematic or on the extracted
+core. The 30 mV of stress margin that the review of the first circuit asked
+for is missed on the extracted core (section 2.4).
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
@@ -291,6 +292,23 @@ ct_local lifted by the phi_local track
    between the vss and vdd tracks, and its coupling to phi_local fell from
    0.98 fF to 0.22 fF in the extraction.
 
+Device stress above its design target as continuous track ends
+   On the layout with xrbs at l = 20 um, the stress bench at
+   ss_100C_1v71_rhi with temp=0 and vdd=1.89 gave 1.927 V on the extracted
+   core, between the top plate tn and the gate xn
+   of xtgn. The row allows 1.95 V, against a design target of 1.92 V. With
+   inn at 0.55 V, ctb rises over about 2 ns as continuous track ends, and
+   xcvn and xctn let go of gn and tn at 1.897 V. The rising ctb lifts bsn
+   and bn by 18 mV above inn, and the boost capacitor passes that step to
+   tn and gn, which reach 1.915 V. At the following hold edge xn dips to
+   -17 mV while tn is still at 1.91 V. In the extraction bsn couples to ctb
+   by 1.08 fF and xn to dn by 2.25 fF, and the MIM's fringe adds 10.3 fF
+   between tn and bn, which passes more of the bn step to tn. Moving the
+   top-plate track away from the bottom-plate track would lower the peak
+   but raise the switch on-resistance, which then missed its row, so the
+   layout was left as it is. Section 2.4 has the figures after xrbs was
+   shortened.
+
 Switch on-resistance over its row on the extracted core
    The ron bench at ss_000C_1v71_rlo gave 221.8 ohm on the first layout of
    the repaired netlist (extracted), against 139.2 ohm on the schematic.
@@ -316,7 +334,7 @@ Switch on-resistance over its row on the extracted core
    xbg beside xbi shortened the phib_slow track to 98 um but also its
    coupling to phib_local and phib, and gave 200.1 ohm, so it was not kept.
    The row is missed on the extracted core, and the repair belongs in the
-   netlist (section 2.2).
+   netlist (section 2.3).
 
 2 Attempts at missed rows
 =========================
@@ -362,7 +380,7 @@ The attempts are listed in the table below, in the order they were made.
 The last line is the design now in ``circuits/th_sampler.spice``, and the row
 is met with 8 mV of margin.
 
-2.2 switch_ron on the extracted core
+2.3 switch_ron on the extracted core
 ------------------------------------
 
 The row of ``signoff/th_sampler.toml`` was missed by the first layout of
@@ -388,10 +406,69 @@ The attempts are listed in the table below, in the order they were made.
      - 198.5
    * - xbg beside xbi, shorter phib_slow track
      - 200.1
+   * - fourth layout, xrbs shortened from l = 20 um to l = 12 um in the netlist and the script
+     - 149.7
 
-The fourth line is the layout now in ``layout/th_sampler.tcl``. The row
-stays missed at ss_000C_1v71_rlo and ss_100C_1v71_rhi. The layout holds no
-further large saving on gp, tp or phib_slow, so the repair needs a netlist
-change that counts the extracted wiring: a shorter xrbs, so that the
-bottom plates are released as early as on the schematic, or a larger boost
-capacitor, checked against device_stress_boost. Neither was simulated here.
+The last line is the layout now in ``layout/th_sampler.tcl``, and the row is
+met at every corner: 115.9, 157.1, 149.7, 95.0 and 119.0 ohm at
+tt_027C_1v80, ss_100C_1v71_rhi, ss_000C_1v71_rlo, ff_000C_1v89_rlo and
+ff_100C_1v89_rlo (``signoff run signoff/th_sampler.toml``). The layout held no
+further large saving on gp, tp or phib_slow, so the repair was made in the
+netlist, where it counts the drawn phib_slow wiring: with about 12 kohm the
+bottom plates are released as early as on the schematic. The earlier
+release brings back part of the bottom plate's dip at the start of track
+(section 2.4).
+
+2.4 device_stress margin on the extracted core
+----------------------------------------------
+
+The review of the first circuit asked that device_stress hold with at least
+30 mV of margin, that is at most 1.92 V, where the row allows 1.95 V. The
+schematic meets it (section 2.2). The extracted core does not, at
+ss_100C_1v71_rhi with 0 C and 1.89 V, where the boost ratio is highest. Each
+attempt below was run with the stress bench at that point on the extracted
+core (``signoff sim signoff/cunning_hold.toml stress --corner
+ss_100C_1v71_rhi --at temp=0 --at vdd=1.89``). The figure is the peak it
+printed, with the junction row's figure from the same run, and the switch
+on-resistance at ss_000C_1v71_rlo and ss_100C_1v71_rhi from the ron bench of
+``signoff/th_sampler.toml`` on the same layout.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 14 20
+
+   * - Change
+     - Peak (V)
+     - Junction (V)
+     - Ron (ohm)
+   * - xrbs at l = 20 um
+     - 1.927
+     - 0.093
+     - 198.5, 184.2
+   * - xrbs at l = 12 um
+     - 1.932
+     - 0.262
+     - 149.7, 157.1
+   * - as above, xxdp and xxdn 4/0.15 in two fingers instead of 2/0.15
+     - 1.975
+     - 0.231
+     - 162.3 (worst of the five corners)
+   * - as above, xxcp and xxcn 2/0.15 instead of 4/0.15
+     - 1.964
+     - 0.213
+     - 147.8 (worst of the five corners)
+
+The second line is the design. Its peak is the cascode xcgn between its gate
+at vdd (1.89 V) and the hold-down node dn. At the start of track phib_slow
+releases the bottom plate bn before xbin conducts, while xxdn is still
+pulling xn down against xxcn, which holds xn at tn until gn rises. For about
+0.3 ns the top plate tn loses charge through xxcn and xxdn, bn dips to
+-0.26 V, and gn and dn follow it to -0.04 V through the device overlaps. The
+stronger pull-down of xn in the third and fourth lines turns xtgn on sooner,
+so less boost charge is lost and the gate is boosted higher, but it drives xn
+itself 74 mV below vss, and xxun then sees more than vdd. With xrbs longer
+than 12 um the on-resistance row is missed (section 2.3), and shorter
+releases the bottom plate earlier still. The 30 mV target stays open in ``signoff/pending`` with the best figure, 18 mV, while
+the row itself is met.

@@ -139,7 +139,7 @@ hold_n    m4      column at the array's right edge
 The bounding box is 143.06 um by 68.48 um, 9797 um2. The width is set by the
 transistor row, and the top row adds about 4 um of height.
 
-The extracted wiring totals 501 fF (the pex figure th_sampler.wiring_fF of
+The extracted wiring totals 498 fF (the pex figure th_sampler.wiring_fF of
 ``signoff run signoff/th_sampler.toml``). The nets that matter most are given
 in the table below, each net's total with every neighbour counted, from the
 same extraction.
@@ -148,13 +148,13 @@ same extraction.
 Net                 Extracted (fF)   Largest parts (fF)
 ==================  ===============  ==========================================
 hold_p, hold_n      71.0, 71.3       62.5 to vss
-tp, tn              27.6, 27.7       10.2 to bp, 5.3 to vss, 3.9 to vdd
-gp, gn              21.5, 21.4       5.3 to vss, 5.0 to vdd, 3.8 to tp
-bp, bn              28.1, 28.1       10.2 to tp, 9.4 to vss
+tp, tn              27.6, 27.6       10.2 to bp, 5.1 to vss, 3.9 to vdd
+gp, gn              21.4, 21.4       5.3 to vss, 5.0 to vdd, 3.8 to tp
+bp, bn              28.1, 28.1       10.2 to tp, 8.6 to vss
 inp, inn            12.1, 12.2       3.7 to vss, 3.0 to hold
-ctb                 45.3             17.4 to vss, 13.2 to vdd
-phib_local          23.7             8.6 to phib_slow, 7.7 to vss
-phib_slow           26.0             10.6 to vss, 8.6 to phib_local
+ctb                 45.9             18.4 to vss, 13.4 to vdd
+phib_local          24.4             8.6 to phib_slow, 7.5 to vss
+phib_slow           28.1             10.2 to vss, 8.6 to phib_local
 ==================  ===============  ==========================================
 
 Much of this is not wiring. A generated MIM extracted alone gives a
@@ -174,61 +174,69 @@ and 13.1 fF on tp.
 
 ``make layout`` builds ``build/layout/th_sampler.gds`` from nothing, and
 ``signoff/th_sampler.toml`` holds the core to the kit's KLayout deck and
-Magic's full rules (no violation), to its schematic (40 devices and 9 ports
-match) and to its own row. That row is the switch on-resistance at the end of
-a track phase, read with 50 uA drawn from each hold node over the input range
-0.05 to 0.55 V on either side (``benches/th_sampler_ron.sp``). The settling
-budget of the architecture allows at most 180 ohm.
+Magic's full rules (no violation), to its schematic (50 devices and 26 nets
+match, as Netgen counts them) and to its own row. That row is the switch
+on-resistance at the end of a track phase, read with 50 uA drawn from each
+hold node over the input range 0.05 to 0.55 V on either side
+(``benches/th_sampler_ron.sp``). The settling budget of the architecture
+allows at most 180 ohm.
 
-The on-resistance figures are given in the table below, from the ron bench on
-the extracted core unless marked. The worst is at the top of the input range
-at every corner.
+The on-resistance figures are given in the table below, from the ron bench
+of ``signoff run signoff/th_sampler.toml`` on the extracted core unless
+marked. The worst is at the top of the input range at every corner.
 
 ==================================  ===========  ===========
 Corner                              Ron (ohm)    Least (ohm)
 ==================================  ===========  ===========
-tt_027C_1v80                        100.8        71.1
-ss_100C_1v71_rhi                    143.9        100.4
-ss_000C_1v71_rlo                    135.7        81.6
-ff_000C_1v89_rlo                    79.4         56.2
-ff_100C_1v89_rlo                    103.7        67.3
-ss_100C_1v71_rhi, schematic         115.9        92.4
+tt_027C_1v80                        115.9        78.3
+ss_100C_1v71_rhi                    157.1        107.3
+ss_000C_1v71_rlo                    149.7        87.5
+ff_000C_1v89_rlo                    95.0         63.4
+ff_100C_1v89_rlo                    119.0        72.4
 ==================================  ===========  ===========
 
-The schematic line has no wire loads at all. The difference is the boost
-charge shared with the wiring of the switch gate and top plate to nodes that
-stay still in track.
+The row is met at every corner, with 23 ohm to spare at ss_100C_1v71_rhi.
+The first layout of the repaired netlist missed it (198.5 ohm at
+ss_000C_1v71_rlo), because the drawn phib_slow wiring delayed the release of
+the bottom plates. The slow phib filter xrbs was then shortened from
+l = 20 um to l = 12 um in the netlist and in the script's filter table. The
+failure notes record each attempt.
 
-The whole-circuit benches with the extracted core give the figures below.
-The schematic column is the same bench on the schematic with its estimated
-wire loads, before they were removed: function, settling and stress from the
-results table of ``README.md``, and sfdr run again at that revision. The sfdr
-row needs 54 dB and its stretch goal 60 dB.
+The whole-circuit benches with the extracted core give the figures below,
+each from ``signoff sim signoff/cunning_hold.toml`` with that bench and
+corner, run on the layout described here. The stress rows allow 1.95 V, the
+junction row 0.3 V, sfdr at least 54 dB, settling at most 4 ns and the
+forced-hold error at most 1 mV. The results table of ``README.md`` has every
+row at every corner from the whole sign-off run.
 
-=========  ==================  ==============  ===========
-Bench      Corner              Extracted core  Schematic
-=========  ==================  ==============  ===========
-function   tt_027C_1v80        0.958           0.961
-function   ff_100C_1v89_rlo    0.957           0.959
-sfdr       tt_027C_1v80        65.4 dB         69.2 dB
-sfdr       ss_100C_1v71_rhi    66.8 dB
-sfdr       ss_000C_1v71_rlo    64.8 dB
-sfdr       ff_000C_1v89_rlo    65.8 dB
-sfdr       ff_100C_1v89_rlo    61.7 dB         63.7 dB
-settle     tt_027C_1v80        2.32 ns
-settle     ss_100C_1v71_rhi    2.97 ns         2.74 ns
-settle     ss_000C_1v71_rlo    2.57 ns
-stress     ff_000C_1v89_rlo    1.948 V         1.942 V
-=========  ==================  ==============  ===========
+===========  ==================================  =============
+Bench        Corner                              Extracted core
+===========  ==================================  =============
+function     tt_027C_1v80                        0.9575
+sfdr         tt_027C_1v80                        70.37 dB
+sfdr         ff_100C_1v89_rlo                    62.76 dB
+settle       ss_100C_1v71_rhi                    3.445 ns
+forced_hold  tt_027C_1v80                        0.0035 mV
+stress       ff_000C_1v89_rlo                    1.918 V
+stress       ss_100C_1v71_rhi, 0 C, 1.89 V       1.932 V
+stress       ss_100C_1v71_rhi, 100 C, 1.89 V     1.919 V
+junction     ff_000C_1v89_rlo                    0.204 V
+junction     ss_100C_1v71_rhi, 0 C, 1.89 V       0.262 V
+junction     ss_100C_1v71_rhi, 100 C, 1.89 V     0.238 V
+===========  ==================================  =============
 
-Every figure is within its row. The device_stress row allows 1.95 V, so the
-extracted core leaves 2 mV of margin there. The lower SFDR and the higher
-stress are both the bootstrap's sensitivity to the capacitance on gp and tp,
-recorded in the failure notes.
+Every figure is within its row. The stress at ss_100C_1v71_rhi with 0 C and
+1.89 V leaves 18 mV under the 1.95 V limit, where the review of the first
+circuit asked for 30 mV. The peak there is the cascode xcgn between its gate
+at vdd and the hold-down node dn, which the bottom plate's dip below vss at
+the start of track pulls to -42 mV. The same dip gives the 0.262 V of the
+junction row, at the source of the bottom-plate pull-down. The failure notes
+record the cause and the attempts to lower it, and the design target stays
+open in ``signoff/pending``.
 
 A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
 unit of the lower row to the wrong side, and the layout-versus-schematic check
-must fail on it.
+must fail on it. It does.
 
 6 Picture
 =========
