@@ -8,18 +8,18 @@ cunning_hold failures
 =======================
 
 Each failure met while designing is kept here with its cause and its fix.
-Section 2 records every attempt at a row that was missed. No row of the
-specification was missed on the schematic in the last whole run. The sampler
-repair of section 1.7 has since been run through the stress, sfdr, settle and
-function benches only.
+Section 2 records every attempt at a row that was missed. No row is missed
+today at the bench runs named here, on the schematic or on the extracted
+core. The 30 mV of stress margin that the review of the first circuit asked
+for is missed on the extracted core (section 2.4).
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
 Those decks are not kept in the project. The figures in sections 1.4, 1.5,
-1.7 and 2 come from the project's benches in ``benches/``, run with
+1.7, 2.1 and 2.2 come from the project's benches in ``benches/``, run with
 ``signoff sim`` on the schematic. An entry in sections 1.1 to 1.3 that names
-one of these benches took its figures from that bench. Section 1.6 comes
-from builds of ``layout/th_sampler.tcl``, the drawn checks of
+one of these benches took its figures from that bench. Sections 1.6, 2.3 and
+2.4 come from builds of ``layout/th_sampler.tcl``, the drawn checks of
 ``signoff/th_sampler.toml``, and benches run with ``signoff sim`` on the
 extracted core, each named where it is given.
 
@@ -269,6 +269,73 @@ Device stress closer to its limit on the extracted core
    shows. The row is met with 2 mV of margin, and the next sizing of the
    bootstrap should count this capacitance.
 
+ctb capacitor's bottom plate left open
+   In the first layout of the repaired netlist, the bottom-plate drop of the
+   ctb capacitor clashed with a row exit and was moved 1.1 um to a free
+   column on an m2 jog. The plate's exit was on m3 alone, so the jog met
+   nothing, and LVS found vss short of one MIM bottom plate. Every MIM exit
+   now carries a via to m2.
+
+ct filter drops beside the boost capacitors
+   The 60 um ct filter, laid flat above the boost capacitors, drops from its
+   ends at 31 um from the centre line. With the boost capacitors centred at
+   24 um these drops stood 1.0 um from a bottom plate (the KLayout deck asks
+   for 1.2 um) and 1.27 um from the MIM (Magic asks for 1.34 um). The boost
+   capacitors now sit at 23 um.
+
+ct_local lifted by the phi_local track
+   The first channel order put the ct_local track beside phi_local. The
+   stress bench at ss_100C_1v71_rhi with temp=0 and vdd=1.89 gave 1.974 V
+   (extracted), between vss and the gate of xctd. At the first phi edge in
+   continuous track, phi_local rose and lifted ct_local, which is held only
+   through 60 kohm, from 1.89 V to 1.97 V. The ct_local track now lies
+   between the vss and vdd tracks, and its coupling to phi_local fell from
+   0.98 fF to 0.22 fF in the extraction.
+
+Device stress above its design target as continuous track ends
+   On the layout with xrbs at l = 20 um, the stress bench at
+   ss_100C_1v71_rhi with temp=0 and vdd=1.89 gave 1.927 V on the extracted
+   core, between the top plate tn and the gate xn
+   of xtgn. The row allows 1.95 V, against a design target of 1.92 V. With
+   inn at 0.55 V, ctb rises over about 2 ns as continuous track ends, and
+   xcvn and xctn let go of gn and tn at 1.897 V. The rising ctb lifts bsn
+   and bn by 18 mV above inn, and the boost capacitor passes that step to
+   tn and gn, which reach 1.915 V. At the following hold edge xn dips to
+   -17 mV while tn is still at 1.91 V. In the extraction bsn couples to ctb
+   by 1.08 fF and xn to dn by 2.25 fF, and the MIM's fringe adds 10.3 fF
+   between tn and bn, which passes more of the bn step to tn. Moving the
+   top-plate track away from the bottom-plate track would lower the peak
+   but raise the switch on-resistance, which then missed its row, so the
+   layout was left as it is. Section 2.4 has the figures after xrbs was
+   shortened.
+
+Switch on-resistance over its row on the extracted core
+   The ron bench at ss_000C_1v71_rlo gave 221.8 ohm on the first layout of
+   the repaired netlist (extracted), against 139.2 ohm on the schematic.
+   Hand runs of that deck in ngspice, on the extracted netlist with some of
+   its capacitors taken out, separate the causes. Without those on gp, tp
+   and bp, the gate stood at 1.676 V at the end of track, against 1.581 V
+   with them and 1.680 V on the schematic. The boost charge is shared with
+   about 27 fF of gate and top-plate wiring to nodes that stay still in
+   track, and the repaired netlist has less boost to spare than the first.
+   Placing the continuous-track pull-up of each top plate beside the other
+   top-plate devices (it stood 24 um away), and the gate track between the
+   input and top-plate tracks, gave 206.6 ohm (same bench and corner,
+   extracted). Moving ct_local off phi_local (above) also took phib_slow
+   away from phib_local, and the figure rose to 282.4 ohm. The extracted
+   wiring of phib_slow (about 28 fF, most of it the 126 um track across
+   both sides) delays the release of the bottom plates. While a bottom
+   plate is still held, part of the boost charge is lost, and the gate
+   ended 40 mV lower. With phib_slow between the phib_local and phib
+   tracks, which fall with it, the bench gave 198.5 ohm at
+   ss_000C_1v71_rlo and 184.2 ohm at ss_100C_1v71_rhi (extracted), both
+   above the row's 180 ohm. A hand run of the ss_000C_1v71_rlo deck on that
+   extraction without the capacitors on phib_slow gave 151.0 ohm. Placing
+   xbg beside xbi shortened the phib_slow track to 98 um but also its
+   coupling to phib_local and phib, and gave 200.1 ohm, so it was not kept.
+   The row is missed on the extracted core, and the repair belongs in the
+   netlist (section 2.3).
+
 1.7 th_sampler after the first whole-circuit review
 ---------------------------------------------------
 
@@ -294,6 +361,10 @@ Bottom plate below vss at the start of track
    0.3 ns later. The largest forward bias left in the five corners is
    0.16 V, on the bottom plate in the first track phase after the operating
    point at ss_000C_1v71_rlo.
+   After the core was drawn, the filter was shortened to about 12 kohm so
+   that the switch on-resistance met its row with the drawn phib_slow wiring
+   (section 2.3), and part of this dip came back on the extracted core:
+   0.262 V at ss_100C_1v71_rhi at 0 C and 1.89 V (section 2.4).
 
 Clock filter resistor against its well
    The phi and phib filter resistors were placed over the vdd n-well, and the
@@ -493,3 +564,96 @@ to 0.164 V at the five corners, and 1.919 V and 1.914 V at ss_100C_1v71_rhi at
 0 C and 100 C with 1.89 V. The same sweep at ss_000C_1v71_rlo, which no row
 asks for, gave 1.926 V at 0 C: the low resistor filters less of the phi
 driver's overshoot on phi_local.
+
+2.3 switch_ron on the extracted core
+------------------------------------
+
+The row of ``signoff/th_sampler.toml`` was missed by the first layout of
+the repaired netlist. Each attempt below was run with the ron bench at
+ss_000C_1v71_rlo on the extracted core, and the figure is the worst
+on-resistance it printed. The schematic gives 139.2 ohm at that corner.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 20
+
+   * - Change
+     - Ron (ohm)
+   * - first layout of the repaired netlist
+     - 221.8
+   * - top-plate devices side by side, gate track between the input and top-plate tracks
+     - 206.6
+   * - ct_local between the supply tracks, phib_slow beside vss
+     - 282.4
+   * - phib_slow between phib_local and phib
+     - 198.5
+   * - xbg beside xbi, shorter phib_slow track
+     - 200.1
+   * - fourth layout, xrbs shortened from l = 20 um to l = 12 um in the netlist and the script
+     - 149.7
+
+The last line is the layout now in ``layout/th_sampler.tcl``, and the row is
+met at every corner: 115.9, 157.1, 149.7, 95.0 and 119.0 ohm at
+tt_027C_1v80, ss_100C_1v71_rhi, ss_000C_1v71_rlo, ff_000C_1v89_rlo and
+ff_100C_1v89_rlo (``signoff run signoff/th_sampler.toml``). The layout held no
+further large saving on gp, tp or phib_slow, so the repair was made in the
+netlist, where it counts the drawn phib_slow wiring: with about 12 kohm the
+bottom plates are released as early as on the schematic. The earlier
+release brings back part of the bottom plate's dip at the start of track
+(section 2.4).
+
+2.4 device_stress margin on the extracted core
+----------------------------------------------
+
+The review of the first circuit asked that device_stress hold with at least
+30 mV of margin, that is at most 1.92 V, where the row allows 1.95 V. The
+schematic meets it (section 2.2). The extracted core does not, at
+ss_100C_1v71_rhi with 0 C and 1.89 V, where the boost ratio is highest. Each
+attempt below was run with the stress bench at that point on the extracted
+core (``signoff sim signoff/cunning_hold.toml stress --corner
+ss_100C_1v71_rhi --at temp=0 --at vdd=1.89``). The figure is the peak it
+printed, with the junction row's figure from the same run, and the switch
+on-resistance at ss_000C_1v71_rlo and ss_100C_1v71_rhi from the ron bench of
+``signoff/th_sampler.toml`` on the same layout.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 14 20
+
+   * - Change
+     - Peak (V)
+     - Junction (V)
+     - Ron (ohm)
+   * - xrbs at l = 20 um
+     - 1.927
+     - 0.093
+     - 198.5, 184.2
+   * - xrbs at l = 12 um
+     - 1.932
+     - 0.262
+     - 149.7, 157.1
+   * - as above, xxdp and xxdn 4/0.15 in two fingers instead of 2/0.15
+     - 1.975
+     - 0.231
+     - 162.3 (worst of the five corners)
+   * - as above, xxcp and xxcn 2/0.15 instead of 4/0.15
+     - 1.964
+     - 0.213
+     - 147.8 (worst of the five corners)
+
+The second line is the design. Its peak is the cascode xcgn between its gate
+at vdd (1.89 V) and the hold-down node dn. At the start of track phib_slow
+releases the bottom plate bn before xbin conducts, while xxdn is still
+pulling xn down against xxcn, which holds xn at tn until gn rises. For about
+0.3 ns the top plate tn loses charge through xxcn and xxdn, bn dips to
+-0.26 V, and gn and dn follow it to -0.04 V through the device overlaps. The
+stronger pull-down of xn in the third and fourth lines turns xtgn on sooner,
+so less boost charge is lost and the gate is boosted higher, but it drives xn
+itself 74 mV below vss, and xxun then sees more than vdd. With xrbs longer
+than 12 um the on-resistance row is missed (section 2.3), and shorter
+releases the bottom plate earlier still. The 30 mV target stays open in ``signoff/pending`` with the best figure, 18 mV, while
+the row itself is met.

@@ -18,8 +18,8 @@ th_sampler in every bench of ``signoff/cunning_hold.toml``.
 
 The two sides mirror each other about the vertical centre line, the positive
 side on the left. The shared continuous-track inverter sits on the centre
-line, with the phi and phib filters on either side of it. From the bottom,
-the core holds the regions below.
+line, with the phi and phib filters on either side of its pull-up. From the
+bottom, the core holds the regions below.
 
 .. list-table::
    :header-rows: 1
@@ -31,34 +31,64 @@ the core holds the regions below.
      - eight 250 fF cap_mim_m3_1 units on one m3 bottom plate (vss), with
        their buses above and below
    * - transistor row
-     - the 24 switch-side transistors and the inverter pull-down, their guard
+     - the 28 switch-side transistors and the inverter pull-down, their guard
        rings on one m1 vss rail
    * - channel
-     - one m2 track a net, 15 tracks; every device terminal reaches its
+     - one m2 track a net, 17 tracks; every device terminal reaches its
        track on an m3 drop
    * - upper row
-     - both boost capacitors, both 29 kohm bottom-plate resistors (laid
-       flat), the two clock filters and the inverter pull-up
+     - both boost capacitors, both 13 kohm bottom-plate resistors (laid
+       flat), the phi and phib filters (upright), the ctb capacitor on the
+       positive side and the inverter pull-up
+   * - top row
+     - the ct filter across the centre and the slow phib filter on the
+       negative side, both laid flat above the boost capacitors
 
 The devices on the switch gate (gp) and on the top plate (tp) are placed
 together in the transistor row under their boost capacitor, so that these
 two nets stay short. Their extracted wiring sets the boost ratio, since the
-boost charge is shared with it.
+boost charge is shared with it. For the same reason the gate track lies
+between the input and top-plate tracks, and the top-plate track beside the
+bottom-plate track, whose coupling adds to the boost capacitor. Both of
+those neighbours move with the input, unlike a supply or a clock.
 
-Every device keeps the guard ring that the generator draws. The rings of the
-n-channel devices and of the two 29 kohm resistors are p-taps, and vss is the
-only substrate tie. Each top-plate p-channel device sits in its own n-well,
-and its n-tap ring is tied to that side's top plate (tp or tn) at one corner.
-The clock filters and the inverter pull-up each have their own n-well tied to
-vdd. Every well therefore has its tap inside the cell.
+The transistor row, from the outer edge to the centre line, is given in the
+table below. Each device sits in the guard ring that the generator draws.
 
-All device sizes and positions come from one table at the top of the script.
+========  =====================================  ==========================
+Device    Connections (drain, gate, source)      Well or ring
+========  =====================================  ==========================
+xbs       bs, ctb, in                            p-tap on vss
+xbg       b, phib_slow, vss                      p-tap on vss
+xhd       d, phib_local, vss                     p-tap on vss
+xhx       d, x, vss                              p-tap on vss
+xbi       b, g, bs                               p-tap on vss
+xsw       hold, g, in                            p-tap on vss
+xcg       g, vdd, d                              p-tap on vss
+xcv       vdd, ctb, g                            n-well on vdd
+xtg       g, x, t                                n-well on t
+xxc       x, g, t                                n-well on vdd
+xch       vdd, g, t                              n-well on vdd
+xct       vdd, ctb, t                            n-well on vdd
+xxu       x, phi_local, vdd                      n-well on vdd
+xxd       x, phi_local, vss                      p-tap on vss
+========  =====================================  ==========================
+
+The rings of the n-channel devices and of the two bottom-plate resistors are
+p-taps, and vss is the only substrate tie. The top-plate PMOS xtg sits alone
+in an n-well tied to its side's top plate (tp or tn). Every other p-channel
+device has its own n-well tied to vdd, because the top plate falls to about
+1.2 V and a p+ diffusion at vdd in a top-plate well would be forward-biased.
+Each filter resistor lies over its own n-well, whose n-tap ring is tied to
+the resistor's driven end (phi, phib or ct). Every well therefore has its tap
+inside the cell.
+
+All device sizes and positions come from tables at the top of the script.
 The transistor row is placed in table order from the outer edge to the
 centre line, and each connection from above the channel finds its own free
-column, so a resized or added device is one edit of that table. A trial edit
-(the switch at 20/0.15 in ten fingers, the continuous-track pull-up at 6/0.15
-in three, and one added transistor) built without errors, passed DRC and
-matched the netlist edited alike.
+column, so a resized or added device is one edit of a table. A MIM's plate
+exits carry a via to m2, so that a drop moved to a free column still
+reaches them.
 
 2 Hold capacitor array
 ======================
@@ -98,7 +128,7 @@ vss       m1      vss rail under the transistor row
 inp, inn  m2      input tracks of the channel
 phi       m2      phi track, at the phi filter
 phib      m2      phib track, at the phib filter
-ct        m2      ct track, between the inverter's two devices
+ct        m2      ct track, at the ct filter's driven end
 hold_p    m4      column at the array's left edge
 hold_n    m4      column at the array's right edge
 ========  ======  =============================================
@@ -106,93 +136,107 @@ hold_n    m4      column at the array's right edge
 4 Area and wiring
 =================
 
-The bounding box is 117.06 um by 62.26 um, 7288 um2. The width is set by the
-transistor row.
+The bounding box is 143.06 um by 68.48 um, 9797 um2. The width is set by the
+transistor row, and the top row adds about 4 um of height.
 
-The extracted wiring totals 366 fF (the pex figure th_sampler.wiring_fF),
-against the 244 fF of estimated wire loads that the schematic used to carry.
-The nets that matter most are given in the table below, each net's total with
-every neighbour counted.
+The extracted wiring totals 498 fF (the pex figure th_sampler.wiring_fF of
+``signoff run signoff/th_sampler.toml``). The nets that matter most are given
+in the table below, each net's total with every neighbour counted, from the
+same extraction.
 
-==================  ===============  ===============
-Net                 Extracted (fF)   Estimate (fF)
-==================  ===============  ===============
-hold_p, hold_n      69.4, 70.0       40
-tp, tn              37.7, 37.8       15
-gp, gn              18.6, 18.6       8
-bp, bn              23.6, 23.6       5
-inp, inn            14.1, 14.2       15
-==================  ===============  ===============
+==================  ===============  ==========================================
+Net                 Extracted (fF)   Largest parts (fF)
+==================  ===============  ==========================================
+hold_p, hold_n      71.0, 71.3       62.5 to vss
+tp, tn              27.6, 27.6       10.2 to bp, 5.1 to vss, 3.9 to vdd
+gp, gn              21.4, 21.4       5.3 to vss, 5.0 to vdd, 3.8 to tp
+bp, bn              28.1, 28.1       10.2 to tp, 8.6 to vss
+inp, inn            12.1, 12.2       3.7 to vss, 3.0 to hold
+ctb                 45.9             18.4 to vss, 13.4 to vdd
+phib_local          24.4             8.6 to phib_slow, 7.5 to vss
+phib_slow           28.1             10.2 to vss, 8.6 to phib_local
+==================  ===============  ==========================================
 
 Much of this is not wiring. A generated MIM extracted alone gives a
-capacitance between its own plates beside the device: 11.4 fF for an
-11.03 um unit and 7.9 fF for the 9.07 um boost capacitor. That accounts for
-46 fF of each hold node's total and for most of the 9.5 fF between tp and bp.
-The kit's MIM model already carries a perimeter term (0.19 fF/um), so this
-fringe may be counted twice. The figures here keep it, because it is in the
-netlist that the sign-off simulates. Between tp and bp it acts as a larger
-boost capacitor.
+capacitance between its own plates beside the device (11.4 fF for an
+11.03 um unit), which accounts for 46 fF of each hold node's total and for
+most of the capacitance between tp and bp. The kit's MIM model already
+carries a perimeter term (0.19 fF/um), so this fringe may be counted twice.
+The figures here keep it, because it is in the netlist that the sign-off
+simulates. Between tp and bp it acts as a larger boost capacitor.
+
+The boost charge is shared with about 27 fF of gate and top-plate wiring to
+nodes that stay still in track (vss, vdd, xp, dp, ctb), 13.8 fF of it on gp
+and 13.1 fF on tp.
 
 5 Checks and figures
 ====================
 
 ``make layout`` builds ``build/layout/th_sampler.gds`` from nothing, and
 ``signoff/th_sampler.toml`` holds the core to the kit's KLayout deck and
-Magic's full rules (no violation), to its schematic (40 devices and 9 ports
-match) and to its own row. That row is the switch on-resistance at the end of
-a track phase, read with 50 uA drawn from each hold node over the input range
-0.05 to 0.55 V on either side (``benches/th_sampler_ron.sp``). The settling
-budget of the architecture allows at most 180 ohm.
+Magic's full rules (no violation), to its schematic (50 devices and 26 nets
+match, as Netgen counts them) and to its own row. That row is the switch
+on-resistance at the end of a track phase, read with 50 uA drawn from each
+hold node over the input range 0.05 to 0.55 V on either side
+(``benches/th_sampler_ron.sp``). The settling budget of the architecture
+allows at most 180 ohm.
 
-The on-resistance figures are given in the table below, from the ron bench on
-the extracted core unless marked. The worst is at the top of the input range
-at every corner.
+The on-resistance figures are given in the table below, from the ron bench
+of ``signoff run signoff/th_sampler.toml`` on the extracted core unless
+marked. The worst is at the top of the input range at every corner.
 
 ==================================  ===========  ===========
 Corner                              Ron (ohm)    Least (ohm)
 ==================================  ===========  ===========
-tt_027C_1v80                        100.8        71.1
-ss_100C_1v71_rhi                    143.9        100.4
-ss_000C_1v71_rlo                    135.7        81.6
-ff_000C_1v89_rlo                    79.4         56.2
-ff_100C_1v89_rlo                    103.7        67.3
-ss_100C_1v71_rhi, schematic         115.9        92.4
+tt_027C_1v80                        115.9        78.3
+ss_100C_1v71_rhi                    157.1        107.3
+ss_000C_1v71_rlo                    149.7        87.5
+ff_000C_1v89_rlo                    95.0         63.4
+ff_100C_1v89_rlo                    119.0        72.4
 ==================================  ===========  ===========
 
-The schematic line has no wire loads at all. The difference is the boost
-charge shared with the wiring of the switch gate and top plate to nodes that
-stay still in track.
+The row is met at every corner, with 23 ohm to spare at ss_100C_1v71_rhi.
+The first layout of the repaired netlist missed it (198.5 ohm at
+ss_000C_1v71_rlo), because the drawn phib_slow wiring delayed the release of
+the bottom plates. The slow phib filter xrbs was then shortened from
+l = 20 um to l = 12 um in the netlist and in the script's filter table. The
+failure notes record each attempt.
 
-The whole-circuit benches with the extracted core give the figures below.
-The schematic column is the same bench on the schematic with its estimated
-wire loads, before they were removed: function, settling and stress from the
-results table of ``README.md``, and sfdr run again at that revision. The sfdr
-row needs 54 dB and its stretch goal 60 dB.
+The whole-circuit benches with the extracted core give the figures below,
+each from ``signoff sim signoff/cunning_hold.toml`` with that bench and
+corner, run on the layout described here. The stress rows allow 1.95 V, the
+junction row 0.3 V, sfdr at least 54 dB, settling at most 4 ns and the
+forced-hold error at most 1 mV. The results table of ``README.md`` has every
+row at every corner from the whole sign-off run.
 
-=========  ==================  ==============  ===========
-Bench      Corner              Extracted core  Schematic
-=========  ==================  ==============  ===========
-function   tt_027C_1v80        0.958           0.961
-function   ff_100C_1v89_rlo    0.957           0.959
-sfdr       tt_027C_1v80        65.4 dB         69.2 dB
-sfdr       ss_100C_1v71_rhi    66.8 dB
-sfdr       ss_000C_1v71_rlo    64.8 dB
-sfdr       ff_000C_1v89_rlo    65.8 dB
-sfdr       ff_100C_1v89_rlo    61.7 dB         63.7 dB
-settle     tt_027C_1v80        2.32 ns
-settle     ss_100C_1v71_rhi    2.97 ns         2.74 ns
-settle     ss_000C_1v71_rlo    2.57 ns
-stress     ff_000C_1v89_rlo    1.948 V         1.942 V
-=========  ==================  ==============  ===========
+===========  ==================================  =============
+Bench        Corner                              Extracted core
+===========  ==================================  =============
+function     tt_027C_1v80                        0.9575
+sfdr         tt_027C_1v80                        70.37 dB
+sfdr         ff_100C_1v89_rlo                    62.76 dB
+settle       ss_100C_1v71_rhi                    3.445 ns
+forced_hold  tt_027C_1v80                        0.0035 mV
+stress       ff_000C_1v89_rlo                    1.918 V
+stress       ss_100C_1v71_rhi, 0 C, 1.89 V       1.932 V
+stress       ss_100C_1v71_rhi, 100 C, 1.89 V     1.919 V
+junction     ff_000C_1v89_rlo                    0.204 V
+junction     ss_100C_1v71_rhi, 0 C, 1.89 V       0.262 V
+junction     ss_100C_1v71_rhi, 100 C, 1.89 V     0.238 V
+===========  ==================================  =============
 
-Every figure is within its row. The device_stress row allows 1.95 V, so the
-extracted core leaves 2 mV of margin there. The lower SFDR and the higher
-stress are both the bootstrap's sensitivity to the capacitance on gp and tp,
-recorded in the failure notes.
+Every figure is within its row. The stress at ss_100C_1v71_rhi with 0 C and
+1.89 V leaves 18 mV under the 1.95 V limit, where the review of the first
+circuit asked for 30 mV. The peak there is the cascode xcgn between its gate
+at vdd and the hold-down node dn, which the bottom plate's dip below vss at
+the start of track pulls to -42 mV. The same dip gives the 0.262 V of the
+junction row, at the source of the bottom-plate pull-down. The failure notes
+record the cause and the attempts to lower it, and the design target stays
+open in ``signoff/pending``.
 
 A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
 unit of the lower row to the wrong side, and the layout-versus-schematic check
-must fail on it.
+must fail on it. It does.
 
 6 Picture
 =========
