@@ -152,12 +152,12 @@ xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 xrpb    phib   phib_local  phib  sky130_fd_pr__res_high_po  w=0.35  l=4
 
 * slow phib for the bottom-plate pull-downs
-* About 12 kohm lets the bottom plates go once xbip and xbin conduct, as the
-* gates start to rise. The drawn phib_slow track adds about 28 fF, so the
-* 21 kohm of the schematic released them too late on the extracted core and
-* lost part of the boost charge (failure notes, switch_ron on the extracted
-* core).
-xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=12
+* About 16 kohm with the drawn phib_slow track (about 28 fF). The 21 kohm of
+* the schematic released the bottom plates late on the extracted core, and the
+* switch on-resistance missed its row; 12 kohm released them before xbip and
+* xbin conduct, and the bottom plate dipped 0.34 V below vss at
+* ss_000C_1v71_rlo (failure notes, junction_forward at the corners).
+xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=16
 
 * filtered phi for the top-plate PMOS gate drivers
 * About 7 kohm takes the 0.1 V overshoot of the phi driver down to 30 mV at

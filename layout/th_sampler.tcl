@@ -52,7 +52,7 @@ set filters {
     xrph  6     -4.0    upright  phi     phi_local
     xrpb  4     4.0     upright  phib    phib_local
     xrct  60    0.0     flat     ct      ct_local
-    xrbs  12    48.0    flat     phib    phib_slow
+    xrbs  16    48.0    flat     phib    phib_slow
 }
 set filter_w       0.35
 
