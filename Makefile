@@ -54,16 +54,23 @@ pending:
 	@cat signoff/pending
 
 # every transistor row's bench at the crossings, and stress at the highest boost ratio
+# Both runs are made even when the first misses a row, and the target fails if either did.
 crossings: layout
-	signoff sim runs/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
-	signoff sim runs/crossings.toml stress --corner $(STRESS_CROSSING) -j $(JOBS) --out build/crossings_stress
+	@status=0; \
+	signoff sim runs/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) -j $(JOBS) \
+	    --out build/crossings || status=1; \
+	signoff sim runs/crossings.toml stress --corner $(STRESS_CROSSING) -j $(JOBS) \
+	    --out build/crossings_stress || status=1; \
+	exit $$status
 
 # offset over 300 samples and SFDR over 20, at tt_027C_1v80
 mismatch: layout
+	@status=0; \
 	signoff sim signoff/cunning_hold.toml offset --corner tt_027C_1v80 --samples 300 \
-	    -j $(JOBS) --out build/mismatch_offset
+	    -j $(JOBS) --out build/mismatch_offset || status=1; \
 	signoff sim runs/mismatch.toml sfdr --corner tt_027C_1v80 --samples 20 \
-	    -j $(JOBS) --out build/mismatch_sfdr
+	    -j $(JOBS) --out build/mismatch_sfdr || status=1; \
+	exit $$status
 
 corners-doc:
 	$(PYTHON) runs/report.py --crossings build/crossings --crossings build/crossings_stress \
