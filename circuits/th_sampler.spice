@@ -9,7 +9,9 @@
 * ------------------------------------------------------------------------
 
 * sampling switch
-* 16/0.15: Ron 97 to 134 ohm over the input range at ss, 100 C, 1.71 V
+* 16/0.15: Ron at most 173.6 ohm over 0.05 to 0.55 V at the CI corners on the
+* extracted core (ron bench of the th_sampler sign-off), against the 180 ohm
+* that the settling budget allows
 xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
@@ -156,7 +158,8 @@ xrpb    phib   phib_local  phib  sky130_fd_pr__res_high_po  w=0.35  l=4
 * the schematic released the bottom plates late on the extracted core, and the
 * switch on-resistance missed its row; 12 kohm released them before xbip and
 * xbin conduct, and the bottom plate dipped 0.34 V below vss at
-* ss_000C_1v71_rlo (failure notes, junction_forward at the corners).
+* ss_000C_1v71_rlo (failure notes, junction_forward at the slow cold
+* corner and the crossings).
 xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=16
 
 * filtered phi for the top-plate PMOS gate drivers

@@ -181,11 +181,11 @@ raised the cases below.
        0.30 V at tt before the PMOS is off. The bottom-plate pull-down is
        8/0.15 on a slower phib filter and holds the bottom plate until xbip
        conducts. Once the core was drawn, that filter was shortened to about
-       12 kohm so that the switch on-resistance meets its row with the drawn
-       wiring, and the bottom plate dips again at the start of track, to
-       0.26 V below vss at ss_100C_1v71_rhi at 0 C and 1.89 V on the
-       extracted core, within the row (failure notes, device_stress margin
-       on the extracted core).
+       16 kohm so that the switch on-resistance meets its row with the drawn
+       wiring, and the bottom plate dips again in the first track phase, to
+       0.276 V below vss at ss_000C_1v71_rlo on the extracted core, within
+       the row; 12 kohm gave 0.338 V there (failure notes, junction_forward
+       at the slow cold corner and the crossings).
      - ``junction_forward`` row at every corner (``measure/stress.py``);
        pytest cases of known forward bias in both device types and both
        orders, and of a missing node.
@@ -198,9 +198,9 @@ raised the cases below.
        resistors over wells tied to their driven ends, gate clamp to vdd in
        continuous track, ct filtered and ctb slowed by 100 fF. This gives
        1.919 V on the schematic. On the extracted core the stress bench gives
-       1.932 V at ss_100C_1v71_rhi at 0 C and 1.89 V: the row is met, but
-       the margin is 18 mV where 30 mV was asked for. That target stays open
-       in ``signoff/pending``, with its four attempts in the failure notes.
+       1.928 V at ss_100C_1v71_rhi at 0 C and 1.89 V: the row is met, but
+       the margin is 22 mV where 30 mV was asked for. That target stays open
+       in ``signoff/pending``, with its attempts in the failure notes.
      - ``device_stress_boost`` row at ss_100C_1v71_rhi, 0 C and 100 C at
        1.89 V, beside ``device_stress`` at ff_000C_1v89_rlo.
    * - R3.3

@@ -11,7 +11,7 @@ Each failure met while designing is kept here with its cause and its fix.
 Section 2 records every attempt at a row that was missed. No row is missed
 today at the bench runs named here, on the schematic or on the extracted
 core. The 30 mV of stress margin that the review of the first circuit asked
-for is missed on the extracted core (section 2.4).
+for is missed on the extracted core, by 8 mV (section 2.4).
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
@@ -361,10 +361,10 @@ Bottom plate below vss at the start of track
    0.3 ns later. The largest forward bias left in the five corners is
    0.16 V, on the bottom plate in the first track phase after the operating
    point at ss_000C_1v71_rlo.
-   After the core was drawn, the filter was shortened to about 12 kohm so
-   that the switch on-resistance met its row with the drawn phib_slow wiring
-   (section 2.3), and part of this dip came back on the extracted core:
-   0.262 V at ss_100C_1v71_rhi at 0 C and 1.89 V (section 2.4).
+   After the core was drawn, the filter was shortened so that the switch
+   on-resistance met its row with the drawn phib_slow wiring (section 2.3),
+   and part of this dip came back on the extracted core (section 2.5). The
+   filter is now about 16 kohm.
 
 Clock filter resistor against its well
    The phi and phib filter resistors were placed over the vdd n-well, and the
@@ -593,16 +593,18 @@ The attempts are listed in the table below, in the order they were made.
      - 200.1
    * - fourth layout, xrbs shortened from l = 20 um to l = 12 um in the netlist and the script
      - 149.7
+   * - xrbs at l = 16 um, for the junction row (section 2.5)
+     - 173.6
 
-The last line is the layout now in ``layout/th_sampler.tcl``, and the row is
-met at every corner: 115.9, 157.1, 149.7, 95.0 and 119.0 ohm at
-tt_027C_1v80, ss_100C_1v71_rhi, ss_000C_1v71_rlo, ff_000C_1v89_rlo and
-ff_100C_1v89_rlo (``signoff run signoff/th_sampler.toml``). The layout held no
-further large saving on gp, tp or phib_slow, so the repair was made in the
-netlist, where it counts the drawn phib_slow wiring: with about 12 kohm the
-bottom plates are released as early as on the schematic. The earlier
-release brings back part of the bottom plate's dip at the start of track
-(section 2.4).
+The last line is the design now in ``circuits/th_sampler.spice`` and
+``layout/th_sampler.tcl``, and the row is met at every corner: 128.7, 172.6,
+173.6, 103.7 and 126.3 ohm at tt_027C_1v80, ss_100C_1v71_rhi,
+ss_000C_1v71_rlo, ff_000C_1v89_rlo and ff_100C_1v89_rlo (``signoff run
+signoff/th_sampler.toml``). The layout held no further large saving on gp,
+tp or phib_slow, so the repair was made in the netlist, where it counts the
+drawn phib_slow wiring. At l = 12 um the bottom plates were released so early
+that the junction row was missed at ss_000C_1v71_rlo (section 2.5), and
+l = 16 um is the compromise between the two rows.
 
 2.4 device_stress margin on the extracted core
 ----------------------------------------------
@@ -644,8 +646,15 @@ The attempts are listed in the table below, in the order they were made.
      - 1.964
      - 0.213
      - 147.8 (worst of the five corners)
+   * - xrbs at l = 16 um, for the junction row (section 2.5)
+     - 1.928
+     - 0.184
+     - 173.6, 172.6
 
-The second line is the design. Its peak is the cascode xcgn between its gate
+The last line is the design, 1.928 V, 22 mV under the limit. It was run
+with ``make crossings`` at ss_000C_1v71_rhi with 0 C and 1.89 V, which is the
+same point, since both corners have slow devices and high res and cap. The
+peak of the second line is the cascode xcgn between its gate
 at vdd (1.89 V) and the hold-down node dn. At the start of track phib_slow
 releases the bottom plate bn before xbin conducts, while xxdn is still
 pulling xn down against xxcn, which holds xn at tn until gn rises. For about
@@ -653,7 +662,89 @@ pulling xn down against xxcn, which holds xn at tn until gn rises. For about
 -0.26 V, and gn and dn follow it to -0.04 V through the device overlaps. The
 stronger pull-down of xn in the third and fourth lines turns xtgn on sooner,
 so less boost charge is lost and the gate is boosted higher, but it drives xn
-itself 74 mV below vss, and xxun then sees more than vdd. With xrbs longer
-than 12 um the on-resistance row is missed (section 2.3), and shorter
-releases the bottom plate earlier still. The 30 mV target stays open in ``signoff/pending`` with the best figure, 18 mV, while
-the row itself is met.
+itself 74 mV below vss, and xxun then sees more than vdd. The 30 mV target
+stays open in ``signoff/pending`` with the design's figure, while the row
+itself is met.
+
+2.5 junction_forward at the slow cold corner and the crossings
+---------------------------------------------------------------
+
+With xrbs at l = 12 um, the whole stress bench found junction_forward over
+its 0.3 V row at the CI corner ss_000C_1v71_rlo, 0.338 V (``signoff sim
+signoff/cunning_hold.toml stress`` at four of the CI corners), and ``make
+crossings`` found it over at two crossings, 0.318 V at ss_000C_1v71_rhi and
+0.301 V at fs_027C_1v80. Each is at the source of a bottom-plate pull-down
+(xbgp or xbgn), in the first track phase after the operating point. At the
+start of track xxcp still holds xp at tp while xxdp pulls it down, so tp
+loses charge to vss through both for about 0.4 ns, and the bottom plate,
+already let go by phib_slow, follows tp down to -0.34 V. The attempts below
+were run on the extracted core with the stress bench, at ss_000C_1v71_rlo or
+at the crossing ss_000C_1v71_rhi as the table says. Each also runs the
+device_stress_boost points, and the peak at 0 C and 1.89 V is given beside
+it. The on-resistance is the worst of the five CI corners from the ron bench
+of ``signoff/th_sampler.toml`` on the same layout.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 12 12 16
+
+   * - Change
+     - Corner
+     - Junction (V)
+     - Peak (V)
+     - Ron (ohm)
+   * - xrbs at l = 12 um
+     - ss_000C_1v71_rhi
+     - 0.318
+     - 1.932
+     - 157.1
+   * - xxcp and xxcn gated by phi_local instead of the switch gate
+     - ss_000C_1v71_rhi
+     - 0.353
+     - 2.005
+     - 125.0
+   * - as above, xrbs at l = 16 um
+     - ss_000C_1v71_rhi
+     - 0.296
+     - 2.001
+     - 128.8
+   * - as above, xrbs at l = 20 um
+     - ss_000C_1v71_rhi
+     - 0.239
+     - 1.998
+     - 131.5
+   * - xrbs at l = 12 um
+     - ss_000C_1v71_rlo
+     - 0.338
+     - 1.942
+     - 157.1
+   * - 2/0.15 keeper on each bottom plate, gated by xp or xn
+     - ss_000C_1v71_rlo
+     - 0.324
+     - 1.942
+     - 161.4
+   * - xrbs at l = 14 um
+     - ss_000C_1v71_rlo
+     - 0.307
+     - 1.938
+     - 165.3
+   * - xrbs at l = 16 um
+     - ss_000C_1v71_rlo
+     - 0.276
+     - 1.935
+     - 173.6
+
+The last line is the design. Gating xxcp and xxcn by phi_local ends their
+fight with xxdp and xxdn, so the top plate no longer loses charge before the
+switch PMOS conducts, and the on-resistance fell by some 30 ohm. But xn then
+falls without that fight while the top plate drops by 0.73 V as it shares
+its charge, and the PMOS overlap drives xn 108 mV below vss, so that xxcn
+sees 2.0 V from drain to well, over the 1.95 V device_stress row. The keeper
+could not hold the bottom plate against the current of that fight. A longer
+xrbs holds the bottom plates until the gates rise, at the cost of
+on-resistance, and l = 16 um leaves 6 ohm of that row. The crossings with
+this design are given in cunning_hold crossings and mismatch, section 1:
+every row is met there, junction_forward at 0.252 V at ss_000C_1v71_rhi and
+0.223 V at fs_027C_1v80.

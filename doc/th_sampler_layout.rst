@@ -139,7 +139,7 @@ hold_n    m4      column at the array's right edge
 The bounding box is 143.06 um by 68.48 um, 9797 um2. The width is set by the
 transistor row, and the top row adds about 4 um of height.
 
-The extracted wiring totals 498 fF (the pex figure th_sampler.wiring_fF of
+The extracted wiring totals 500 fF (the pex figure th_sampler.wiring_fF of
 ``signoff run signoff/th_sampler.toml``). The nets that matter most are given
 in the table below, each net's total with every neighbour counted, from the
 same extraction.
@@ -147,14 +147,14 @@ same extraction.
 ==================  ===============  ==========================================
 Net                 Extracted (fF)   Largest parts (fF)
 ==================  ===============  ==========================================
-hold_p, hold_n      71.0, 71.3       62.5 to vss
+hold_p, hold_n      71.0, 71.3       62.5 to vss, 4.4 to each other, 3.0 to the input
 tp, tn              27.6, 27.6       10.2 to bp, 5.1 to vss, 3.9 to vdd
 gp, gn              21.4, 21.4       5.3 to vss, 5.0 to vdd, 3.8 to tp
 bp, bn              28.1, 28.1       10.2 to tp, 8.6 to vss
-inp, inn            12.1, 12.2       3.7 to vss, 3.0 to hold
+inp, inn            12.1, 12.2       3.8 to vss, 3.0 to hold
 ctb                 45.9             18.4 to vss, 13.4 to vdd
 phib_local          24.4             8.6 to phib_slow, 7.5 to vss
-phib_slow           28.1             10.2 to vss, 8.6 to phib_local
+phib_slow           28.1             10.0 to vss, 8.6 to phib_local
 ==================  ===============  ==========================================
 
 Much of this is not wiring. A generated MIM extracted alone gives a
@@ -182,57 +182,35 @@ hold node over the input range 0.05 to 0.55 V on either side
 allows at most 180 ohm.
 
 The on-resistance figures are given in the table below, from the ron bench
-of ``signoff run signoff/th_sampler.toml`` on the extracted core unless
-marked. The worst is at the top of the input range at every corner.
+of ``signoff run signoff/th_sampler.toml`` on the extracted core. The worst is at the top of the input range at every corner.
 
 ==================================  ===========  ===========
 Corner                              Ron (ohm)    Least (ohm)
 ==================================  ===========  ===========
-tt_027C_1v80                        115.9        78.3
-ss_100C_1v71_rhi                    157.1        107.3
-ss_000C_1v71_rlo                    149.7        87.5
-ff_000C_1v89_rlo                    95.0         63.4
-ff_100C_1v89_rlo                    119.0        72.4
+tt_027C_1v80                        128.7        82.9
+ss_100C_1v71_rhi                    172.6        113.1
+ss_000C_1v71_rlo                    173.6        93.9
+ff_000C_1v89_rlo                    103.7        65.9
+ff_100C_1v89_rlo                    126.3        72.9
 ==================================  ===========  ===========
 
-The row is met at every corner, with 23 ohm to spare at ss_100C_1v71_rhi.
+The row is met at every corner, with 6 ohm to spare at ss_000C_1v71_rlo.
 The first layout of the repaired netlist missed it (198.5 ohm at
 ss_000C_1v71_rlo), because the drawn phib_slow wiring delayed the release of
 the bottom plates. The slow phib filter xrbs was then shortened from
-l = 20 um to l = 12 um in the netlist and in the script's filter table. The
-failure notes record each attempt.
+l = 20 um, first to 12 um, which released the bottom plates too early for
+the junction row at ss_000C_1v71_rlo, and then set at 16 um, in the netlist
+and in the script's filter table. The failure notes record each attempt.
 
-The whole-circuit benches with the extracted core give the figures below,
-each from ``signoff sim signoff/cunning_hold.toml`` with that bench and
-corner, run on the layout described here. The stress rows allow 1.95 V, the
-junction row 0.3 V, sfdr at least 54 dB, settling at most 4 ns and the
-forced-hold error at most 1 mV. The results table of ``README.md`` has every
-row at every corner from the whole sign-off run.
-
-===========  ==================================  =============
-Bench        Corner                              Extracted core
-===========  ==================================  =============
-function     tt_027C_1v80                        0.9575
-sfdr         tt_027C_1v80                        70.37 dB
-sfdr         ff_100C_1v89_rlo                    62.76 dB
-settle       ss_100C_1v71_rhi                    3.445 ns
-forced_hold  tt_027C_1v80                        0.0035 mV
-stress       ff_000C_1v89_rlo                    1.918 V
-stress       ss_100C_1v71_rhi, 0 C, 1.89 V       1.932 V
-stress       ss_100C_1v71_rhi, 100 C, 1.89 V     1.919 V
-junction     ff_000C_1v89_rlo                    0.204 V
-junction     ss_100C_1v71_rhi, 0 C, 1.89 V       0.262 V
-junction     ss_100C_1v71_rhi, 100 C, 1.89 V     0.238 V
-===========  ==================================  =============
-
-Every figure is within its row. The stress at ss_100C_1v71_rhi with 0 C and
-1.89 V leaves 18 mV under the 1.95 V limit, where the review of the first
-circuit asked for 30 mV. The peak there is the cascode xcgn between its gate
-at vdd and the hold-down node dn, which the bottom plate's dip below vss at
-the start of track pulls to -42 mV. The same dip gives the 0.262 V of the
-junction row, at the source of the bottom-plate pull-down. The failure notes
-record the cause and the attempts to lower it, and the design target stays
-open in ``signoff/pending``.
+Every whole-circuit bench of ``signoff/cunning_hold.toml`` simulates this
+extracted core, and the results table of ``README.md`` gives its figures
+from the whole sign-off run. The feedthrough row moved most with the
+drawing. The extraction puts 3.0 fF between each input and its hold node
+(section 4); where along the switch and its exits it lies was not separated
+here. 3.0 fF against the hold node's 1.07 pF gives -51 dB, where the schematic
+gave -93 dB. The row allows -50 dB. Cross-coupled dummy capacitance from
+each input to the other side's hold node would cancel most of it and is not
+drawn.
 
 A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
 unit of the lower row to the wrong side, and the layout-versus-schematic check

@@ -93,6 +93,12 @@ The commands are these.
 | `make layout` | builds `build/layout/th_sampler.gds` from `layout/th_sampler.tcl` in Magic, from nothing |
 | `make layout-png` | the layout, then its picture `doc/th_sampler_layout.png` |
 | `make test` | pytest, the layout, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make crossings` | outside CI: every transistor row's bench at the five crossings of `runs/crossings.toml`, and stress at ss_000C_1v89_rhi, in `build/crossings` and `build/crossings_stress` |
+| `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
+| `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
+
+`make crossings` and `make mismatch` take about 25 minutes each on eight
+cores; `JOBS` sets how many benches run at once.
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib) and calls
 `make test`.
