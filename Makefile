@@ -56,6 +56,7 @@ pending:
 # every transistor row's bench at the crossings, and stress at the highest boost ratio
 # Both runs are made even when the first misses a row, and the target fails if either did.
 crossings: layout
+	@mkdir -p build && git describe --always --dirty > build/crossings.revision
 	@status=0; \
 	signoff sim runs/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) -j $(JOBS) \
 	    --out build/crossings || status=1; \
@@ -65,6 +66,7 @@ crossings: layout
 
 # offset over 300 samples and SFDR over 20, at tt_027C_1v80
 mismatch: layout
+	@mkdir -p build && git describe --always --dirty > build/mismatch.revision
 	@status=0; \
 	signoff sim signoff/cunning_hold.toml offset --corner tt_027C_1v80 --samples 300 \
 	    -j $(JOBS) --out build/mismatch_offset || status=1; \

@@ -8,7 +8,6 @@ import csv
 import datetime
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -85,24 +84,56 @@ def abouts(config):
     return found
 
 
+LIMIT = re.compile(r"at (least|most) ([-+0-9.eE]+)")
+
+
+def margin(value, limit):
+    """Distance of a figure inside its limit text ("at least A, at most B"); negative outside."""
+    bounds = LIMIT.findall(limit)
+    if not bounds:
+        raise ReportError(f"limit '{limit}' has neither 'at least' nor 'at most'")
+    return min(value - float(bound) if kind == "least" else float(bound) - value for kind, bound in bounds)
+
+
+def corner_of(where):
+    """The corner of a values.csv place: 'ss_000C_1v71_rhi temp=0 vdd=1.89' or 'tt_027C_1v80, 3sigma'."""
+    return where.split(",")[0].split()[0]
+
+
 def crossing_table(folders, corners, config):
+    """Rows of the crossing table: a row's worst figure at each corner, over its points there."""
     figures = [figure for folder in folders for figure in values(folder)]
     status = {}
     for folder in folders:
         status.update(statuses(folder))
     about = abouts(config)
     order = list(dict.fromkeys(row for row, *_ in figures))
-    grid = {(row, where.split(",")[0]): value for row, where, value, *_ in figures}
+    limits = {}
+    for row in order:
+        if about.get(row) not in status:
+            raise ReportError(f"row {row} has no status in the runs' table.md")
+        limits[row] = status[about[row]]
+    grid = {}
+    for row, where, value, *_ in figures:
+        key = (row, corner_of(where))
+        if key not in grid or margin(value, limits[row][0]) < margin(grid[key], limits[row][0]):
+            grid[key] = value
     units = {row: unit for row, _, _, unit, _ in figures}
     netlists = sorted({netlist for *_, netlist in figures})
     rows = []
     for row in order:
         cells = [f"{grid[(row, corner)]:.4g}" if (row, corner) in grid else "not run" for corner in corners]
-        if about.get(row) not in status:
-            raise ReportError(f"row {row} has no status in the runs' table.md")
-        limit, verdict = status[about[row]]
+        limit, verdict = limits[row]
         rows.append([row, limit, units[row], *cells, verdict])
     return rows, netlists
+
+
+def extracted_cells(config):
+    """Names of the cells that a configuration and its includes simulate from their layout."""
+    path = pathlib.Path(config)
+    data = tomllib.loads(path.read_text())
+    found = extracted_cells(data["include"]) if "include" in data else []
+    return found + [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
 def mismatch_offset(folder):
@@ -118,11 +149,15 @@ def mismatch_sfdr(folder):
 
 
 # ---------------------------------------------------------------- document
-def revision():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ReportError("git describe failed, so the run cannot be named")
-    return result.stdout.strip()
+def revision(folder):
+    """The revision a run was made at, as its make target wrote it beside the run folder."""
+    path = pathlib.Path(f"{pathlib.Path(folder)}.revision")
+    if not path.exists():
+        raise ReportError(f"{path} is missing, so the run cannot be named")
+    text = path.read_text().strip()
+    if not text:
+        raise ReportError(f"{path} is empty")
+    return text
 
 
 def write(args):
@@ -132,7 +167,12 @@ def write(args):
     sfdr_count, sfdr_low, spur_bin, sfdr_median = mismatch_sfdr(args.sfdr)
     made_on = datetime.date.fromtimestamp(
         (pathlib.Path(args.crossings[0]) / "spec" / "values.csv").stat().st_mtime).isoformat()
-    made = f"on {made_on} at revision {revision()}"
+    made = f"on {made_on} at revision {revision(pathlib.Path(args.crossings[0]).parent / 'crossings')}"
+    mismatch_made = f"on {made_on} at revision {revision(pathlib.Path(args.offset).parent / 'mismatch')}"
+    extracted = extracted_cells(args.config)
+    drawn = (f"{' and '.join(extracted)} simulated from {'their' if len(extracted) > 1 else 'its'} "
+             "extracted layout and the other blocks from their schematics" if extracted
+             else "every block simulated from its schematic")
 
     text = [
         "..",
@@ -148,17 +188,19 @@ def write(args):
         "1 Crossings",
         "===========",
         "",
-        f"The table below was made by ``make crossings`` {made}, on the "
-        f"{' and '.join(netlists)} netlists. Each figure is the bench's own at that crossing, "
-        "and the last column is the status signoff gave the row over these crossings. "
-        "A row with its own corner in CI (power, droop) is run here at every crossing as well.",
+        f"The table below was made by ``make crossings`` {made}, with {drawn}. "
+        f"signoff labels the netlists {' and '.join(netlists)}. Each figure is the bench's worst at "
+        "that crossing over the points it runs there (supply and temperature points, ramps, the two "
+        "ends of a mismatch spread), and the last column is the status signoff gave the row over "
+        "these crossings. A row with its own corner in CI (power, droop) is run here at every "
+        "crossing as well.",
         "",
         *list_table(["Row", "Limit", "Unit", *corners, "Status"], rows,
                     [14, 10, 6, *[10] * len(corners), 16]),
         "2 Mismatch",
         "==========",
         "",
-        f"The table below was made by ``make mismatch`` {made}, at tt_027C_1v80 with signoff's "
+        f"The table below was made by ``make mismatch`` {mismatch_made}, at tt_027C_1v80 with signoff's "
         "fixed seeds.",
         "",
         *list_table(["Run", "Samples", "Result"], [

@@ -44,3 +44,39 @@ def test_missing_run_fails(tmp_path):
         report.mismatch_sfdr(tmp_path)
     with pytest.raises(report.ReportError):
         report.values(tmp_path)
+
+
+def write_run(folder, lines, table):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    (spec / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                   "|---|---|---|---|---|---|---|---|\n" + "".join(table))
+
+
+def test_points_at_a_corner_give_its_worst(tmp_path):
+    config = tmp_path / "cases.toml"
+    config.write_text('[[spec]]\nname = "stress_boost"\nabout = "boost"\n'
+                      '[[spec]]\nname = "offset"\nabout = "offset"\n')
+    write_run(tmp_path / "run", [
+        "stress_boost,ss_000C_1v71_rhi temp=0 vdd=1.89,1.93,V,schematic",
+        "stress_boost,ss_000C_1v71_rhi temp=100 vdd=1.89,1.91,V,schematic",
+        "offset,\"ss_000C_1v71_rhi, 3sigma of 30 samples\",-3.0,mV,schematic",
+        "offset,\"ss_000C_1v71_rhi, 3sigma of 30 samples\",3.4,mV,schematic",
+    ], ["| boost | at most 1.95 | 1.93 | V | x | 1.91 | 1.93 | met |\n",
+        "| offset | at least -8, at most 8 | 3.4 | mV | x | -3 | 3.4 | met |\n"])
+    rows, _ = report.crossing_table([tmp_path / "run"], ["ss_000C_1v71_rhi", "tt_027C_1v80"], config)
+    assert rows[0][3:] == ["1.93", "not run", "met"]
+    assert rows[1][3:] == ["3.4", "not run", "met"]
+
+
+def test_limit_without_bound_fails():
+    with pytest.raises(report.ReportError):
+        report.margin(1.0, "-")
+
+
+def test_run_without_its_revision_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.revision(tmp_path / "crossings")
+    (tmp_path / "crossings.revision").write_text("abc1234\n")
+    assert report.revision(tmp_path / "crossings") == "abc1234"

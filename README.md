@@ -97,8 +97,8 @@ The commands are these.
 | `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
 | `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
 
-`make crossings` and `make mismatch` take about 25 minutes each on eight
-cores; `JOBS` sets how many benches run at once.
+`make crossings` and `make mismatch` took 22 and 29 minutes on eight cores
+for the runs in `doc/corners.rst`; `JOBS` sets how many benches run at once.
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib) and calls
 `make test`.
