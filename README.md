@@ -23,36 +23,51 @@ outputs and a copy of the bias current to tester pins.
 ## 1 Results
 
 The table below is `spec/table.md` of `signoff run signoff/cunning_hold.toml`
-on 2026-12-25, condensed. Every figure comes from the schematic of all five
-blocks with estimated wire loads, run before th_sampler was drawn, and none
-from the real-number model, which is not built yet. device_stress is the
-project's own row (peak voltage between any two terminals of the project's
-own devices, kit standard cells left out). Every bench now simulates the
-extracted th_sampler core, and the runs made with it so far (function and sfdr
-at tt_027C_1v80, settling at ss_100C_1v71_rhi) are given in
-`doc/th_sampler_layout.rst`.
+from `.ci/run` on a clean clone at revision 4dced0b, 2026-12-25, condensed,
+with the one row of `signoff/th_sampler.toml` from the same run added at the
+end. Every whole-circuit bench simulates the drawn th_sampler core extracted
+from its layout (capacitance only) with the other four blocks from their
+schematics; signoff labels such a run "on the schematic", because four of
+its blocks are, and the Simulated column says what each bench holds. None
+comes from the real-number model, which is not built yet. device_stress,
+device_stress_boost, junction_forward, testmux_ron, forced_hold_error and
+switch_ron are the project's own rows. The crossings and the mismatch runs,
+made outside CI, are given in cunning_hold crossings and mismatch
+(`make corners-doc`).
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| function_typical | at least 0.9, at most 1.05 | 0.96084 |  | tt_027C_1v80 | met on the schematic |
-| function | at least 0.9, at most 1.05 | 0.95917 |  | ff_100C_1v89_rlo | met on the schematic |
-| sfdr | at least 54 | 63.706 | dB | ff_100C_1v89_rlo | met on the schematic |
-| sfdr_stretch | at least 60 | 63.706 | dB | ff_100C_1v89_rlo | met on the schematic (stretch) |
-| settling | at most 4 | 2.7364 | ns | ss_100C_1v71_rhi | met on the schematic |
-| feedthrough | at most -50 | -92.942 | dB | ff_100C_1v89_rlo | met on the schematic (stretch) |
-| droop | at most 4 | 0.1466 | mV | ff_100C_1v89_rlo | met on the schematic |
-| offset | at least -8, at most 8 | -3.8818 | mV | tt_027C_1v80, 3sigma of 30 samples | met on the schematic |
-| gm_spread | at least 0.8, at most 1.2 | 1.1752 |  | ff_000C_1v89_rlo | met on the schematic |
-| bias_stability | at most -2 | -5.5322 | dB | ff_100C_1v89_rlo | met on the schematic |
-| startup | at most 2 | 0 | us | tt_027C_1v80 ramp_us=1 | met on the schematic |
-| power | at most 3.2 | 1.4027 | mW | tt_027C_1v80 | met on the schematic |
-| model_agreement | at most 3 | - | dB | - | not built yet (pending) |
-| logic_bench | at most 0 | - |  | - | not built yet (pending) |
-| logic_reset | at most 0 | - |  | - | not built yet (pending) |
-| flow_setup | at least 0 | - | ns | - | not built yet (pending) |
-| flow_hold | at least 0 | - | ns | - | not built yet (pending) |
-| flow_violations | at most 0 | - |  | - | not built yet (pending) |
-| device_stress | at most 1.95 | 1.9423 | V | ff_000C_1v89_rlo | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Simulated | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at least 0.9, at most 1.05 | 0.95745 |  | tt_027C_1v80 | whole circuit, core extracted | met |
+| function | at least 0.9, at most 1.05 | 0.95632 |  | ff_100C_1v89_rlo | whole circuit, core extracted | met |
+| sfdr | at least 54 | 63.724 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met |
+| sfdr_stretch | at least 60 | 63.724 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
+| settling | at most 4 | 3.5052 | ns | ss_100C_1v71_rhi | whole circuit, core extracted | met |
+| feedthrough | at most -50 | -50.811 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
+| droop | at most 4 | 0.14265 | mV | ff_100C_1v89_rlo | whole circuit, core extracted | met |
+| offset | at least -8, at most 8 | 3.3211 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
+| gm_spread | at least 0.8, at most 1.2 | 1.1752 |  | ff_000C_1v89_rlo | th_bias, th_follower | met |
+| bias_stability | at most -2 | -5.5322 | dB | ff_100C_1v89_rlo | th_bias | met |
+| startup | at most 2 | 0 | us | tt_027C_1v80 ramp_us=1 | th_bias, th_follower | met |
+| power | at most 3.2 | 1.4816 | mW | tt_027C_1v80 | whole circuit, core extracted | met |
+| model_agreement | at most 3 | - | dB | - | - | not built yet (pending) |
+| logic_bench | at most 0 | - |  | - | - | not built yet (pending) |
+| logic_reset | at most 0 | - |  | - | - | not built yet (pending) |
+| flow_setup | at least 0 | - | ns | - | - | not built yet (pending) |
+| flow_hold | at least 0 | - | ns | - | - | not built yet (pending) |
+| flow_violations | at most 0 | - |  | - | - | not built yet (pending) |
+| device_stress | at most 1.95 | 1.9181 | V | ff_000C_1v89_rlo | whole circuit, core extracted | met |
+| device_stress_boost | at most 1.95 | 1.9279 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
+| junction_forward | at most 0.3 | 0.27646 | V | ss_000C_1v71_rlo | whole circuit, core extracted | met |
+| testmux_ron | at most 2000 | 817.33 | ohm | ss_000C_1v71_rlo | th_testmux | met |
+| forced_hold_error | at most 1 | 0.0057803 | mV | ff_000C_1v89_rlo | whole circuit, core extracted | met |
+| switch_ron (th_sampler sign-off) | at most 180 | 173.6 | ohm | ss_000C_1v71_rlo | th_sampler, extracted | met |
+
+Two figures are close to their limits. feedthrough, a stretch goal, is
+-50.8 dB against -50 dB: the extracted core couples 3.0 fF from each input to
+its hold node, where the schematic gave -93 dB (th_sampler drawn core,
+section 5). The stress rows leave 22 mV under 1.95 V, where the review of
+the first circuit asked for 30 mV; that target stays open in
+`signoff/pending` with its attempts in cunning_hold failures, section 2.4.
 
 The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
@@ -71,6 +86,12 @@ The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 | th_clock | `circuits/th_clock.spice` | clock buffers, two-flop synchronisers, falling-edge mode register, switch drivers, in sky130_fd_sc_hd cells |
 | th_testmux | `circuits/th_testmux.spice` | three transmission gates with their enable inverters |
 | top | `circuits/cunning_hold.spice` | the five blocks with estimated wire loads between them |
+
+The drawn th_sampler core is 143.06 um by 68.48 um, 9797 um2 (the figure
+th_sampler.area_um2 of `signoff run signoff/th_sampler.toml` in the run
+above). Its picture below is written by `make layout-png`.
+
+![th_sampler layout](doc/th_sampler_layout.png)
 
 The testbenches are plain ngspice decks in `benches/`, and the measurements are
 Python in `measure/` with pytest tests in `tests/`.
