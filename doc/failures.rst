@@ -192,6 +192,22 @@ Settling read from a track phase that never opened
    settling steps now come after four periods and the function, offset and
    droop benches wait as long.
 
+Crossing run stopped by its first miss
+   ``make crossings`` ran its two signoff commands as separate recipe lines,
+   so when the first one missed junction_forward (xrbs at l = 12 um) make
+   stopped and the stress crossing ss_000C_1v89_rhi was not run. Both
+   targets outside CI now run every command and fail at the end if any
+   missed.
+
+Crossing report left points out
+   runs/report.py keyed each figure by the whole place that signoff gives,
+   so rows run at several points of a corner (startup at two ramps,
+   device_stress_boost at two temperatures) showed as not run, and the two
+   ends of the offset spread overwrote each other. It now keys by corner and
+   keeps the figure with the least margin to its limit, with a test case of
+   both. It also took the revision at the time the report was written; the
+   targets now write each run's revision beside its folder.
+
 1.6 th_sampler layout
 ---------------------
 

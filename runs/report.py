@@ -165,10 +165,11 @@ def write(args):
     rows, netlists = crossing_table(args.crossings, corners, args.config)
     count, mean, sigma = mismatch_offset(args.offset)
     sfdr_count, sfdr_low, spur_bin, sfdr_median = mismatch_sfdr(args.sfdr)
-    made_on = datetime.date.fromtimestamp(
-        (pathlib.Path(args.crossings[0]) / "spec" / "values.csv").stat().st_mtime).isoformat()
-    made = f"on {made_on} at revision {revision(pathlib.Path(args.crossings[0]).parent / 'crossings')}"
-    mismatch_made = f"on {made_on} at revision {revision(pathlib.Path(args.offset).parent / 'mismatch')}"
+    def day(folder):
+        return datetime.date.fromtimestamp((pathlib.Path(folder) / "spec" / "values.csv").stat().st_mtime).isoformat()
+
+    made = f"on {day(args.crossings[0])} at revision {revision(pathlib.Path(args.crossings[0]).parent / 'crossings')}"
+    mismatch_made = f"on {day(args.offset)} at revision {revision(pathlib.Path(args.offset).parent / 'mismatch')}"
     extracted = extracted_cells(args.config)
     drawn = (f"{' and '.join(extracted)} simulated from {'their' if len(extracted) > 1 else 'its'} "
              "extracted layout and the other blocks from their schematics" if extracted
