@@ -7,6 +7,8 @@ CONFIG  := signoff/cunning_hold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_027C_1v80
 SFDR_RUN = build/signoff/cunning_hold.sim.sfdr/spec/sfdr/$(CORNER)
+SETTLE_CORNER ?= ss_100C_1v71_rhi
+SETTLE_RUN    = build/settle-png/spec/settle/$(SETTLE_CORNER)
 JOBS    ?= $(shell nproc)
 
 # crossings of the specification's ranges, run outside CI
@@ -16,13 +18,19 @@ STRESS_CROSSING := ss_000C_1v89_rhi
 
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest layout layout-png signoff pending clean crossings mismatch corners-doc
+.PHONY: sim settle-png test pytest layout layout-png signoff pending clean crossings mismatch corners-doc
 
 # main job: SFDR at one corner, with its spectrum
 sim: layout
 	signoff sim $(CONFIG) sfdr --corner $(CORNER)
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) -m measure.sfdr --plot doc/sfdr_spectrum.png \
 	    --title "held output spectrum, extracted core, $(CORNER)"
+
+# settling waveforms at the slowest corner
+settle-png: layout
+	signoff sim $(CONFIG) settle --corner $(SETTLE_CORNER) --out build/settle-png
+	SIGNOFF_DIR=$(SETTLE_RUN) $(PYTHON) -m measure.settle --plot doc/settle_waveform.png \
+	    --title "full-scale steps on the hold nodes, extracted core, $(SETTLE_CORNER)"
 
 test: pytest layout signoff pending
 

@@ -2,6 +2,8 @@
 # settle.py    settling of the hold nodes after a full-scale step
 # ------------------------------------------------------------------------
 
+import argparse
+
 import numpy as np
 
 from measure import raw, waves
@@ -61,13 +63,50 @@ def worst(time, clock, vdd, sides):
     return by_sign[1.0], by_sign[-1.0]
 
 
-def measure():
+def plot_steps(plot, path, title):
+    """Hold nodes against their inputs over both steps, and the error on a 1 mV scale."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = plot["time"]
+    window = (time > 45e-9) & (time < 80e-9)
+    nanoseconds = time[window] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    sides = (("v(xdut.hold_p)", "v(sourcep)", "p", "tab:blue"), ("v(xdut.hold_n)", "v(sourcen)", "n", "tab:red"))
+    for node, source, label, colour in sides:
+        upper.plot(nanoseconds, plot[source][window], lw=0.8, ls="--", color=colour, alpha=0.5, label=f"source {label}")
+        upper.plot(nanoseconds, plot[node][window], lw=1.0, color=colour, label=f"hold {label}")
+        lower.plot(nanoseconds, (plot[node][window] - plot[source][window]) * 1e3, lw=1.0, color=colour)
+    upper.plot(nanoseconds, plot["v(clk)"][window] / 4, color="grey", lw=0.6, label="clk / 4")
+    upper.set_ylabel("voltage (V)")
+    upper.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, 1.0))
+    upper.set_ylim(-0.05, 0.8)
+    lower.axhline(BAND * 1e3, color="grey", lw=0.6)
+    lower.axhline(-BAND * 1e3, color="grey", lw=0.6)
+    lower.set_ylim(-5, 5)
+    lower.set_ylabel("hold - source (mV)")
+    lower.set_xlabel("time (ns)")
+    upper.set_title(title, fontsize=9)
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def measure(plot_path=None, title=""):
     plot = raw.read(waves.run_file("settle.raw"))
     vdd = waves.supply(plot)
     sides = [(plot["v(xdut.hold_p)"], plot["v(sourcep)"]), (plot["v(xdut.hold_n)"], plot["v(sourcen)"])]
     up, down = worst(plot["time"], plot["v(clk)"], vdd, sides)
+    if plot_path:
+        plot_steps(plot, plot_path, title or f"settling {max(up, down) * 1e9:.2f} ns")
     return {"settle_ns": max(up, down) * 1e9, "settle_rise_ns": up * 1e9, "settle_fall_ns": down * 1e9}
 
 
 if __name__ == "__main__":
-    waves.main(measure)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="write the settling waveforms to this PNG")
+    parser.add_argument("--title", default="")
+    arguments = parser.parse_args()
+    waves.main(lambda: measure(arguments.plot, arguments.title))
