@@ -51,8 +51,9 @@ project. "Not built yet" means the covering part is on the pending list
        constant-gm law leaves gm outside 20 %.
      - high
      - K = 4 loop in moderate inversion, resistor 2.85 um wide.
-     - ``gm_spread`` row at every corner (``measure/gm.py``). The crossing
-       runs are not done yet.
+     - ``gm_spread`` row at every corner (``measure/gm.py``), and the gm
+       bench at the five crossings by ``make crossings`` (cunning_hold
+       crossings and mismatch, section 1).
    * - DR5
      - Clock path, cap-high MIM, follower gate coupling and the cut-off
        follower push settling past 4 ns.
@@ -65,8 +66,8 @@ project. "Not built yet" means the covering part is on the pending list
        set of ten.
      - medium
      - Sigma under 1.8 mV, follower W L of 150 um2.
-     - ``offset`` row, 30 samples. The 300-sample run outside CI is not
-       run yet.
+     - ``offset`` row, 30 samples, and the 300-sample run of ``make
+       mismatch`` (cunning_hold crossings and mismatch, section 2).
    * - DR7
      - start_us, a signed SFDR difference and one side's droop could pass a
        lone maximum by their sign.
