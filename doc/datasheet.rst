@@ -1,0 +1,183 @@
+..
+   ------------------------------------------------------------------------
+   datasheet.rst    cunning_hold track-and-hold datasheet
+   ------------------------------------------------------------------------
+
+=======================================================
+cunning_hold 100 MS/s differential track-and-hold
+=======================================================
+
+1 Description
+=============
+
+cunning_hold is a fully differential track-and-hold for SKY130 at 1.8 V. It
+samples at 100 MS/s in front of a shared on-die 10-bit ADC and drives that
+converter's 200 fF input on each side. Each side has a bootstrapped NMOS
+sampling switch onto a 1 pF MIM hold capacitor and a PMOS source follower
+whose well is tied to its source. The follower current comes from a
+self-biased constant-gm reference through wide-swing cascode mirrors, so the
+follower gm is set by a res_high_po resistor and not by threshold. A serial
+controller selects four modes, and transmission gates route the held outputs
+and a copy of the bias current to test pins for production test.
+
+The block diagram below shows the five analog blocks and the controller.
+
+.. code-block:: text
+
+              50 ohm                                              200 fF
+     inp ----/\/\----+-[th_sampler]--hold_p--[th_follower]--outp--||-- ADC
+     inn ----/\/\----+-[  p and n ]--hold_n--[  p and n  ]--outn--||-- ADC
+                          ^ phi, phib, ct        ^ vbp, vbpc   |
+     clk --[th_clock]-----+                      |             +--[th_testmux]-- test_p, test_n
+              ^ track_on, hold_on          [th_bias]--itest-------^          \-- test_i
+              |                                                  ^ out_sel, bias_sel
+     tck, tdi, tsen, trst_n --[th_ctrl]-- mode lines, strobe, tdo
+
+The analog blocks are hand-written SPICE subcircuits. th_sampler is drawn
+and extracted, and every whole-circuit figure in this datasheet comes from the
+extracted th_sampler core with the other four analog blocks from their
+schematics and estimated wiring. th_ctrl is synthesisable SystemVerilog,
+placed and routed on sky130_fd_sc_hd.
+
+2 Pins
+======
+
+The pins of the track-and-hold and of its controller are listed in the table
+below.
+
+=============  =========  ==============================================================
+Pin            Direction  Function
+=============  =========  ==============================================================
+vdd, vss       supply     1.8 V and ground, vss is the only substrate tie
+inp, inn       in         differential input, common mode 0.3 V
+outp, outn     out        held outputs into the ADC, about 0.6 to 1.5 V
+clk            in         sample clock, track while high, sample on the falling edge
+test_p, test_n out        held outputs through transmission gates, for the tester
+test_i         out        copy of the reference current, into a forced 0 to 0.9 V
+tck            in         tester clock of th_ctrl, at most 50 MHz
+trst_n         in         asynchronous reset of th_ctrl, active low
+tdi, tsen      in         serial data and shift enable
+tdo            out        last bit of the shift register, for read-back
+strobe         out        high when a reading on the test pins is valid
+=============  =========  ==============================================================
+
+track_on, hold_on, out_sel, bias_sel, ack_track and ack_hold run between
+th_ctrl and the analog part and are not pins of the finished block.
+
+3 Operating conditions
+======================
+
+Every figure in section 4 holds over the conditions in the table below.
+
+=====================  ===========================================================
+Quantity               Value
+=====================  ===========================================================
+Supply                 1.71 to 1.89 V, typical 1.80 V
+Temperature            0 to 100 C, typical 27 C
+Input                  0.3 V common mode, 1.0 Vppd full scale (0.05 to 0.55 V a side)
+Source                 50 ohm on each input
+Clock                  100 MHz, 100 ps edges, 50 % duty
+Load                   200 fF on each output
+Tester load            20 pF on test_p and test_n, test_i forced to 0.45 V
+=====================  ===========================================================
+
+The sign-off corners combine process, supply, temperature and the passive
+corners (rhi: resistor and capacitor high, rlo: low). They are
+tt_027C_1v80, ss_100C_1v71_rhi, ss_000C_1v71_rlo, ff_000C_1v89_rlo and
+ff_100C_1v89_rlo.
+
+4 Electrical characteristics
+============================
+
+RESULTS
+
+5 Operating modes
+=================
+
+th_ctrl drives four mode lines. th_clock takes track_on and hold_on through
+two flip-flops on the falling clk edge into a mode register that changes only
+on the falling edge, so a mode change never cuts a track phase short, and
+returns the register on ack_track and ack_hold. The modes are given in the
+table below.
+
+=================  ====  =======================================  ===============  ========
+Mode               Code  Switches                                 test_p, test_n   test_i
+=================  ====  =======================================  ===============  ========
+normal             00    track while clk is high                  off              off
+continuous track   01    on, gates driven statically from vdd     on               off
+forced hold        10    off, gates held at vss                   on               off
+bias measure       11    track while clk is high                  off              on
+=================  ====  =======================================  ===============  ========
+
+Forced hold is entered only from normal mode. th_clock waits for two falling
+clk edges without continuous track before it opens the switches, because at
+the end of continuous track the boost capacitors are not charged and a sample
+taken then is not bootstrapped.
+
+5.1 Serial frame
+----------------
+
+While tsen is high, an 8-bit frame is shifted in on tdi at the rising tck
+edge, most significant bit first. The frame is given in the table below.
+
+======  =====  ==================================================
+Bits    Reset  Field
+======  =====  ==================================================
+7:6     00     mode, as in the table above
+5:0     0      wait, in units of 16 tck cycles
+======  =====  ==================================================
+
+tdo carries the last bit of the shift register, so the frame can be read
+back by shifting it out again.
+
+5.2 Timing
+----------
+
+The tck edge after tsen falls copies the frame into the mode register and
+takes strobe low. The mode lines change on that edge, except on entry to
+forced hold. The two acknowledge lines cross into tck through two flip-flops,
+and strobe rises (wait + 1) x 16 tck cycles after the edge at which they
+first show the new mode. strobe stays high until the next update. While clk
+is stopped, a mode that needs the clock is never acknowledged, so strobe
+stays low.
+
+On entry to forced hold, out_sel rises on the update edge and hold_on rises
+(wait + 1) x 16 tck cycles later. During that wait the sampler keeps
+tracking while the follower recharges the tester's pin through the test gate.
+The wait before strobe is then counted again from the acknowledge of forced
+hold.
+
+TIMING
+
+5.3 Reset
+---------
+
+trst_n is asynchronous and active low. After it every output of th_ctrl is
+known: mode normal, strobe low, tdo low. The mode register starts at random
+at power-up, so trst_n must be held low from power-up until the chip's own
+power-on reset releases.
+
+6 Noise
+=======
+
+NOISE
+
+7 Corners and mismatch
+======================
+
+CORNERS
+
+8 Layout
+========
+
+LAYOUT
+
+9 Typical curves
+================
+
+CURVES
+
+10 Items not met or not run
+===========================
+
+OPEN
