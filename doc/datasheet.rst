@@ -160,12 +160,67 @@ power-on reset releases.
 6 Noise
 =======
 
-NOISE
+The noise figures below are estimates from ngspice .noise, integrated from
+1 kHz to 100 GHz, because ngspice has no periodic noise analysis and its
+devices are silent in transient. They were made by the noise bench
+(``benches/noise.sp``, ``measure/noise.py``) with ``signoff sim`` at revision
+65ff259 on the extracted th_sampler core. The switches are held on by the
+continuous-track levels, so that the hold node sees the on-resistance that
+tracks it, and the clock block is left out because its flip-flops have no DC
+state. The kit's res_high_po alone into 1 pF integrates to 0.995 and 0.994 of kT/C at
+the two corners, so the poly resistors make noise in these runs.
+
+The table gives the rms noise in uV. The hold figures are the noise on the
+hold capacitors at the end of track, which the switch samples. The follower
+figures are the noise that the followers, their current sources and th_bias
+put on the outputs into 200 fF. The held estimate adds the two in power and
+leaves out the follower gain of about 0.96, so it overstates slightly.
+
+===========================  ==============  ===================
+Figure (uV rms)              tt_027C_1v80    ss_100C_1v71_rhi
+===========================  ==============  ===================
+hold node, each side         61.2            65.3
+hold node, differential      86.9            92.7
+follower, each side          198.8           217.9
+follower, differential       180.0           198.0
+held output, each side       208.0           227.4
+held output, differential    199.8           218.6
+===========================  ==============  ===================
+
+The follower dominates, as the architecture expected. Its differential
+figure is lower than one side's because the bias chain's noise, 35 uV on each
+side from the reference resistor alone at tt_027C_1v80, is common to both
+sides. The held differential estimate stays under 282 uV, the quantisation
+noise of a 10-bit converter at 1.0 Vppd full scale, at both corners; this is
+the project's own row noise_held.
 
 7 Corners and mismatch
 ======================
 
-CORNERS
+Each block's benches were also run outside CI at the crossings of the
+operating ranges, and the offset and SFDR under mismatch, by ``make
+crossings`` and ``make mismatch`` on the extracted core. Their full tables
+are in cunning_hold crossings and mismatch (sections 1 and 2), with the
+revision of each run. Every row is met at all five crossings
+(ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi, sf_027C_1v80,
+fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi. The figures with
+the least margin there are given in the table below.
+
+=====================  ==============  ===============  =====================
+Row                    Limit           Worst            Crossing
+=====================  ==============  ===============  =====================
+sfdr                   at least 54 dB  62.43 dB         ff_100C_1v71_rlo
+settling               at most 4 ns    3.321 ns         ss_000C_1v71_rhi
+gm_spread              0.8 to 1.2      0.8641           ff_100C_1v89_rhi
+device_stress_boost    at most 1.95 V  1.928 V          ss_000C_1v71_rhi
+junction_forward       at most 0.3 V   0.2516 V         ss_000C_1v71_rhi
+=====================  ==============  ===============  =====================
+
+Over 300 mismatch samples at tt_027C_1v80 the differential offset, pedestal
+included, has a mean of 0.119 mV and a sigma of 1.070 mV, so mean plus and
+minus 3 sigma lies between -3.09 and +3.33 mV against the specification's
+8 mV. Over 20 mismatch samples the lowest SFDR is 67.98 dB, with its largest
+spur in bin 55, the third harmonic.
 
 8 Layout
 ========
