@@ -16,7 +16,7 @@ STRESS_CROSSING := ss_000C_1v89_rhi
 
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest layout layout-png signoff pending clean crossings mismatch corners-doc
+.PHONY: sim test pytest layout layout-png signoff pending clean crossings mismatch corners-doc ctrl-image
 
 # main job: SFDR at one corner, with its spectrum
 sim: layout
@@ -24,7 +24,7 @@ sim: layout
 	SIGNOFF_DIR=$(SFDR_RUN) $(PYTHON) -m measure.sfdr --plot doc/sfdr_spectrum.png \
 	    --title "held output spectrum, extracted core, $(CORNER)"
 
-test: pytest layout signoff pending
+test: pytest layout ctrl-image signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -78,6 +78,17 @@ corners-doc:
 	$(PYTHON) runs/report.py --crossings build/crossings --crossings build/crossings_stress \
 	    --corners $(CROSSINGS),$(STRESS_CROSSING) \
 	    --offset build/mismatch_offset --sfdr build/mismatch_sfdr --output doc/corners.rst
+
+# ------------------------------------------------------------------------ controller image
+# th_ctrl as an Icarus image for d_cosim, read by the testmode and droop
+# decks from $$ROOT/build/th_ctrl
+CTRL_IMAGE := build/th_ctrl/th_ctrl.vvp
+
+ctrl-image: $(CTRL_IMAGE)
+
+$(CTRL_IMAGE): rtl/th_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/th_ctrl.sv
 
 clean:
 	rm -rf build spec

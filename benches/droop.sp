@@ -1,23 +1,54 @@
-cunning_hold droop over 1 us of forced hold
+cunning_hold droop over 1 us of forced hold entered through th_ctrl
 
-.include harness.inc
+.include ctrl_harness.inc
 .param vdd=1.8
 
-* track +full scale, then -full scale once forced hold is in force
-vinp    sourcep   0  pwl(0 0.55 100n 0.55 100.5n 0.05)
-vinn    sourcen   0  pwl(0 0.05 100n 0.05 100.5n 0.55)
-vtrack  track_on  0  0
+* ---------------------------------------------------------------- schedule
+* One forced-hold frame (mode 10, wait field wait_units) with its update at
+* tck cycle 9, in mid-high of clk. th_ctrl raises out_sel at the update and
+* hold_on 16 (wait_units + 1) cycles later, and th_clock enters forced hold
+* at a falling clk edge about three clk periods after that.
+.param wait_units = 0
+.param wait_cycles = {16*(wait_units + 1)}
+.param tck_delay = 3.5n
+.func  tr(k) = {tck_delay + 0.1n + 20n*k}
+.func  tf(k) = {tck_delay + 10.1n + 20n*k}
+.func  bit(frame, weight) = {floor(frame/weight) - 2*floor(frame/(2*weight))}
+.param frame = {128 + wait_units}
+.param update = 9
 
-* the tester raises hold_on at 53 ns, in mid-hold, through its own drive, once
-* th_clock has flushed its start state and tracked +full scale
-vholdsrc holdsrc  0  pwl(0 0 53n 0 53.5n {vdd})
-rhold   holdsrc   hold_on  1k
+* the clk runs throughout
+.param clk_stop = 1e6
+.param clk_stop_high = 0
+.param clk_restart = {2n + 10n*(clk_stop + 1)}
 
-* window from 200.25 ns to 1200.25 ns
-.tran 50p 1215n
+* step 80 ns after hold_on, once forced hold is in force; window from 100 ns
+* after the step
+.param step = {tr(update + wait_cycles + 4)}
+.param stop_time = {step + 1115n}
+
+* track +full scale, then -full scale
+vinp     sourcep   0  pwl(0 0.55 {step} 0.55 {step + 500p} 0.05)
+vinn     sourcen   0  pwl(0 0.05 {step} 0.05 {step + 500p} 0.55)
+
+* ---------------------------------------------------------------- tester
+vtsen    tsensrc   0  pwl(0 0
++ {tf(update - 9)} 0 {tf(update - 9) + 200p} {vdd} {tf(update - 1)} {vdd} {tf(update - 1) + 200p} 0)
+vtdi     tdisrc    0  pwl(0 0
++ {tf(update - 9)} 0 {tf(update - 9) + 200p} {vdd*bit(frame, 128)}
++ {tf(update - 8)} {vdd*bit(frame, 128)} {tf(update - 8) + 200p} {vdd*bit(frame, 64)}
++ {tf(update - 7)} {vdd*bit(frame, 64)}  {tf(update - 7) + 200p} {vdd*bit(frame, 32)}
++ {tf(update - 6)} {vdd*bit(frame, 32)}  {tf(update - 6) + 200p} {vdd*bit(frame, 16)}
++ {tf(update - 5)} {vdd*bit(frame, 16)}  {tf(update - 5) + 200p} {vdd*bit(frame, 8)}
++ {tf(update - 4)} {vdd*bit(frame, 8)}   {tf(update - 4) + 200p} {vdd*bit(frame, 4)}
++ {tf(update - 3)} {vdd*bit(frame, 4)}   {tf(update - 3) + 200p} {vdd*bit(frame, 2)}
++ {tf(update - 2)} {vdd*bit(frame, 2)}   {tf(update - 2) + 200p} {vdd*bit(frame, 1)}
++ {tf(update - 1)} {vdd*bit(frame, 1)}   {tf(update - 1) + 200p} 0)
+
+.tran 50p {stop_time}
 .control
-save v(vdd) v(clk) v(sourcep) v(sourcen) v(outp) v(outn)
+save v(vdd) v(clk) v(sourcep) v(sourcen) v(outp) v(outn) v(out_sel) v(hold_on) v(ack_hold)
 run
-write droop.raw v(vdd) v(clk) v(sourcep) v(sourcen) v(outp) v(outn)
+write droop.raw v(vdd) v(clk) v(sourcep) v(sourcen) v(outp) v(outn) v(out_sel) v(hold_on) v(ack_hold)
 .endc
 .end

@@ -38,3 +38,33 @@ def test_short_record_fails():
     keep = time < 900e-9
     with pytest.raises(waves.MeasureError, match="record ends"):
         droop.droop(time[keep], source[keep], outp[keep], outn[keep])
+
+
+# ------------------------------------------------------------------------ entry through th_ctrl
+
+def entry_lines(time, gates=20e-9, hold=60e-9, acknowledge=85e-9, release=None):
+    def rise(at):
+        return np.where(time >= at, 1.8, 0.0)
+    ack_hold = rise(acknowledge)
+    if release is not None:
+        ack_hold[time >= release] = 0.0
+    return rise(gates), rise(hold), ack_hold
+
+
+def test_entry_gives_the_wait_before_hold_on():
+    time, source, _, _ = outputs(0.0, 0.0)
+    delay = droop.entry(time, source, *entry_lines(time), 1.8)
+    assert delay * 1e9 == pytest.approx(40.0, abs=0.1)
+
+
+def test_hold_on_before_out_sel_fails():
+    time, source, _, _ = outputs(0.0, 0.0)
+    with pytest.raises(waves.MeasureError, match="before out_sel"):
+        droop.entry(time, source, *entry_lines(time, gates=60e-9, hold=20e-9), 1.8)
+
+
+@pytest.mark.parametrize("acknowledge, release", [(120e-9, None), (85e-9, 900e-9)])
+def test_forced_hold_not_in_force_fails(acknowledge, release):
+    time, source, _, _ = outputs(0.0, 0.0)
+    with pytest.raises(waves.MeasureError, match="not in force"):
+        droop.entry(time, source, *entry_lines(time, acknowledge=acknowledge, release=release), 1.8)
