@@ -23,12 +23,15 @@ xpbk    vn     vgc    ck     ck     sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.5  n
 * gm resistor, about 7.0 kohm at tt, wide to shrink the head and width terms
 xra     vdd    sk     vss    sky130_fd_pr__res_high_po    w=2.85  l=60
 
-* NMOS mirror, long for rds, vn is its diode
-xna     vn     vn     vss    vss    sky130_fd_pr__nfet_01v8      w=8    l=2    nf=1
-+ as=2.32  ad=2.32  ps=16.58  pd=16.58
+* NMOS mirror, vn is its diode
+* L = 4 for rds: xnc and xnd copy xna with their drains 0.3 V below vn at
+* ss_000C_1v71_rlo, and at L = 2 the copy that reaches the followers and
+* test_i was 2.4 % low there
+xna     vn     vn     vss    vss    sky130_fd_pr__nfet_01v8      w=16   l=4    nf=1
++ as=4.64  ad=4.64  ps=32.58  pd=32.58
 * The loop bench breaks the gate of xnb (net vn), so keep that name and net.
-xnb     vgc    vn     vss    vss    sky130_fd_pr__nfet_01v8      w=8    l=2    nf=1
-+ as=2.32  ad=2.32  ps=16.58  pd=16.58
+xnb     vgc    vn     vss    vss    sky130_fd_pr__nfet_01v8      w=16   l=4    nf=1
++ as=4.64  ad=4.64  ps=32.58  pd=32.58
 
 * ---------------------------------------------------------------- start-up
 * weak pull-up, below 1 uA at every corner
@@ -43,10 +46,10 @@ xsu3    vgc    su     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=1    n
 
 * ---------------------------------------------------------------- cascode bias
 * mirror copies of the reference current
-xnc     vbp    vn     vss    vss    sky130_fd_pr__nfet_01v8      w=8    l=2    nf=1
-+ as=2.32  ad=2.32  ps=16.58  pd=16.58
-xnd     vbpc   vn     vss    vss    sky130_fd_pr__nfet_01v8      w=8    l=2    nf=1
-+ as=2.32  ad=2.32  ps=16.58  pd=16.58
+xnc     vbp    vn     vss    vss    sky130_fd_pr__nfet_01v8      w=16   l=4    nf=1
++ as=4.64  ad=4.64  ps=32.58  pd=32.58
+xnd     vbpc   vn     vss    vss    sky130_fd_pr__nfet_01v8      w=16   l=4    nf=1
++ as=4.64  ad=4.64  ps=32.58  pd=32.58
 
 * one finger of xcs and xcc in th_follower, so the followers carry 20 times the reference
 xpcs    cb     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8      w=9.6  l=1    nf=1
