@@ -81,3 +81,35 @@ corners-doc:
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------ controller
+
+LOGIC_DIR    := build/logic
+MODEL_FILES  := model/cunning_hold_model.sv
+MODEL_PARAMS := model/params_typical.txt
+
+.PHONY: logic-bench flow-bench
+
+# self-checking bench around the model, then the reset test
+# Both run even when the first fails. A build error or a bench that stops
+# early prints no figure and fails the target.
+logic-bench:
+	@rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)
+	@status=0; \
+	iverilog -g2012 -s th_ctrl_bench -o $(LOGIC_DIR)/bench.vvp rtl/th_ctrl.sv $(MODEL_FILES) \
+	    benches/logic/th_ctrl_bench.sv > $(LOGIC_DIR)/bench_build.log 2>&1 \
+	  && vvp -n $(LOGIC_DIR)/bench.vvp +params=$(MODEL_PARAMS) > $(LOGIC_DIR)/bench.log 2>&1 \
+	  || { cat $(LOGIC_DIR)/bench_build.log; tail -5 $(LOGIC_DIR)/bench.log 2>/dev/null; \
+	       echo "logic bench did not run to its end"; status=1; }; \
+	grep -E '^(FAIL |failures = )' $(LOGIC_DIR)/bench.log 2>/dev/null; \
+	iverilog -g2012 -s th_ctrl_reset -o $(LOGIC_DIR)/reset.vvp rtl/th_ctrl.sv \
+	    benches/logic/th_ctrl_reset.sv > $(LOGIC_DIR)/reset_build.log 2>&1 \
+	  && vvp -n $(LOGIC_DIR)/reset.vvp > $(LOGIC_DIR)/reset.log 2>&1 \
+	  || { grep -i error $(LOGIC_DIR)/reset_build.log; tail -5 $(LOGIC_DIR)/reset.log 2>/dev/null; \
+	       echo "reset test did not run to its end"; status=1; }; \
+	grep -E '^(UNKNOWN |reset_unknowns = )' $(LOGIC_DIR)/reset.log 2>/dev/null; \
+	exit $$status
+
+# th_ctrl through the OpenROAD flow at the slow and fast corners
+flow-bench:
+	@bash flow/run.sh

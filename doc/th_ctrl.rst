@@ -1,28 +1,26 @@
 ..
    ------------------------------------------------------------------------
-   th_ctrl.rst    serial test controller, description ahead of its RTL
+   th_ctrl.rst    serial test controller, function and verification
    ------------------------------------------------------------------------
 
 =========================
 th_ctrl serial controller
 =========================
 
-th_ctrl is not built yet. This description fixes what its RTL
-(``rtl/th_ctrl.sv``), its self-checking bench and the testmode bench must do,
-and it is listed as open in ``signoff/pending``.
+th_ctrl (``rtl/th_ctrl.sv``) selects the test mode of cunning_hold from a
+serial frame that the tester shifts in on its own clock tck (at most 50 MHz).
+Its registered mode lines drive th_clock and th_testmux, and its strobe tells
+the tester when a reading is valid.
 
 1 Function
 ==========
 
-th_ctrl runs on the tester clock tck (at most 50 MHz). While tsen is high an
-8-bit frame is shifted in on tdi, most significant bit first. On the tck edge
-after tsen falls the frame is copied into the mode register and strobe falls.
-ack_track and ack_hold from th_clock pass through a two-flop synchroniser, and
-the wait counter starts only once they show the new mode, so a stopped clk
-keeps strobe low. strobe rises after (wait + 1) x 16 further tck cycles and
-stays high until the next update. tdo carries the last bit of the shift
-register. trst_n is asynchronous and active low, and after it every output is
-known (mode normal, strobe low, tdo low).
+While tsen is high an 8-bit frame is shifted in on tdi, most significant bit
+first, on the rising tck edge. tdo carries the last bit of the shift register,
+so the previous frame comes out on tdo while the next one goes in. Only the
+last eight bits of a longer shift count. On the first rising tck edge after
+tsen falls (the update edge), the frame is copied into the mode register and
+strobe falls.
 
 The frame is given in the table below.
 
@@ -44,6 +42,18 @@ forced hold        0           1           1         0
 bias measure       0           0           0         1
 =================  ==========  ==========  ========  =========
 
+ack_track and ack_hold from th_clock pass through a two-flop synchroniser.
+The wait starts on the tck edge at which the synchroniser's output first
+matches track_on and hold_on, and strobe rises exactly (wait + 1) x 16 tck
+edges later. It stays high until the next update edge. Normal mode and bias
+measure leave both acknowledges low, so between them the wait starts on the
+update edge itself. A stopped clk gives no acknowledge and keeps strobe low.
+An acknowledge that drops again before strobe rises restarts the wait.
+
+trst_n is asynchronous and active low. After it every output is low (mode
+normal, strobe low, tdo low), whatever the registers held before. The chip
+must hold trst_n low from power-up until its own power-on reset releases.
+
 2 Entering forced hold
 ======================
 
@@ -56,15 +66,53 @@ follower gate capacitance (0.8 pF against about 1.15 pF) shifts it by about
 70 mV for each 100 mV of missing Vsg. A longer wait before strobe cannot repair
 that.
 
-th_ctrl must therefore raise out_sel first, keep the sampler tracking for the
-programmed wait, and raise hold_on only after it. The wait before strobe is
-counted again from the acknowledge of forced hold.
+th_ctrl therefore enters forced hold in two steps. On the update edge out_sel
+rises and track_on and bias_sel fall, while the sampler goes on tracking in
+normal mode. hold_on rises exactly (wait + 1) x 16 tck edges later, and the
+wait before strobe is then counted again from the acknowledge of forced hold.
+A frame that asks for forced hold while hold_on is already high keeps it high.
 
-3 Testmode bench
-================
+3 Verification
+==============
 
-The testmode bench runs th_ctrl through d_cosim (Icarus) with a delay on every
-bridge, enters and leaves each mode at both clk phases, and loads test_p and
-test_n with 20 pF each, the stated tester load. In forced hold it compares the
-reading at test_p minus test_n, taken after strobe rises, with the sampled
-differential input, and it reads the bias copy at test_i into a forced 0.45 V.
+The controller's own benches are listed in the table below. Each is a command
+bench of ``signoff/cunning_hold.toml`` with no corner of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Bench
+     - Run
+     - Figures
+   * - logic
+     - th_ctrl with the real-number model in Icarus: every ordered pair of
+       the four modes and each mode again with another wait (waits 0 to 63),
+       clk stopped low and high, a frame shifted and taken while a wait runs,
+       a long shift across the rise of strobe, and trst_n during a wait
+     - failures (each failed check is listed by name in
+       ``build/logic/bench.log``)
+   * - logic (reset test)
+     - every register of th_ctrl set at random from eight fixed seeds, and
+       once left unknown, then trst_n asserted with tck stopped, with tck and
+       the inputs moving, and released for 2100 quiet tck cycles
+     - reset_unknowns, the outputs that were ever x, z or off their reset
+       value
+   * - flow
+     - the kit's stock OpenROAD flow on sky130hd, tck at 50 MHz, repaired at
+       the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, which
+       bracket the specification's supply and temperature range; then each
+       corner timed alone on the routed layout with a 5 % derate, early and
+       late, on cells and nets, and KLayout's DRC of the GDS
+     - setup_slack_ns, hold_slack_ns, violations (timing, slew, capacitance
+       and fanout at both corners, antennas, the detailed router's and
+       KLayout's DRC)
+   * - flow (netlist)
+     - the logic bench run on the routed netlist with the kit's cell models
+     - netlist_failures
+
+The bench checks the lines and strobe against the edges that it records
+itself. The expected strobe edge is (wait + 1) x 16 edges after the later of
+the edge that set the mode lines and the edge after the one on which the
+synchroniser's first flop took the last acknowledge. The timing reads the
+parasitics that the flow extracted at nominal RC for both corners.

@@ -23,7 +23,10 @@ module th_ctrl (
     localparam logic [1:0] FORCE_HOLD = 2'b10;
     localparam logic [1:0] BIAS       = 2'b11;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, ACKNOWLEDGE, COUNT} state_t;
+    localparam logic [1:0] IDLE        = 2'd0;
+    localparam logic [1:0] SETTLE      = 2'd1;
+    localparam logic [1:0] ACKNOWLEDGE = 2'd2;
+    localparam logic [1:0] COUNT       = 2'd3;
 
     logic [7:0]  frame;
     logic        tsen_last;
@@ -31,7 +34,7 @@ module th_ctrl (
     logic [1:0]  ack_track_sync;
     logic [1:0]  ack_hold_sync;
     logic [10:0] count;
-    state_t      state;
+    logic [1:0]  state;
 
     wire update   = tsen_last && !tsen;
     wire acked    = (ack_track_sync[1] == track_on) && (ack_hold_sync[1] == hold_on);
@@ -95,9 +98,12 @@ module th_ctrl (
                         state   <= ACKNOWLEDGE;
                     end else
                         count <= count - 11'd1;
+                // The edge that sees the synchronised acknowledge is the
+                // first of the wait, so strobe rises (wait + 1) x 16 edges
+                // after the synchroniser shows the new mode.
                 ACKNOWLEDGE:
                     if (acked) begin
-                        count <= wait_cycles;
+                        count <= wait_cycles - 11'd1;
                         state <= COUNT;
                     end
                 COUNT:
