@@ -7,7 +7,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 : "${FLOW_HOME:?FLOW_HOME is not set}" "${PDK_ROOT:?PDK_ROOT is not set}"
-for tool in yosys openroad klayout iverilog vvp; do
+for tool in yosys openroad klayout magic netgen iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 
@@ -44,10 +44,21 @@ for corner in slow fast; do
         RUN_LOG_NAME_STEM="timing_$corner"
 done
 
+# LVS of the final GDS against the routed netlist
+# The flow's own LVS stops on the CDL that it writes, so Magic extracts the
+# GDS and Netgen compares it with a netlist written with supplies.
+mkdir -p lvs
+step lvs_netlist orfs run RUN_SCRIPT="$root/flow/lvs_netlist.tcl" RUN_LOG_NAME_STEM=lvs_netlist
+cd lvs
+step extract env FINAL_GDS="$work/results/sky130hd/th_ctrl/base/6_final.gds" \
+    magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    "$root/flow/extract.tcl" < /dev/null
+step lvs netgen -batch source "$root/flow/lvs.tcl"
+cd "$work"
+
 # routed netlist through the logic bench
-# The flow's own LVS fails as installed, so the routed netlist is checked by
-# function instead. The flops get 50 ps of delay so that the zero-delay clock
-# tree cannot race the data.
+# The flops get 50 ps of delay so that the zero-delay clock tree cannot race
+# the data.
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 step netlist_build iverilog -g2012 -s th_ctrl_bench -DFUNCTIONAL -DUNIT_DELAY=#0.05 -o netlist.vvp \
     "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$work/results/sky130hd/th_ctrl/base/6_final.v" \

@@ -83,12 +83,27 @@ def netlist_failures(path):
     return int(counts[0])
 
 
+def lvs_mismatch(path):
+    """1 if Netgen found the extracted layout and the routed netlist unequal, else 0."""
+    if not path.is_file():
+        raise waves.MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    results = re.findall(r"^Final result: (.+)$", text, re.MULTILINE)
+    if not results:
+        raise waves.MeasureError(f"{path} holds no final result")
+    # Netgen reports property errors apart from the final result.
+    if results[-1].strip() == "Circuits match uniquely." and "property error" not in text.lower():
+        return 0
+    return 1
+
+
 def measure(work):
     work = pathlib.Path(work)
     corners = {corner: timing(work / f"timing_{corner}.log") for corner in CORNERS}
     route = route_violations(work / "logs" / STAGE / "5_2_route.log")
     drc = drc_violations(work / "reports" / STAGE / "6_drc.lyrdb")
     netlist = netlist_failures(work / "netlist.log")
+    lvs = lvs_mismatch(work / "lvs" / "lvs_report.txt")
 
     # The antenna check reads the layout alone, so one corner's count is taken.
     timing_count = sum(corners[corner][key] for corner in CORNERS for key in TIMING_COUNTS)
@@ -96,11 +111,12 @@ def measure(work):
     for corner, figures in corners.items():
         print(f"# {corner}: setup {figures['setup_slack_ns']:.3f} ns, hold {figures['hold_slack_ns']:.3f} ns, "
               + ", ".join(f"{key} {figures[key]:.0f}" for key in TIMING_COUNTS))
-    print(f"# detailed router {route}, KLayout DRC {drc}, antenna {antenna:.0f}")
+    print(f"# detailed router {route}, KLayout DRC {drc}, antenna {antenna:.0f}, LVS mismatch {lvs}")
 
-    return {"setup_slack_ns": min(figures["setup_slack_ns"] for figures in corners.values()),
-            "hold_slack_ns":  min(figures["hold_slack_ns"] for figures in corners.values()),
-            "violations":     timing_count + antenna + route + drc,
+    return {"setup_slack_ns":   min(figures["setup_slack_ns"] for figures in corners.values()),
+            "hold_slack_ns":    min(figures["hold_slack_ns"] for figures in corners.values()),
+            "violations":       timing_count + antenna + route + drc,
+            "lvs_mismatch":     lvs,
             "netlist_failures": netlist}
 
 

@@ -22,6 +22,8 @@ def work_folder(folder):
         shutil.copy(CASES / name, folder / name)
     shutil.copy(CASES / "5_2_route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "6_drc.lyrdb", reports / "6_drc.lyrdb")
+    (folder / "lvs").mkdir()
+    shutil.copy(CASES / "lvs_report.txt", folder / "lvs" / "lvs_report.txt")
     return folder
 
 
@@ -38,6 +40,7 @@ def test_known_report(tmp_path):
     assert figures["hold_slack_ns"] == pytest.approx(0.1835)
     assert figures["violations"] == 8
     assert figures["netlist_failures"] == 1
+    assert figures["lvs_mismatch"] == 0
 
 
 @pytest.mark.parametrize("slow, fast", [(0.25, 0.5), (0.5, 0.25)])
@@ -68,7 +71,7 @@ def test_route_count_is_the_last(tmp_path):
     assert flow.route_violations(CASES / "5_2_route.log") == 3
 
 
-@pytest.mark.parametrize("name", ["timing_slow.log", "timing_fast.log", "netlist.log"])
+@pytest.mark.parametrize("name", ["timing_slow.log", "timing_fast.log", "netlist.log", "lvs/lvs_report.txt"])
 def test_missing_report_fails(tmp_path, name):
     work = work_folder(tmp_path)
     (work / name).unlink()
@@ -139,3 +142,21 @@ def test_netlist_log_without_count_fails(tmp_path):
     path.write_text("checks = 310\n")
     with pytest.raises(waves.MeasureError):
         flow.netlist_failures(path)
+
+
+def test_lvs_mismatch_counts(tmp_path):
+    path = tmp_path / "lvs_report.txt"
+    text = (CASES / "lvs_report.txt").read_text()
+    path.write_text(text.replace("Final result: Circuits match uniquely.",
+                                 "Final result: Netlists do not match."))
+    assert flow.lvs_mismatch(path) == 1
+    path.write_text(text + "Property errors were found.\n")
+    assert flow.lvs_mismatch(path) == 1
+
+
+def test_lvs_report_without_result_fails(tmp_path):
+    path = tmp_path / "lvs_report.txt"
+    text = (CASES / "lvs_report.txt").read_text()
+    path.write_text(text[: text.index("Final result")])
+    with pytest.raises(waves.MeasureError):
+        flow.lvs_mismatch(path)
