@@ -1,0 +1,430 @@
+# ------------------------------------------------------------------------
+# characterise.py    model parameters from block simulations
+# ------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+from measure import ngspice, raw, ron, waves
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+VCM    = 0.3
+SWING  = 0.25
+PERIOD = 10e-9
+
+# 7/15 of the clock: 15 samples in a row fall at 15 evenly spread phases, and
+# the negative side adds the 15 opposite ones
+PROBE  = 7 / 15 / PERIOD
+
+# bench clock: falling edge of the source mid-way at 7.05 ns, then every period
+FIRST_FALL = 7.05e-9
+WARMUP     = 4
+PHASES     = 15
+
+# same order and names as the model's parameter table
+PARAMETERS = [
+    "hold_farad", "ron_ohm", "ron_1_ohm_per_v", "ron_2_ohm_per_v2",
+    "turnoff_ns", "turnoff_1_ns_per_v", "turnoff_2_ns_per_v2",
+    "pedestal_v", "pedestal_1", "pedestal_2_per_v", "pedestal_3_per_v2",
+    "leak_per_ns", "leak_v_per_ns",
+    "follower_v", "follower_gain", "follower_2_per_v", "follower_3_per_v2",
+    "compression_per_v", "compression_knee_v",
+    "bias_test_a",
+]
+
+SOURCE_OHM = 50.0
+EXTRACTED  = "extracted by magic"
+
+
+# ---------------------------------------------------------------- netlist check
+def check_extracted(netlist_text):
+    """The th_sampler of the netlist must be the extracted core with its capacitances."""
+    lines = netlist_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "th_sampler"]]
+    if len(starts) != 1:
+        raise waves.MeasureError(f"the netlist holds {len(starts)} th_sampler subcircuits, not one")
+    start = starts[0]
+    if start == 0 or EXTRACTED not in lines[start - 1].lower():
+        raise waves.MeasureError("th_sampler in the netlist is not marked as extracted, so the schematic was given")
+    body = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line)
+    capacitors = [line for line in body if line[:1].lower() == "c"]
+    if not capacitors:
+        raise waves.MeasureError("the extracted th_sampler carries no wiring capacitance")
+    return len(capacitors)
+
+
+# ---------------------------------------------------------------- stimulus
+def tone(time):
+    """(level, slope) of the characterisation tone about the common mode at the given instants."""
+    omega = 2 * np.pi * PROBE
+    return SWING * np.sin(omega * time), SWING * omega * np.cos(omega * time)
+
+
+# ---------------------------------------------------------------- decks
+TOP = """\
+.include {header}
+.include {netlist}
+.include {root}/circuits/cunning_hold.spice
+{harness}
+.options reltol=1e-4
+"""
+
+DYNAMIC_DECK = """\
+sampling error against level and slope
+{top}
+vinp    sourcep   0  sin({vcm}  {swing} {probe})
+vinn    sourcen   0  sin({vcm} -{swing} {probe})
+vtrack  track_on  0  0
+vhold   hold_on   0  0
+.tran 50p {stop}n
+.control
+save v(vdd) v(clk) v(sourcep) v(sourcen) v(xdut.hold_p) v(xdut.hold_n)
+run
+write dynamic.raw v(vdd) v(clk) v(sourcep) v(sourcen) v(xdut.hold_p) v(xdut.hold_n)
+.endc
+.end
+"""
+
+# forced hold from the falling edge near 47 ns, inputs swapped at 60 ns
+DROOP_DECK = """\
+hold-node leakage in forced hold
+{top}
+vinp    sourcep   0  pwl(0 0.55 60n 0.55 60.5n 0.05)
+vinn    sourcen   0  pwl(0 0.05 60n 0.05 60.5n 0.55)
+vtrack  track_on  0  0
+vholdsrc holdsrc  0  pwl(0 0 23n 0 23.5n {{vdd}})
+rhold   holdsrc   hold_on  1k
+.tran 50p 212n
+.control
+save v(vdd) v(clk) v(xdut.hold_p) v(xdut.hold_n) v(ack_hold)
+run
+write droop.raw v(vdd) v(clk) v(xdut.hold_p) v(xdut.hold_n) v(ack_hold)
+.endc
+.end
+"""
+
+RON_DECK = """\
+sampling-switch on-resistance over the input range
+.include {header}
+.include {netlist}
+{body}
+.options reltol=1e-4
+.tran 10p 80n
+.control
+save v(vdd) v(phi) v(inp) v(inn) v(hold_p) v(hold_n) i(vsensep) i(vsensen)
+run
+write ron.raw v(vdd) v(phi) v(inp) v(inn) v(hold_p) v(hold_n) i(vsensep) i(vsensen)
+.endc
+.end
+"""
+
+FOLLOWER_DECK = """\
+follower transfer and bias copy
+.include {header}
+.include {netlist}
+vbias   vddb     0  {{vdd}}
+vfol    vddf     0  {{vdd}}
+vhold   hold     0  {vcm}
+vtest   itest    0  0.45
+xbias   vddb 0 vbp vbpc itest  th_bias
+xfol    vddf 0 hold hold vbp vbpc outp outn  th_follower
+cloadp  outp     0  200f
+cloadn  outn     0  200f
+.options reltol=1e-4
+.control
+op
+let i_test = i(vtest)
+let i_fol = -i(vfol)
+print i_test i_fol
+dc vhold 0 0.6 0.005
+write follower.raw v(hold) v(outp) i(vfol)
+.endc
+.end
+"""
+
+
+def harness():
+    """The bench harness without its own include of the top netlist."""
+    lines = (ROOT / "benches" / "harness.inc").read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".include")]
+    if len(kept) != len(lines) - 1:
+        raise waves.MeasureError("benches/harness.inc no longer has exactly one .include")
+    return "\n".join(kept)
+
+
+def ron_body():
+    """The th_sampler on-resistance bench without its title, supply value and analysis."""
+    lines = (ROOT / "benches" / "th_sampler_ron.sp").read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        lowered = line.lower()
+        if lowered.startswith((".param", ".tran", ".control")):
+            if lowered.startswith(".control"):
+                break
+            continue
+        body.append(line)
+    return "\n".join(body)
+
+
+# ---------------------------------------------------------------- fits
+def level_and_slope_fit(levels, slopes, values, sides):
+    """values = a0 + a1 x + a2 x^2 + a3 x^3 + s (b0 + b1 x + b2 x^2), least squares.
+
+    sides is +1 or -1 for each point. The two sides of the extracted core
+    differ by a few tens of microvolts, so each side gets its own offset,
+    which is left out of the result.
+    """
+    x, s, values, sides = (np.asarray(array, float) for array in (levels, slopes, values, sides))
+    if not (len(x) == len(s) == len(values) == len(sides)) or len(x) < 10:
+        raise waves.MeasureError(f"{len(x)} sampling points are too few to fit")
+    if not (np.any(sides > 0) and np.any(sides < 0)) or np.any(np.abs(sides) != 1):
+        raise waves.MeasureError("the sampling points must come from both sides, marked +1 and -1")
+    steep = np.abs(s) > 0.2 * np.abs(s).max()
+    if not (np.any(s[steep] > 0) and np.any(s[steep] < 0)):
+        raise waves.MeasureError("the sampling points do not hold both signs of slope")
+    columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, s, s * x, s * x ** 2, sides])
+    solution, _, rank, _ = np.linalg.lstsq(columns, values, rcond=None)
+    if rank < columns.shape[1]:
+        raise waves.MeasureError("the sampling points cannot separate level from slope")
+    residual = float(np.sqrt(np.mean((columns @ solution - values) ** 2)))
+    return solution[:4], solution[4:7], residual
+
+
+def fit_sampler(levels, slopes, sides, errors, lags, ron0):
+    """Track RC, turn-off delay and pedestal from the sampling errors and track lags.
+
+    Each error at the end of hold is pedestal(x) + slope * delay(x), with the
+    delay counted from the falling clk edge, so both signs of slope at each
+    level separate the two. The slope term of the lag in track is the track
+    time constant tau(x). With Ron at the common mode from the sink run it
+    gives the hold capacitance and Ron(x). The turn-off instant is what the
+    delay leaves once tau is taken out.
+    """
+    pedestal, delay, residual = level_and_slope_fit(levels, slopes, errors, sides)
+    _, tau, _ = level_and_slope_fit(levels, slopes, lags, sides)
+    if not tau[0] > 0:
+        raise waves.MeasureError(f"the track time constant {tau[0]:.3g} s is not positive")
+    if not SOURCE_OHM + ron0 > 0:
+        raise waves.MeasureError(f"Ron {ron0:.3g} ohm at the common mode is not physical")
+    hold_farad = tau[0] / (SOURCE_OHM + ron0)
+    turnoff = delay + tau
+    return {"hold_farad": hold_farad, "ron_ohm": ron0,
+            "ron_1_ohm_per_v": tau[1] / hold_farad, "ron_2_ohm_per_v2": tau[2] / hold_farad,
+            "pedestal_v": pedestal[0], "pedestal_1": pedestal[1],
+            "pedestal_2_per_v": pedestal[2], "pedestal_3_per_v2": pedestal[3],
+            "turnoff_ns": turnoff[0] * 1e9, "turnoff_1_ns_per_v": turnoff[1] * 1e9,
+            "turnoff_2_ns_per_v2": turnoff[2] * 1e9,
+            "sampling_residual_v": residual}
+
+
+def fit_ron(levels, resistances):
+    """Ron = r0 + r1 x + r2 x^2 about the common mode, from the sink run."""
+    x = np.asarray(levels, float) - VCM
+    resistances = np.asarray(resistances, float)
+    if len(x) < 4 or np.ptp(x) < 0.3:
+        raise waves.MeasureError("the sink run covers too little of the input range")
+    if np.any(resistances <= 0):
+        raise waves.MeasureError("a switch on-resistance is not positive")
+    r2, r1, r0 = np.polyfit(x, resistances, 2)
+    return r0, r1, r2
+
+
+def fit_follower(hold, out, current, swing=SWING + 0.02, drop=0.01):
+    """Follower polynomial and the current source's compression at the top.
+
+    Compression is fitted only when the follower current falls by drop below
+    its straight line over the lower half of the input range. The output
+    then loses a term in the square of the distance past a knee, which is
+    placed below that point where the fit over the swing is closest.
+    """
+    x = np.asarray(hold, float) - VCM
+    out, current = np.asarray(out, float), np.asarray(current, float)
+    if len(x) < 20 or x.min() > -swing or x.max() < swing:
+        raise waves.MeasureError("the follower sweep does not cover the input swing")
+    if np.any(np.diff(x) <= 0):
+        raise waves.MeasureError("the follower sweep is not monotonic in its input")
+    if np.median(current) < ngspice.FOLLOWER_FLOOR / 2:
+        raise waves.MeasureError(f"the follower current {np.median(current):.3g} A shows a dead bias")
+    lower = (x <= 0) & (x >= -swing)
+    slope, offset = np.polyfit(x[lower], current[lower], 1)
+    shortfall = (offset + slope * x - current) / (offset + slope * x)
+    beyond = np.nonzero((x > 0) & (x <= swing) & (shortfall > drop))[0]
+    inside = np.abs(x) <= swing
+    xs, target = x[inside], out[inside]
+    polynomial = [np.ones_like(xs), xs, xs ** 2, xs ** 3]
+
+    def fit(knee):
+        columns = polynomial + ([-np.maximum(xs - knee, 0.0) ** 2] if knee is not None else [])
+        solution, _, _, _ = np.linalg.lstsq(np.column_stack(columns), target, rcond=None)
+        return float(np.sum((np.column_stack(columns) @ solution - target) ** 2)), solution
+
+    if beyond.size:
+        knees = xs[(xs >= 0) & (xs < x[beyond[0]])]
+        knee = min(knees, key=lambda candidate: fit(candidate)[0])
+        _, solution = fit(knee)
+        compression = solution[4]
+    else:
+        knee, compression = swing, 0.0
+        _, solution = fit(None)
+    return {"follower_v": solution[0], "follower_gain": solution[1], "follower_2_per_v": solution[2],
+            "follower_3_per_v2": solution[3], "compression_per_v": compression, "compression_knee_v": knee}
+
+
+def fit_leak(held_p, rate_p, input_p, held_n, rate_n, input_n):
+    """dV/dt = g (input - held) + c per side, from one side held above and one below its input."""
+    gap_p, gap_n = input_p - held_p, input_n - held_n
+    if abs(gap_p - gap_n) < 0.2:
+        raise waves.MeasureError("the droop run needs the two sides on opposite sides of their inputs")
+    g = (rate_p - rate_n) / (gap_p - gap_n)
+    return {"leak_per_ns": g * 1e-9, "leak_v_per_ns": (rate_p - g * gap_p) * 1e-9}
+
+
+# ---------------------------------------------------------------- measurements
+def sampling_errors(plot):
+    """(levels, slopes, sides, errors, lags) of both sides from the dynamic run."""
+    time = plot["time"]
+    vdd = waves.supply(plot)
+    _, falling = waves.clock_edges(time, plot["v(clk)"], vdd)
+    falling = falling[falling > FIRST_FALL + (WARMUP - 0.5) * PERIOD][:PHASES]
+    if len(falling) < PHASES:
+        raise waves.MeasureError(f"{len(falling)} sampling edges in the record, short of {PHASES}")
+    ends = falling + PERIOD / 2 - 0.15e-9
+    before = falling - 0.1e-9
+    levels, slopes = tone(falling)
+    points = ([], [], [], [], [])
+    for sign, source, hold in ((1, plot["v(sourcep)"], plot["v(xdut.hold_p)"]),
+                               (-1, plot["v(sourcen)"], plot["v(xdut.hold_n)"])):
+        at_edge = waves.at(time, source, falling)
+        if np.max(np.abs(at_edge - VCM - sign * levels)) > 1e-3:
+            raise waves.MeasureError("the source is not the characterisation tone at the sampling edges")
+        points[0].extend(sign * levels)
+        points[1].extend(sign * slopes)
+        points[2].extend([sign] * len(falling))
+        points[3].extend(waves.at(time, hold, ends) - at_edge)
+        points[4].extend(waves.at(time, source - hold, before))
+    return tuple(np.array(values) for values in points)
+
+
+def period_mean(time, wave, start):
+    instants = np.linspace(start, start + PERIOD, 201)
+    return float(np.mean(waves.at(time, wave, instants)))
+
+
+def droop_rates(plot, window=(80e-9, 200e-9)):
+    """(held level, rate in V/s) of each side over the window."""
+    time = plot["time"]
+    vdd = waves.supply(plot)
+    if waves.at(time, plot["v(ack_hold)"], window[0])[0] < vdd / 2:
+        raise waves.MeasureError("forced hold is not acknowledged when the droop window opens")
+    rates = []
+    for name in ("v(xdut.hold_p)", "v(xdut.hold_n)"):
+        first = period_mean(time, plot[name], window[0])
+        last = period_mean(time, plot[name], window[1])
+        rates.append((first, (last - first) / (window[1] - window[0])))
+    return rates
+
+
+# ---------------------------------------------------------------- runs
+def simulate(folder):
+    header = ngspice.environment("SIGNOFF_HEADER")
+    netlist = ngspice.environment("SIGNOFF_NETLIST")
+    capacitors = check_extracted(pathlib.Path(netlist).read_text())
+    top = TOP.format(header=header, netlist=netlist, root=ROOT, harness=harness())
+
+    values = ngspice.run_deck(folder, "follower.sp", FOLLOWER_DECK.format(header=header, netlist=netlist, vcm=VCM))
+    if "i_test" not in values:
+        raise waves.MeasureError("follower.sp: the bias copy was not printed")
+    ngspice.live_follower(values, "follower.sp")
+    sweep = raw.read(folder / "follower.raw")
+    hold = sweep["v(hold)"] if "v(hold)" in sweep.vectors else sweep["v-sweep"]
+    parameters = fit_follower(hold, sweep["v(outp)"], -sweep["i(vfol)"] / 2)
+    parameters["bias_test_a"] = values["i_test"]
+
+    ngspice.run_deck(folder, "ron.sp", RON_DECK.format(header=header, netlist=netlist, body=ron_body()))
+    plot = raw.read(folder / "ron.raw")
+    results = ron.ron(plot["time"], plot["v(phi)"], waves.supply(plot),
+                      [(plot["v(inp)"], plot["v(hold_p)"], plot["i(vsensep)"]),
+                       (plot["v(inn)"], plot["v(hold_n)"], plot["i(vsensen)"])])
+    ron_fit = fit_ron(np.concatenate([levels for levels, _ in results]),
+                      np.concatenate([values for _, values in results]))
+
+    stop = (FIRST_FALL + (WARMUP + PHASES) * PERIOD) * 1e9
+    ngspice.run_deck(folder, "dynamic.sp", DYNAMIC_DECK.format(top=top, vcm=VCM, swing=SWING, probe=PROBE, stop=stop))
+    sampler = fit_sampler(*sampling_errors(raw.read(folder / "dynamic.raw")), ron_fit[0])
+
+    ngspice.run_deck(folder, "droop.sp", DROOP_DECK.format(top=top))
+    (held_p, rate_p), (held_n, rate_n) = droop_rates(raw.read(folder / "droop.raw"))
+    leak = fit_leak(held_p, rate_p, 0.05, held_n, rate_n, 0.55)
+
+    parameters.update({name: sampler[name] for name in PARAMETERS if name in sampler})
+    parameters.update(leak)
+    notes = {"extracted_capacitors": capacitors, "sink_ron_1_ohm_per_v": ron_fit[1],
+             "sink_ron_2_ohm_per_v2": ron_fit[2], "sampling_residual_uv": sampler["sampling_residual_v"] * 1e6}
+    return parameters, notes
+
+
+# ---------------------------------------------------------------- parameter files
+def write_parameters(path, parameters, generator):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise waves.MeasureError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"# {generator}"]
+    width = max(len(name) for name in PARAMETERS)
+    for name in PARAMETERS:
+        value = float(parameters[name])
+        if not np.isfinite(value):
+            raise waves.MeasureError(f"parameter {name} is not finite")
+        lines.append(f"{name:<{width}}  {value:.9g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    parameters = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise waves.MeasureError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2 or words[0] not in PARAMETERS or words[0] in parameters:
+            raise waves.MeasureError(f"{path} line {number} is garbled: {line!r}")
+        try:
+            parameters[words[0]] = float(words[1])
+        except ValueError:
+            raise waves.MeasureError(f"{path} line {number} is garbled: {line!r}") from None
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise waves.MeasureError(f"{path} lacks {', '.join(missing)}")
+    return parameters
+
+
+def characterise(folder, generator):
+    parameters, notes = simulate(folder)
+    path = folder / "params.txt"
+    write_parameters(path, parameters, generator)
+    return path, parameters, notes
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--output", help="copy the parameter file here as well")
+    arguments = parser.parse_args()
+    folder = ngspice.run_folder()
+    corner = ngspice.environment("SIGNOFF_CORNER")
+    path, parameters, notes = characterise(folder, f"generated by measure.characterise at {corner}")
+    if arguments.output:
+        pathlib.Path(arguments.output).write_text(path.read_text())
+    return {**{name: parameters[name] for name in PARAMETERS}, **notes}
+
+
+if __name__ == "__main__":
+    waves.main(main)

@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------------
+# test_characterise.py    fits behind the model parameters
+# ------------------------------------------------------------------------
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from measure import characterise, raw, waves
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------- netlist check
+def test_extracted_sampler_is_accepted():
+    text = (CASES / "model_netlist_extracted.spice").read_text()
+    assert characterise.check_extracted(text) == 2
+
+
+def test_schematic_sampler_fails():
+    with pytest.raises(waves.MeasureError):
+        characterise.check_extracted((CASES / "model_netlist_schematic.spice").read_text())
+
+
+def test_missing_sampler_fails():
+    text = (CASES / "model_netlist_extracted.spice").read_text().replace("th_sampler", "th_other")
+    with pytest.raises(waves.MeasureError):
+        characterise.check_extracted(text)
+
+
+def test_extracted_sampler_without_capacitance_fails():
+    lines = (CASES / "model_netlist_extracted.spice").read_text().splitlines()
+    with pytest.raises(waves.MeasureError):
+        characterise.check_extracted("\n".join(line for line in lines if not line.startswith("C")))
+
+
+# ---------------------------------------------------------------- level and slope
+def tone_points(pedestal, delay, side_offset=0.0):
+    """Both sides of the probe tone's 15 phases with known pedestal(x) and delay(x)."""
+    time = characterise.FIRST_FALL + np.arange(15) * characterise.PERIOD
+    levels, slopes = characterise.tone(time)
+    x = np.concatenate([levels, -levels])
+    s = np.concatenate([slopes, -slopes])
+    sides = np.concatenate([np.ones(15), -np.ones(15)])
+    values = np.polyval(pedestal[::-1], x) + s * np.polyval(delay[::-1], x) + side_offset * sides
+    return x, s, sides, values
+
+
+def test_level_and_slope_terms_are_recovered():
+    pedestal, delay = [-0.01, 0.002, 0.004, -0.006], [0.5e-9, -0.03e-9, -0.14e-9]
+    x, s, sides, values = tone_points(pedestal, delay, side_offset=30e-6)
+    found_pedestal, found_delay, residual = characterise.level_and_slope_fit(x, s, values, sides)
+    assert found_pedestal == pytest.approx(pedestal, abs=1e-9)
+    assert found_delay == pytest.approx(delay, abs=1e-15)
+    assert residual < 1e-9
+
+
+def test_delay_doubled_is_seen():
+    x, s, sides, values = tone_points([0, 0, 0, 0], [0.5e-9, 0, -0.28e-9])
+    _, found, _ = characterise.level_and_slope_fit(x, s, values, sides)
+    assert found[2] == pytest.approx(-0.28e-9, rel=1e-6)
+
+
+def test_one_sign_of_slope_fails():
+    x, s, sides, values = tone_points([0, 0, 0, 0], [0.5e-9, 0, 0])
+    with pytest.raises(waves.MeasureError):
+        characterise.level_and_slope_fit(x, np.abs(s), values, sides)
+
+
+def test_too_few_points_fail():
+    x, s, sides, values = tone_points([0, 0, 0, 0], [0.5e-9, 0, 0])
+    with pytest.raises(waves.MeasureError):
+        characterise.level_and_slope_fit(x[:6], s[:6], values[:6], sides[:6])
+
+
+def test_one_side_only_fails():
+    x, s, sides, values = tone_points([0, 0, 0, 0], [0.5e-9, 0, 0])
+    with pytest.raises(waves.MeasureError):
+        characterise.level_and_slope_fit(x, s, values, np.ones_like(sides))
+
+
+def test_sampler_split_into_rc_and_turnoff():
+    hold, ron0, ron2 = 1.2e-12, 100.0, 150.0
+    tau = np.array([(characterise.SOURCE_OHM + ron0) * hold, 0.0, ron2 * hold])
+    turnoff = np.array([0.6e-9, 0.0, 0.02e-9])
+    x, s, sides, errors = tone_points([-0.01, 0, 0, 0], turnoff - tau)
+    _, _, _, lags = tone_points([0, 0, 0, 0], tau)
+    found = characterise.fit_sampler(x, s, sides, errors, lags, ron0)
+    assert found["hold_farad"] == pytest.approx(hold, rel=1e-6)
+    assert found["ron_2_ohm_per_v2"] == pytest.approx(ron2, rel=1e-6)
+    assert found["turnoff_ns"] == pytest.approx(0.6, rel=1e-6)
+    assert found["turnoff_2_ns_per_v2"] == pytest.approx(0.02, rel=1e-5)
+    assert found["pedestal_v"] == pytest.approx(-0.01, rel=1e-6)
+
+
+def test_sampler_with_no_lag_fails():
+    x, s, sides, errors = tone_points([0, 0, 0, 0], [0.3e-9, 0, 0])
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_sampler(x, s, sides, errors, np.zeros_like(errors), 100.0)
+
+
+# ---------------------------------------------------------------- sink run and follower
+def test_ron_polynomial_is_recovered():
+    levels = np.linspace(0.05, 0.55, 11)
+    r0, r1, r2 = characterise.fit_ron(levels, 120 + 150 * (levels - 0.3) + 170 * (levels - 0.3) ** 2)
+    assert (r0, r1, r2) == pytest.approx((120, 150, 170), rel=1e-9)
+
+
+def test_ron_needs_the_range_and_positive_values():
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_ron([0.25, 0.3, 0.35, 0.4], [100, 101, 102, 103])
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_ron(np.linspace(0.05, 0.55, 6), [100, 100, -1, 100, 100, 100])
+
+
+def follower_sweep(gain=0.96, third=-0.01, compression=0.0, knee=0.2):
+    hold = np.arange(0, 0.6001, 0.005)
+    x = hold - characterise.VCM
+    above = np.maximum(x - knee, 0)
+    out = 0.95 + gain * x + 0.006 * x ** 2 + third * x ** 3 - compression * above ** 2
+    current = 300e-6 * (1 - 0.02 * x) - 0.5 * compression * above ** 2 * 1e-3
+    return hold, out, current
+
+
+def test_follower_without_compression():
+    found = characterise.fit_follower(*follower_sweep())
+    assert found["follower_gain"] == pytest.approx(0.96, rel=1e-6)
+    assert found["follower_3_per_v2"] == pytest.approx(-0.01, rel=1e-4)
+    assert found["compression_per_v"] == 0.0
+
+
+def test_follower_third_order_doubled_is_seen():
+    found = characterise.fit_follower(*follower_sweep(third=-0.02))
+    assert found["follower_3_per_v2"] == pytest.approx(-0.02, rel=1e-4)
+
+
+def test_follower_compression_is_found_above_its_knee():
+    hold, out, current = follower_sweep(compression=2.0, knee=0.2)
+    found = characterise.fit_follower(hold, out, current)
+    assert 0.1 < found["compression_knee_v"] < 0.25
+    assert found["compression_per_v"] > 0.5
+    x = hold - characterise.VCM
+    inside = np.abs(x) <= 0.27
+    above = np.maximum(x - found["compression_knee_v"], 0)
+    model = (found["follower_v"] + found["follower_gain"] * x + found["follower_2_per_v"] * x ** 2
+             + found["follower_3_per_v2"] * x ** 3 - found["compression_per_v"] * above ** 2)
+    assert np.max(np.abs(model - out)[inside]) < 1e-4
+
+
+def test_follower_dead_bias_or_short_sweep_fails():
+    hold, out, current = follower_sweep()
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_follower(hold, out, current * 1e-3)
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_follower(hold[:40], out[:40], current[:40])
+
+
+# ---------------------------------------------------------------- leakage
+def test_leak_is_recovered_in_either_order():
+    g, c = 2e3, -1e3
+    found = characterise.fit_leak(0.55, g * (0.05 - 0.55) + c, 0.05, 0.05, g * (0.55 - 0.05) + c, 0.55)
+    swapped = characterise.fit_leak(0.05, g * 0.5 + c, 0.55, 0.55, g * -0.5 + c, 0.05)
+    for result in (found, swapped):
+        assert result["leak_per_ns"] == pytest.approx(g * 1e-9)
+        assert result["leak_v_per_ns"] == pytest.approx(c * 1e-9)
+
+
+def test_leak_from_one_side_of_the_input_fails():
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_leak(0.55, -1e3, 0.05, 0.5, -1e3, 0.05)
+
+
+def droop_plot(rate_p, rate_n, acknowledged=True):
+    time = np.arange(0, 212e-9, 50e-12)
+    vdd = np.full_like(time, 1.8)
+    clock = np.where(np.mod(time - 2.05e-9, 10e-9) < 5e-9, 1.8, 0.0)
+    hold_p = 0.55 + rate_p * time
+    hold_n = 0.05 + rate_n * time
+    ack = np.full_like(time, 1.8 if acknowledged else 0.0)
+    return raw.Plot("tran", {"time": time, "v(vdd)": vdd, "v(clk)": clock, "v(xdut.hold_p)": hold_p,
+                             "v(xdut.hold_n)": hold_n, "v(ack_hold)": ack})
+
+
+def test_droop_rates_per_side():
+    (held_p, rate_p), (held_n, rate_n) = characterise.droop_rates(droop_plot(-2e3, 1e3))
+    assert rate_p == pytest.approx(-2e3, rel=1e-6)
+    assert rate_n == pytest.approx(1e3, rel=1e-6)
+    assert held_p == pytest.approx(0.55 - 2e3 * 85e-9, rel=1e-6)
+
+
+def test_droop_without_forced_hold_fails():
+    with pytest.raises(waves.MeasureError):
+        characterise.droop_rates(droop_plot(0, 0, acknowledged=False))
+
+
+# ---------------------------------------------------------------- parameter files
+def parameters():
+    return {name: 0.5 + index for index, name in enumerate(characterise.PARAMETERS)}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_parameters(path, parameters(), "generated by a test")
+    assert path.read_text().splitlines()[0] == "# generated by a test"
+    assert characterise.read_parameters(path) == parameters()
+
+
+def test_parameter_file_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    with pytest.raises(waves.MeasureError):
+        characterise.read_parameters(path)
+    characterise.write_parameters(path, parameters(), "generated by a test")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(waves.MeasureError):
+        characterise.read_parameters(path)
+    path.write_text("\n".join(lines[:-1] + [lines[-1].replace(".5", ".5.5")]) + "\n")
+    with pytest.raises(waves.MeasureError):
+        characterise.read_parameters(path)
+
+
+def test_incomplete_parameters_are_not_written(tmp_path):
+    values = parameters()
+    del values["ron_ohm"]
+    with pytest.raises(waves.MeasureError):
+        characterise.write_parameters(tmp_path / "params.txt", values, "generated by a test")
