@@ -51,7 +51,9 @@ module th_ctrl_bench;
         .out_sel   (out_sel),
         .bias_sel  (bias_sel));
 
-    cunning_hold_model model (
+    // A 50 ps step is ten times the model's own. The track phase is solved
+    // exactly between steps, and this bench judges levels, not edges.
+    cunning_hold_model #(.STEP_NS(0.05)) model (
         .inp       (inp),
         .inn       (inn),
         .clk       (clk),
@@ -276,36 +278,98 @@ module th_ctrl_bench;
         return value >= target - tolerance && value <= target + tolerance;
     endfunction
 
-    // What the test pins show in each mode once strobe is high.
+    // the model's own bias copy, from its parameter file
+    real bias_test_a;
+
+    initial begin : read_bias
+        string path, name;
+        reg [8*256:1] line;
+        real value;
+        int file;
+        bit found;
+
+        found = 1'b0;
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "no +params=FILE given");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %s", path);
+        while ($fgets(line, file) != 0)
+            if ($sscanf(line, "%s %g", name, value) == 2 && name == "bias_test_a") begin
+                bias_test_a = value;
+                found       = 1'b1;
+            end
+        $fclose(file);
+        if (!found)
+            $fatal(1, "%s gives no bias_test_a", path);
+    end
+
+    // last differential output at the end of a normal hold phase
+    real normal_sample;
+    always @(posedge clk)
+        if (!ack_track && !ack_hold)
+            normal_sample = outp - outn;
+
+    // An input step in the middle of a hold phase moves the outputs at once in
+    // continuous track, and only after the next track phase otherwise.
+    task automatic input_step(input string name, input bit continuous);
+        real level, early, change;
+
+        @(negedge clk);
+        #1;
+        level   = outp - outn;
+        input_v = input_v / 2;
+        #2;
+        early = outp - outn - level;
+        repeat (2) @(negedge clk);
+        #2;
+        change  = outp - outn - level;
+        input_v = input_v * 2;
+        settle_model(4);
+
+        check({name, ": follows a step at the next sample"}, near(change, -0.2, 0.02),
+              $sformatf("output moved by %g V for a -0.2 V step", change));
+        if (continuous)
+            check({name, ": follows a step in continuous track"}, near(early, change, 0.1 * 0.2),
+                  $sformatf("output moved by %g V within 2 ns, %g V in the end", early, change));
+        else
+            check({name, ": holds until the next track phase"}, near(early, 0.0, 1e-3),
+                  $sformatf("output moved by %g V within 2 ns of the step in hold", early));
+    endtask
+
+    // What the outputs and test pins show in each mode once strobe is high.
     task automatic check_model(input string name);
         real held, moved, step;
         case (mode_now)
             NORMAL: begin
                 check({name, ": test pins off"}, test_p == 0.0 && test_n == 0.0 && test_i == 0.0,
                       $sformatf("test_p %g test_n %g test_i %g", test_p, test_n, test_i));
+                input_step(name, 1'b0);
             end
             TRACK: begin
-                check({name, ": test pins follow outputs"}, test_p == outp && test_n == outn && test_i == 0.0,
+                check({name, ": test pins carry the outputs"}, test_p == outp && test_n == outn && test_i == 0.0,
                       $sformatf("test_p %g outp %g test_n %g outn %g test_i %g", test_p, outp, test_n, outn, test_i));
+                input_step(name, 1'b1);
             end
             FORCE_HOLD: begin
                 held = test_p - test_n;
-                check({name, ": test pins carry the held output"}, test_p == outp && test_n == outn && test_i == 0.0,
+                check({name, ": test pins carry the outputs"}, test_p == outp && test_n == outn && test_i == 0.0,
                       $sformatf("test_p %g outp %g test_n %g outn %g test_i %g", test_p, outp, test_n, outn, test_i));
-                check({name, ": held value"}, near(held, input_v, 0.1 * input_v + 0.02),
-                      $sformatf("held %g V against %g V at the input", held, input_v));
+                check({name, ": held value is the normal sample"}, near(held, normal_sample, 1e-3),
+                      $sformatf("held %g V, normal sample %g V", held, normal_sample));
                 step    = -2 * input_v;
                 input_v = -input_v;
                 settle_model(20);
                 moved = test_p - test_n - held;
-                check({name, ": holds against an input step"}, near(moved, 0.0, 0.02 * (step < 0 ? -step : step) + 1e-3),
+                check({name, ": holds against an input step"}, near(moved, 0.0, 1e-3),
                       $sformatf("moved by %g V for a %g V step", moved, step));
                 input_v = -input_v;
                 settle_model(20);
             end
             BIAS: begin
-                check({name, ": bias copy on"}, test_i > 1e-6 && test_i < 1e-3 && test_p == 0.0 && test_n == 0.0,
-                      $sformatf("test_i %g A, test_p %g test_n %g", test_i, test_p, test_n));
+                check({name, ": bias copy on"}, test_i == bias_test_a && test_p == 0.0 && test_n == 0.0,
+                      $sformatf("test_i %g A against %g A, test_p %g test_n %g", test_i, bias_test_a, test_p, test_n));
+                input_step(name, 1'b0);
             end
         endcase
     endtask
