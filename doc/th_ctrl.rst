@@ -89,7 +89,12 @@ bench of ``signoff/cunning_hold.toml`` with no corner of its own.
      - th_ctrl with the real-number model in Icarus: every ordered pair of
        the four modes and each mode again with another wait (waits 0 to 63),
        clk stopped low and high, a frame shifted and taken while a wait runs,
-       a long shift across the rise of strobe, and trst_n during a wait
+       a long shift across the rise of strobe, and trst_n during a wait. Once
+       strobe is high, the model's outputs and test pins are checked against
+       the mode: an input step taken at the next sample in normal mode and
+       bias measure and at once in continuous track, the held value in forced
+       hold within 1 mV of the last normal sample and unmoved by a full-scale
+       step, and test_i equal to the model's bias copy
      - failures (each failed check is listed by name in
        ``build/logic/bench.log``)
    * - logic (reset test)

@@ -11,13 +11,13 @@ module th_ctrl_bench;
     localparam logic [1:0] FORCE_HOLD = 2'b10;
     localparam logic [1:0] BIAS       = 2'b11;
 
-    localparam real TCK_HALF_NS = 10.0;
-    localparam real CLK_HALF_NS = 5.0;
+    localparam real TCK_HALF_NS  = 10.0;
+    localparam real CLK_HALF_NS  = 5.0;
     localparam real CLK_PHASE_NS = 3.3;
-    localparam real COMMON_V    = 0.3;
-    // Acknowledges closer than this to a tck edge make the expected edge
-    // ambiguous, so such a case is reported rather than judged.
-    localparam real RACE_NS     = 0.2;
+    localparam real COMMON_V     = 0.3;
+    // An acknowledge closer than this to a tck edge makes the expected strobe
+    // edge ambiguous, so each one counts as a failure of its own.
+    localparam real RACE_NS      = 0.2;
 
     // ==================================================================== nets
 
@@ -289,6 +289,7 @@ module th_ctrl_bench;
         bit found;
 
         found = 1'b0;
+
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "no +params=FILE given");
         file = $fopen(path, "r");
