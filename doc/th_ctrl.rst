@@ -119,5 +119,7 @@ bench of ``signoff/cunning_hold.toml`` with no corner of its own.
 The bench checks the lines and strobe against the edges that it records
 itself. The expected strobe edge is (wait + 1) x 16 edges after the later of
 the edge that set the mode lines and the edge after the one on which the
-synchroniser's first flop took the last acknowledge. The timing reads the
-parasitics that the flow extracted at nominal RC for both corners.
+synchroniser's first flop took the last acknowledge. The flow's extraction
+rules are nominal only, so each corner is timed with R and C scaled by 11 %,
+the distance of the kit's max and min rules from nominal, up at the slow
+corner and down at the fast one.

@@ -13,7 +13,17 @@ foreach library $libraries {
 }
 read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+
+# RC at the corner
+# The platform's extraction rules are nominal only. R and C are scaled by the
+# 11 % that the kit's max and min rules lie from nominal, up at the slow corner
+# and down at the fast one.
+set rc_scale [dict get {slow 1.11 fast 0.89} $corner]
+define_process_corner -ext_model_index 0 nominal
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+adjust_rc -res_factor $rc_scale -cc_factor $rc_scale -gndc_factor $rc_scale
+write_spef $::env(WORK_HOME)/timing_$corner.spef
+read_spef $::env(WORK_HOME)/timing_$corner.spef
 
 # The SDC must have brought its clock, or every slack would read as infinite.
 if {[llength [all_clocks]] != 1 || [sta::endpoint_count] == 0} {
@@ -24,6 +34,7 @@ if {[llength [all_clocks]] != 1 || [sta::endpoint_count] == 0} {
 # The limit counts below crash unless this report has run first.
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+puts "rc_scale = $rc_scale"
 puts "period_ns = [get_property [get_clocks tck] period]"
 puts "endpoints = [sta::endpoint_count]"
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"

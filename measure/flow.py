@@ -13,10 +13,10 @@ CORNERS   = ("slow", "fast")
 PERIOD_NS = 20.0
 STAGE     = pathlib.Path("sky130hd") / "th_ctrl" / "base"
 
-TIMING_KEYS = ("period_ns", "endpoints", "setup_slack_ns", "hold_slack_ns",
-               "setup_violations", "hold_violations", "slew_violations",
-               "capacitance_violations", "fanout_violations", "antenna_violations")
-TIMING_COUNTS = TIMING_KEYS[4:9]
+TIMING_COUNTS = ("setup_violations", "hold_violations", "slew_violations",
+                 "capacitance_violations", "fanout_violations")
+TIMING_KEYS   = ("rc_scale", "period_ns", "endpoints", "setup_slack_ns", "hold_slack_ns",
+                 *TIMING_COUNTS, "antenna_violations")
 
 ROUTE_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 FIGURE     = re.compile(r"^(\w+) = (\S+)$")
@@ -100,6 +100,8 @@ def lvs_mismatch(path):
 def measure(work):
     work = pathlib.Path(work)
     corners = {corner: timing(work / f"timing_{corner}.log") for corner in CORNERS}
+    if not corners["slow"]["rc_scale"] > 1 > corners["fast"]["rc_scale"]:
+        raise waves.MeasureError("the slow corner must be timed with raised RC and the fast one with lowered RC")
     route = route_violations(work / "logs" / STAGE / "5_2_route.log")
     drc = drc_violations(work / "reports" / STAGE / "6_drc.lyrdb")
     netlist = netlist_failures(work / "netlist.log")

@@ -115,6 +115,14 @@ def test_slower_clock_fails(tmp_path):
         flow.measure(work)
 
 
+def test_swapped_rc_fails(tmp_path):
+    work = work_folder(tmp_path)
+    set_figure(work / "timing_slow.log", "rc_scale", 0.89)
+    set_figure(work / "timing_fast.log", "rc_scale", 1.11)
+    with pytest.raises(waves.MeasureError):
+        flow.measure(work)
+
+
 def test_router_log_without_count_fails(tmp_path):
     path = tmp_path / "5_2_route.log"
     path.write_text("[INFO DRT-0195] Start 1st optimization iteration.\n")
