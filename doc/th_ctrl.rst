@@ -112,6 +112,12 @@ bench of ``signoff/cunning_hold.toml`` with no corner of its own.
      - setup_slack_ns, hold_slack_ns, violations (timing, slew, capacitance
        and fanout at both corners, antennas, the detailed router's and
        KLayout's DRC)
+   * - flow (LVS)
+     - Magic extracts the final GDS and Netgen compares it with the routed
+       netlist written with its supplies, fill and tap cells (which hold no
+       device) left out, because the flow's own LVS stops on the CDL that it
+       writes
+     - lvs_mismatch
    * - flow (netlist)
      - the logic bench run on the routed netlist with the kit's cell models
      - netlist_failures

@@ -17,8 +17,8 @@ export SLOW_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130
 export FAST_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA   = 0 0 110 110
-export CORE_AREA  = 10 10 100 100
+export DIE_AREA      = 0 0 110 110
+export CORE_AREA     = 10 10 100 100
 export PLACE_DENSITY = 0.55
 
 # repair
