@@ -121,6 +121,18 @@ bench of ``signoff/cunning_hold.toml`` with no corner of its own.
    * - flow (netlist)
      - the logic bench run on the routed netlist with the kit's cell models
      - netlist_failures
+   * - testmode
+     - th_ctrl in Icarus through ngspice's d_cosim inside the whole transistor
+       circuit, with 20 pF on test_p and test_n and test_i forced to 0.45 V,
+       at tt_027C_1v80 and ss_000C_1v71_rlo. Each mode is entered with the
+       update landing while clk is high and while it is low, and left again.
+       Continuous track and forced hold are also requested while clk is
+       stopped
+     - hold_error_mv (test_p minus test_n at the rise of strobe against the
+       normal-mode held output of the same input, because the follower gain
+       of about 0.96 is common to both), bias_error_pct (test_i against the
+       current of the reference's resistor branch), stopped_strobes,
+       first_sample_mv
 
 The bench checks the lines and strobe against the edges that it records
 itself. The expected strobe edge is (wait + 1) x 16 edges after the later of
