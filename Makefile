@@ -98,9 +98,6 @@ $(CTRL_IMAGE): rtl/th_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/th_ctrl.sv
 
-clean:
-	rm -rf build spec
-
 # ------------------------------------------------------------------------ controller
 
 LOGIC_DIR    := build/logic
@@ -155,3 +152,6 @@ model-sfdr-frequency:
 	    --plot doc/model_sfdr_frequency.png
 
 model-plots: model-spectrum model-sfdr-frequency
+
+clean:
+	rm -rf build spec
