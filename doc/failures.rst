@@ -49,6 +49,18 @@ Hand runs at the wrong supply
    header, so every corner ran at 1.8 V. The wrapper now drops the default.
    signoff places its own parameters last, so its runs were never affected.
 
+Bias copy 2.4 % low at the slow cold corner
+   The testmode bench read test_i 2.40 % below the current of the
+   reference's resistor branch (xna) at ss_000C_1v71_rlo, against a 2 %
+   row. The test path itself copied its mirror exactly. The NMOS mirror xnc,
+   whose drain sits at vbp (0.436 V) while the diode xna sits at vn
+   (0.755 V), copied 2.4 % low at L = 2, and the followers got the same low
+   copy. The four mirror devices are now 16/4, which gives 1.45 % at
+   ss_000C_1v71_rlo and 0.53 % at tt_027C_1v80 (testmode bench, bias
+   measure, ``signoff sim`` at revision ebaf530). gm_spread moved from
+   1.1752 to 1.1717 and bias_stability from -5.53 to -5.46 dB (gm and
+   bias_loop benches at the five corners, same revision).
+
 1.2 th_sampler
 --------------
 
@@ -207,6 +219,20 @@ Crossing report left points out
    keeps the figure with the least margin to its limit, with a test case of
    both. It also took the revision at the time the report was written; the
    targets now write each run's revision beside its folder.
+
+Testmode hold figure against the raw input
+   The testmode bench first compared test_p minus test_n in forced hold with
+   the sampled differential input, and read 16.0 mV at tt_027C_1v80 and
+   14.7 mV at ss_000C_1v71_rlo, which is the follower gain of 0.957 on
+   0.4 V. The figure now compares the reading with the normal-mode held
+   output of the same input, as forced_hold_error does, and the difference
+   from the raw input is still printed (hold_minus_input_mv).
+
+Missing d_cosim image passed silently
+   ngspice with a missing d_cosim image prints "Unable to open input file",
+   exits 0 and leaves the controller's outputs low. signoff fails such a
+   run by its own check of sim_args, and the testmode measurement also
+   fails it from the run log and because the mode lines never move.
 
 1.6 th_sampler layout
 ---------------------
@@ -434,6 +460,45 @@ xp above vdd at the start of track
    The phi_local edge, coupled through xxup and xxdp, lifted xp to 1.935 V
    while the gate was at vss. xxcp, kept at 4/0.15 in the vdd well, ties xp to
    the recharged top plate in hold and brings it under 1.92 V.
+
+1.8 th_ctrl
+-----------
+
+Strobe one tck edge late
+   The first cut loaded the full wait on the edge after the synchroniser
+   showed the acknowledge, and the logic bench found 30 strobe-timing
+   misses, each exactly one edge late. The counter now loads the wait less
+   one, so strobe rises exactly (wait + 1) x 16 edges after the
+   acknowledge.
+
+Enumerated state could not be forced
+   Icarus refuses to force an enumerated variable from another scope, so
+   the reset test could not start the state register at random. The state
+   is now a plain 2-bit register with named constants. Synthesis is
+   unaffected.
+
+Reset test too short
+   With four cycles after release the reset test missed a state register
+   left out of reset. It now runs 2100 quiet cycles, longer than the 11-bit
+   counter, and the same slip then gives two unknown outputs.
+
+Fanout count crashed the timer
+   OpenSTA's fanout violation count ended with signal 11 when called before
+   report_check_types. Once a limit was set, eight fanout violations showed
+   on clock buffers and one buffer. The SDC now sets a fanout limit of 16
+   before the flow, and the count is taken after report_check_types.
+
+First Netgen comparison mismatched
+   Five fill and tap instances, which hold no device, were left in the
+   routed netlist that Netgen compares with the extracted GDS. The netlist
+   is now written without them.
+
+Kit DRC deck asks for four threads
+   A one-thread copy of the flow's KLayout deck is run instead.
+
+Infinite slack read as a figure
+   The flow's report reader took "INF" as a slack. pytest caught it, and
+   slacks must now be finite and no larger than the clock period.
 
 2 Attempts at missed rows
 =========================
