@@ -147,7 +147,40 @@ tracking while the follower recharges the tester's pin through the test gate.
 The wait before strobe is then counted again from the acknowledge of forced
 hold.
 
-TIMING
+The timing of a mode change is given in the table below, counted in rising
+tck edges from the update edge (U) and from the edge at which the
+synchronised acknowledge first shows the new mode (A). th_clock takes a
+mode line through two flip-flops and its mode register, so the acknowledge
+follows on the third falling clk edge, and two edges later again when forced
+hold follows continuous track. The acknowledge then crosses into tck through
+two more flip-flops.
+
+=====================================  ====================================
+Event                                  Edge
+=====================================  ====================================
+tdi sampled                            every rising tck edge while tsen is high
+frame taken, strobe falls              U, the first rising edge after tsen falls
+track_on, out_sel, bias_sel change     U
+hold_on rises (forced hold)            U + (wait + 1) x 16
+hold_on falls (leaving forced hold)    U
+strobe rises                           A + (wait + 1) x 16
+=====================================  ====================================
+
+With wait = 0 and tck at 50 MHz, strobe rises about 341 ns after the update
+edge of a bias-measure frame (testmode bench at tt_027C_1v80 and
+ss_000C_1v71_rlo). Wait = 0 is enough for the test pins: with 20 pF on
+test_p and test_n starting from 0 V, the pins settle within 0.5 mV of their
+final value in 200 ns at ss_000C_1v71_rlo, and the forced-hold reading at
+the rise of strobe is within 0.29 mV of the normal-mode held output at both
+corners and both clk phases (section 4).
+
+The first sample after continuous track ends is taken with the switch gates
+falling from vdd and not from their bootstrapped level, and it is 7.1 to
+7.2 mV off the settled value of the same input (testmode bench, continuous
+track, tt_027C_1v80 and ss_000C_1v71_rlo). The next sample is settled within
+10 uV. The converter must discard that first sample. A tester that waits for
+strobe never reads it, because strobe rises at least 16 tck cycles, 32 clk
+periods at 50 MHz, after the acknowledge of normal mode.
 
 5.3 Reset
 ---------
@@ -225,7 +258,28 @@ spur in bin 55, the third harmonic.
 8 Layout
 ========
 
-LAYOUT
+The drawn th_sampler core holds both bootstrapped switches with their boost
+capacitors and the two hold capacitors, each split into four unit MIMs
+interleaved between the sides, and mirrored about the centre line. It is
+built by ``layout/th_sampler.tcl`` from the kit's Magic device generators,
+and passes Magic and KLayout DRC and Netgen LVS in the sign-off run of
+section 4 (``signoff/th_sampler.toml``). Its extraction, capacitance only,
+adds 500 fF of wiring and 3.0 fF from each input to its hold node. The
+other analog blocks are not drawn yet. th_ctrl is placed and routed by the
+kit's stock OpenROAD flow on sky130_fd_sc_hd. The areas are given in the
+table below.
+
+===============  =====================  ===========================================
+Block            Area                   Source
+===============  =====================  ===========================================
+th_sampler core  143.06 x 68.48 um      9797 um2, th_sampler.area_um2 of signoff
+th_ctrl          2270 um2               38 flip-flops, 29 % placement utilisation
+===============  =====================  ===========================================
+
+.. image:: th_sampler_layout.png
+   :width: 600
+
+The picture is written by ``make layout-png``.
 
 9 Typical curves
 ================
