@@ -4,7 +4,6 @@
 
 import argparse
 import pathlib
-import sys
 
 import numpy as np
 
@@ -15,14 +14,15 @@ VCM    = 0.3
 SWING  = 0.25
 PERIOD = 10e-9
 
-# 7/15 of the clock: 15 samples in a row fall at 15 evenly spread phases, and
-# the negative side adds the 15 opposite ones
-PROBE  = 7 / 15 / PERIOD
+# 10/21 of the clock, within 0.1 % of the specification's tone: 21 samples in
+# a row fall at 21 evenly spread phases, and the negative side adds the 21
+# opposite ones
+PROBE  = 10 / 21 / PERIOD
 
 # bench clock: falling edge of the source mid-way at 7.05 ns, then every period
 FIRST_FALL = 7.05e-9
 WARMUP     = 4
-PHASES     = 15
+PHASES     = 21
 
 # same order and names as the model's parameter table
 PARAMETERS = [
@@ -37,6 +37,8 @@ PARAMETERS = [
 
 SOURCE_OHM = 50.0
 EXTRACTED  = "extracted by magic"
+HELD_DRIFT = 5e-3
+MODEL_STEP = 5e-12
 
 
 # ---------------------------------------------------------------- netlist check
@@ -197,31 +199,88 @@ def level_and_slope_fit(levels, slopes, values, sides):
     return solution[:4], solution[4:7], residual
 
 
-def fit_sampler(levels, slopes, sides, errors, lags, ron0):
-    """Track RC, turn-off delay and pedestal from the sampling errors and track lags.
+def tracked(time, sign, tau):
+    """Source and hold node of one side tracking the probe tone, as the model integrates them.
 
-    Each error at the end of hold is pedestal(x) + slope * delay(x), with the
-    delay counted from the falling clk edge, so both signs of slope at each
-    level separate the two. The slope term of the lag in track is the track
-    time constant tau(x). With Ron at the common mode from the sink run it
-    gives the hold capacitance and Ron(x). The turn-off instant is what the
-    delay leaves once tau is taken out.
+    tau holds the coefficients of tau(x) in s, s/V and s/V^2. Each step takes
+    the input as linear and tau at the input at the step's end, as the
+    model does.
     """
-    pedestal, delay, residual = level_and_slope_fit(levels, slopes, errors, sides)
+    source = VCM + sign * tone(time)[0]
+    x = source - VCM
+    taus = tau[0] + tau[1] * x + tau[2] * x ** 2
+    if np.any(taus <= 0):
+        raise waves.MeasureError("the fitted track time constant is not positive over the swing")
+    span = np.diff(time)
+    slopes = np.diff(source) / span
+    decay = np.exp(-span / taus[1:])
+    held = np.empty_like(source)
+    held[0] = source[0]
+    for index in range(1, len(time)):
+        lead = slopes[index - 1] * taus[index]
+        held[index] = source[index] - lead + (held[index - 1] - source[index - 1] + lead) * decay[index - 1]
+    return source, held
+
+
+def model_errors(edges, sides, tau, turnoff, pedestal, offset=0.0, step=MODEL_STEP):
+    """Error at the end of hold that the model gives at each edge: the tracked
+    value at the turn-off instant plus the pedestal, less the input at the edge.
+
+    Returns the errors and the hold node's slope at each turn-off instant.
+    """
+    edges, sides = np.asarray(edges, float), np.asarray(sides, float)
+    errors, slopes = np.empty_like(edges), np.empty_like(edges)
+    for sign in (1, -1):
+        chosen = sides == sign
+        if not np.any(chosen):
+            continue
+        time = np.arange(edges[chosen].min() - 5e-9, edges[chosen].max() + 3e-9, step)
+        source, held = tracked(time, sign, tau)
+        level = sign * tone(edges[chosen])[0]
+        instants = edges[chosen] + np.polyval(turnoff[::-1], level)
+        errors[chosen] = (np.interp(instants, time, held) + np.polyval(pedestal[::-1], level)
+                          + offset * sign - VCM - level)
+        slopes[chosen] = np.interp(instants, time, np.gradient(held, time))
+    return errors, slopes
+
+
+def fit_sampler(edges, levels, slopes, sides, errors, lags, ron0):
+    """Track RC, turn-off instant and pedestal from the sampling errors and track lags.
+
+    The slope term of the lag in track is the track time constant tau(x).
+    With Ron at the common mode from the sink run it gives the hold
+    capacitance and Ron(x). The turn-off instant and the pedestal are then
+    fitted through the model's own track equation, so that the model gives
+    the measured error at every edge. A fit to slope times delay alone left
+    the in-phase terms of the track lag (tau squared times the tone's
+    curvature) in the pedestal, where the model added them a second time.
+    """
     _, tau, _ = level_and_slope_fit(levels, slopes, lags, sides)
     if not tau[0] > 0:
         raise waves.MeasureError(f"the track time constant {tau[0]:.3g} s is not positive")
     if not SOURCE_OHM + ron0 > 0:
         raise waves.MeasureError(f"Ron {ron0:.3g} ohm at the common mode is not physical")
+    pedestal, delay, _ = level_and_slope_fit(levels, slopes, errors, sides)
+    x, sides, errors = np.asarray(levels, float), np.asarray(sides, float), np.asarray(errors, float)
+    turnoff, offset = delay + tau, 0.0
+    for _ in range(8):
+        model, rate = model_errors(edges, sides, tau, turnoff, pedestal, offset)
+        columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, rate, rate * x, rate * x ** 2, sides])
+        change, _, _, _ = np.linalg.lstsq(columns, errors - model, rcond=None)
+        pedestal, turnoff, offset = pedestal + change[:4], turnoff + change[4:7], offset + change[7]
+        if np.max(np.abs(change[4:7])) < 1e-16:
+            break
+    else:
+        raise waves.MeasureError("the turn-off instant and pedestal did not converge through the track equation")
+    model, _ = model_errors(edges, sides, tau, turnoff, pedestal, offset)
     hold_farad = tau[0] / (SOURCE_OHM + ron0)
-    turnoff = delay + tau
     return {"hold_farad": hold_farad, "ron_ohm": ron0,
             "ron_1_ohm_per_v": tau[1] / hold_farad, "ron_2_ohm_per_v2": tau[2] / hold_farad,
             "pedestal_v": pedestal[0], "pedestal_1": pedestal[1],
             "pedestal_2_per_v": pedestal[2], "pedestal_3_per_v2": pedestal[3],
             "turnoff_ns": turnoff[0] * 1e9, "turnoff_1_ns_per_v": turnoff[1] * 1e9,
             "turnoff_2_ns_per_v2": turnoff[2] * 1e9,
-            "sampling_residual_v": residual}
+            "sampling_residual_v": float(np.sqrt(np.mean((model - errors) ** 2)))}
 
 
 def fit_ron(levels, resistances):
@@ -288,7 +347,7 @@ def fit_leak(held_p, rate_p, input_p, held_n, rate_n, input_n):
 
 # ---------------------------------------------------------------- measurements
 def sampling_errors(plot):
-    """(levels, slopes, sides, errors, lags) of both sides from the dynamic run."""
+    """(edges, levels, slopes, sides, errors, lags) of both sides from the dynamic run."""
     time = plot["time"]
     vdd = waves.supply(plot)
     _, falling = waves.clock_edges(time, plot["v(clk)"], vdd)
@@ -298,17 +357,22 @@ def sampling_errors(plot):
     ends = falling + PERIOD / 2 - 0.15e-9
     before = falling - 0.1e-9
     levels, slopes = tone(falling)
-    points = ([], [], [], [], [])
+    points = ([], [], [], [], [], [])
     for sign, source, hold in ((1, plot["v(sourcep)"], plot["v(xdut.hold_p)"]),
                                (-1, plot["v(sourcen)"], plot["v(xdut.hold_n)"])):
         at_edge = waves.at(time, source, falling)
         if np.max(np.abs(at_edge - VCM - sign * levels)) > 1e-3:
             raise waves.MeasureError("the source is not the characterisation tone at the sampling edges")
-        points[0].extend(sign * levels)
-        points[1].extend(sign * slopes)
-        points[2].extend([sign] * len(falling))
-        points[3].extend(waves.at(time, hold, ends) - at_edge)
-        points[4].extend(waves.at(time, source - hold, before))
+        drift = waves.at(time, hold, ends) - waves.at(time, hold, falling + 1.5e-9)
+        if np.max(np.abs(drift)) > HELD_DRIFT:
+            raise waves.MeasureError(f"the hold node moves {np.max(np.abs(drift)) * 1e3:.1f} mV in what should "
+                                     "be hold, so the clock edges are not the sampling ones")
+        points[0].extend(falling)
+        points[1].extend(sign * levels)
+        points[2].extend(sign * slopes)
+        points[3].extend([sign] * len(falling))
+        points[4].extend(waves.at(time, hold, ends) - at_edge)
+        points[5].extend(waves.at(time, source - hold, before))
     return tuple(np.array(values) for values in points)
 
 

@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------
+# test_transistor_sfdr.py    held records of the agreement bench's run
+# ------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+import synthetic
+from measure import raw, sfdr, transistor_sfdr, waves
+
+TONE = 61 / 128 * 1e8
+
+
+def plot(third=0.0, periods=sfdr.WARMUP + sfdr.RECORD + 1, track_high=True):
+    """Ideal held outputs of a full-scale tone, with a third-order term on the output only."""
+    time = synthetic.timebase(periods)
+    x = 0.25 * np.sin(2 * np.pi * TONE * time)
+    hold_p = synthetic.track_and_hold(time, 0.3 + x)
+    hold_n = synthetic.track_and_hold(time, 0.3 - x)
+    follower = lambda hold: 1.0 + (hold - 0.3) + third * (hold - 0.3) ** 3
+    return raw.Plot("tran", {"time": time, "v(vdd)": np.full_like(time, synthetic.VDD),
+                             "v(clk)": synthetic.clock(time, track_high),
+                             "v(outp)": follower(hold_p), "v(outn)": follower(hold_n),
+                             "v(xdut.hold_p)": hold_p, "v(xdut.hold_n)": hold_n})
+
+
+# The synthetic sampler's 10 ps grid leaves spurs near -80 dBc, so the
+# known answers use a third-order term 28 dB above them.
+def test_output_spur_and_clean_hold_node():
+    records = transistor_sfdr.held_records(plot(third=0.16))
+    assert len(records["out"]) == sfdr.RECORD
+    expected = 20 * np.log10(4 / (0.16 * 0.25 ** 2))
+    assert waves_sfdr(records["out"]) == pytest.approx(expected, abs=0.3)
+    assert waves_sfdr(records["hold"]) > 75
+
+
+def test_doubled_term_costs_six_db():
+    single = waves_sfdr(transistor_sfdr.held_records(plot(third=0.16))["out"])
+    double = waves_sfdr(transistor_sfdr.held_records(plot(third=0.32))["out"])
+    assert single - double == pytest.approx(6.02, abs=0.3)
+
+
+def test_short_run_fails():
+    with pytest.raises(waves.MeasureError):
+        transistor_sfdr.held_records(plot(periods=100))
+
+
+def test_missing_hold_node_fails():
+    vectors = dict(plot().vectors)
+    del vectors["v(xdut.hold_n)"]
+    with pytest.raises(raw.RawError):
+        transistor_sfdr.held_records(raw.Plot("tran", vectors))
+
+
+def test_harness_loses_only_its_include():
+    text = transistor_sfdr.harness()
+    assert ".include" not in text.lower()
+    assert "xdut" in text and "cloadp" in text
+
+
+def waves_sfdr(record):
+    from measure import spectrum
+    return spectrum.sfdr_db(record, sfdr.TONE)
