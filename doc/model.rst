@@ -101,16 +101,26 @@ with its wiring capacitance. It makes four runs.
 3. The whole circuit with the extracted core and the bench harness, a
    full-scale tone at 10/21 of the clock, 4 warm-up periods and 21 samples.
    Both sides give 42 points of level x and slope s at the falling edge.
-   The error at the end of hold is fitted as p(x) + s d(x), and the lag in
-   track as s tau(x). tau at the common mode and Ron give C, tau(x) gives
-   Ron(x), and the turn-off instant is t_off(x) = d(x) + tau(x).
+   The slope term of the lag in track is tau(x). tau at the common mode and
+   Ron give C, and tau(x) gives Ron(x). The turn-off instant and the
+   pedestal are then fitted through the model's own track equation, so that
+   the model gives the measured error at the end of hold at every edge.
 4. The whole circuit in forced hold with each side held 0.5 V away from its
    input, for the leakage of each side over 120 ns.
 
 The tone of run 3 is within 0.1 % of the specification's. A tone that jumps
 to a new phase each period, or a ramp, gave a delay term up to 45 % larger
 than the continuous tone at ss_000C_1v71_rlo, because the sampler keeps some
-memory of the previous period.
+memory of the previous period. A fit of the error to p(x) + s d(x) alone
+left the in-phase part of the track lag (tau squared times the tone's
+curvature) in the pedestal, where the model added it a second time, and the
+model's SFDR was 1.3 dB high at ff_100C_1v89_rlo.
+
+The sampler's parameters hold best for tones near the specification's
+frequency. At other frequencies the model's track lag and turn-off instant
+scale with the slope, but effects that scale with the square of the slope
+(the lag of the boost capacitor's bottom plate, for example) were fitted
+into the pedestal at the characterisation tone and do not scale.
 
 5 Benches
 =========
@@ -131,3 +141,37 @@ hold node on transistors, which separates the sampler from the followers.
 bench at tt_027C_1v80. ``make model-plots`` runs a 4096-point spectrum and
 SFDR against input frequency from 1 to 49 MHz on those parameters and
 writes ``doc/model_spectrum.png`` and ``doc/model_sfdr_frequency.png``.
+
+6 Results
+=========
+
+The table below gives the agreement and model benches at the five corners,
+from ``signoff sim`` of both benches at revision 1f8ddeb with the extracted
+core. Every figure is in dB. Model figures come from the model with
+parameters characterised at the corner, and transistor figures from the
+whole circuit, whose hold node is also given. The last four columns give
+the model's SFDR with that mechanism alone.
+
+================  ======  ===========  =====  =========  =====  ========  ========  ========
+Corner            Model   Transistors  Error  Hold node  Ron    Turn-off  Pedestal  Follower
+================  ======  ===========  =====  =========  =====  ========  ========  ========
+tt_027C_1v80      68.87   68.92        0.04   70.05      73.1   81.8      76.1      85.4
+ss_100C_1v71_rhi  67.46   67.23        0.22   68.66      71.7   80.6      78.0      81.8
+ss_000C_1v71_rlo  63.83   63.72        0.11   64.06      65.6   78.7      78.7      90.1
+ff_000C_1v89_rlo  71.19   69.99        1.20   71.55      76.3   83.3      80.2      83.5
+ff_100C_1v89_rlo  64.82   64.07        0.75   75.94      72.1   78.8      78.9      67.1
+================  ======  ===========  =====  =========  =====  ========  ========  ========
+
+The track-phase Ron variation dominates at every corner but ff_100C_1v89_rlo,
+where the followers' third-order term does. Current-source compression is
+not found at any corner (the follower current stays within 1 % of its
+straight line up to 0.57 V in), so it is printed at the numerical floor of
+the model.
+
+The 4096-point spectrum on the typical parameters is shown below.
+
+.. image:: model_spectrum.png
+
+SFDR against input frequency on the typical parameters is shown below.
+
+.. image:: model_sfdr_frequency.png
