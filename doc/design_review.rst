@@ -13,8 +13,7 @@ cunning_hold design review record
 The plan was reviewed by reading and hand calculation before any design work.
 Each finding below was taken into the architecture. The table gives the failing
 case, its severity, the fix, and the test or run that covers it in this
-project. "Not built yet" means the covering part is on the pending list
-(``signoff/pending``) and nothing covers the finding today.
+project.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +31,11 @@ project. "Not built yet" means the covering part is on the pending list
      - Amplitude allocation summing to -57 dBc, tone at exactly
        47.65625 MHz, ``reltol=1e-4``.
      - ``sfdr`` row at every corner (``benches/sfdr.sp``, tone at
-       47.65625 MHz, ``[spice] options``). The model bench that reports each
-       mechanism alone is not built yet.
+       47.65625 MHz, ``[spice] options``), and the model bench, which prints
+       each mechanism's spur alone at every corner. Those spurs are printed
+       and not held to the allowances: Ron variation alone gives 65.6 dB at
+       ss_000C_1v71_rlo against its 70 dB allowance, and the pedestal term
+       misses 80 dB at four corners, while the sum meets the row.
    * - DR2
      - A 55 us whole-circuit start-up run takes 74 to 190 minutes a corner.
      - high
@@ -74,15 +76,19 @@ project. "Not built yet" means the covering part is on the pending list
      - medium
      - Magnitudes in the measurements.
      - pytest cases of ``measure.startup`` and ``measure.droop`` with both
-       signs and both orders. The model agreement is not built yet.
+       signs and both orders, and of ``measure.agreement`` in both
+       orders.
    * - DR8
      - Mode changes entered clk unsynchronised and could cut a track phase
        or leave a runt.
      - medium
      - Two-flop synchronisers and a falling-edge mode register in
        th_clock, acknowledges back to th_ctrl.
-     - th_clock carries the fix. The testmode and logic benches are not
-       built yet.
+     - ``testmode`` bench: each mode entered and left with the update
+       landing while clk is high and while it is low, and
+       ``testmode_stopped_clk`` (no strobe while clk is stopped) on
+       transistors with th_ctrl. The logic bench stops clk low and high
+       around the model.
    * - DR9
      - A droop bench that starts in forced hold has no opposite full scale to
        droop towards.
@@ -95,8 +101,10 @@ project. "Not built yet" means the covering part is on the pending list
      - No transistor run contained the controller.
      - medium
      - th_ctrl through d_cosim in the mode-changing benches.
-     - Not built yet. The benches drive track_on and hold_on from bench
-       sources through 1 kohm.
+     - ``testmode`` and ``droop`` benches, with th_ctrl in Icarus through
+       d_cosim and a delay on every bridge. The forced_hold and stress
+       benches still drive track_on and hold_on from bench sources through
+       1 kohm, to place the mode changes at chosen clk phases.
    * - DR11
      - With a boost ratio near 8, about 2.0 V appears gate to hold node, and
        an uncascoded hold-down sees 2.2 V.
@@ -108,7 +116,9 @@ project. "Not built yet" means the covering part is on the pending list
      - kT/C alone understates the noise by about three times.
      - medium
      - Noise bench reporting both, as estimates from .noise.
-     - Not built yet.
+     - ``noise`` bench at tt_027C_1v80 and ss_100C_1v71_rhi with the rows
+       ``noise_held`` and ``noise_poly`` (the kit's poly resistor makes
+       kT/C of noise in .noise). The datasheet quotes its figures.
    * - DR13
      - The droop leakage budget used the nominal capacitor.
      - low
@@ -150,7 +160,12 @@ A second reading of the plan raised the two cases below.
        wait, and only then raise hold_on. The testmode bench loads test_p
        and test_n with a stated tester load and compares the reading with
        the sampled input.
-     - Not built yet (th_ctrl and the testmode bench).
+     - Logic bench checks of out_sel first, the sampler tracking during the
+       wait and hold_on exactly (wait + 1) x 16 tck edges later; the planted
+       fault ``tests/faults/ctrl_hold_on_update.patch``, which raises
+       hold_on on the update and fails the logic bench; and the
+       ``testmode_hold`` row on transistors with 20 pF on test_p and test_n,
+       at most 2 mV at both clk phases.
 
 3 Cases from the review of the first circuit
 ============================================

@@ -5,6 +5,11 @@
 from measure import characterise, model_sfdr, ngspice, transistor_sfdr, waves
 
 
+def sfdr_error(model_db, transistor_db):
+    """Magnitude of the model's SFDR error, so that a low model cannot pass by its sign."""
+    return abs(model_db - transistor_db)
+
+
 def measure():
     folder = ngspice.run_folder()
     corner = ngspice.environment("SIGNOFF_CORNER")
@@ -14,7 +19,7 @@ def measure():
     image = model_sfdr.compile_model(folder)
     model, _ = model_sfdr.sfdr(image, parameters, folder, "model", generator)
     transistors = transistor_sfdr.run(folder)
-    return {"sfdr_error_db":      abs(model - transistors["transistor_sfdr_db"]),
+    return {"sfdr_error_db":      sfdr_error(model, transistors["transistor_sfdr_db"]),
             "model_sfdr_db":      model,
             **transistors}
 
