@@ -17,7 +17,7 @@ outputs and a copy of the bias current to tester pins.
  clk --[th_clock]-----+                      |             +--[th_testmux]-- test_p, test_n
           ^ track_on, hold_on          [th_bias]--itest-------^          \-- test_i
           |                                                  ^ out_sel, bias_sel
- tck, tdi, tsen, trst_n --[th_ctrl]-- mode lines, strobe, tdo   (th_ctrl not built yet)
+ tck, tdi, tsen, trst_n --[th_ctrl]-- mode lines, strobe, tdo
 ```
 
 ## 1 Results
@@ -86,6 +86,8 @@ The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 | th_clock | `circuits/th_clock.spice` | clock buffers, two-flop synchronisers, falling-edge mode register, switch drivers, in sky130_fd_sc_hd cells |
 | th_testmux | `circuits/th_testmux.spice` | three transmission gates with their enable inverters |
 | top | `circuits/cunning_hold.spice` | the five blocks with estimated wire loads between them |
+| th_ctrl | `rtl/th_ctrl.sv` | serial test-mode controller in SystemVerilog, placed and routed by `flow/run.sh` on sky130_fd_sc_hd (`doc/th_ctrl.rst`) |
+| model | `model/cunning_hold_model.sv` | real-number model of the whole track-and-hold, its parameters characterised per corner by `measure/characterise.py` (`doc/model.rst`) |
 
 The drawn th_sampler core is 143.06 um by 68.48 um, 9797 um2 (the figure
 th_sampler.area_um2 of `signoff run signoff/th_sampler.toml` in the run
@@ -103,8 +105,8 @@ The project needs `signoff`, the sign-off command installed on the machine
 `signoff/cunning_hold.limits.toml` and holds each figure to the specification.
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not yet met
 and parts not yet built are listed in `signoff/pending`, and a run with open
-items ends in `SIGNOFF OPEN`. The project is not signed off today: the
-model, the controller and the parts in the pending list are not built yet.
+items ends in `SIGNOFF OPEN`. The project is not signed off today, because
+of the items in the pending list.
 
 The commands are these.
 
@@ -113,7 +115,13 @@ The commands are these.
 | `make sim` | the layout, then the sfdr bench at tt_027C_1v80, printing SFDR and writing `doc/sfdr_spectrum.png` |
 | `make layout` | builds `build/layout/th_sampler.gds` from `layout/th_sampler.tcl` in Magic, from nothing |
 | `make layout-png` | the layout, then its picture `doc/th_sampler_layout.png` |
-| `make test` | pytest, the layout, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make settle-png` | the settle bench at ss_100C_1v71_rhi, and its waveforms `doc/settle_waveform.png` |
+| `make ctrl-image` | th_ctrl compiled by Icarus for the benches that run it through d_cosim |
+| `make logic-bench` | the controller's self-checking bench around the model, and its reset test |
+| `make flow-bench` | th_ctrl through the OpenROAD flow at the slow and fast corners, DRC and LVS |
+| `make model-params` | `model/params_typical.txt` by characterisation at tt_027C_1v80 |
+| `make model-plots` | the model's 4096-point spectrum and its SFDR from 1 to 49 MHz, `doc/model_spectrum.png` and `doc/model_sfdr_frequency.png` |
+| `make test` | pytest, the layout, the controller image, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make crossings` | outside CI: every transistor row's bench at the five crossings of `runs/crossings.toml`, and stress at ss_000C_1v89_rhi, in `build/crossings` and `build/crossings_stress` |
 | `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
 | `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
@@ -121,5 +129,6 @@ The commands are these.
 `make crossings` and `make mismatch` took 22 and 29 minutes on eight cores
 for the runs in `doc/corners.rst`; `JOBS` sets how many benches run at once.
 
-`.ci/run` installs the Python packages (scipy, pytest, matplotlib) and calls
-`make test`.
+`.ci/run` installs the Python packages (scipy, pytest, matplotlib), checks
+that the simulators, logic and layout tools and the OpenROAD flow are on the
+machine, and calls `make test`. The datasheet is `doc/datasheet.rst`.
