@@ -63,7 +63,7 @@ pending:
 
 # every transistor row's bench at the crossings, and stress at the highest boost ratio
 # Both runs are made even when the first misses a row, and the target fails if either did.
-crossings: layout
+crossings: layout ctrl-image
 	@mkdir -p build && git describe --always --dirty > build/crossings.revision
 	@status=0; \
 	signoff sim runs/crossings.toml $(CROSSING_BENCH) --corner $(CROSSINGS) -j $(JOBS) \
