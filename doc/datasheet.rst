@@ -284,7 +284,35 @@ The picture is written by ``make layout-png``.
 9 Typical curves
 ================
 
-CURVES
+The curves below are the main ones of the design. Each caption names the
+make target that writes the picture and where its figures come from.
+
+.. image:: sfdr_spectrum.png
+   :width: 600
+
+Held-output spectrum, 1.0 Vppd at 47.65625 MHz, 128 samples at the end of
+hold, whole circuit with the extracted core at tt_027C_1v80 (``make sim``).
+
+.. image:: model_sfdr_frequency.png
+   :width: 600
+
+SFDR against input frequency from 1 to 49 MHz, from the real-number model on
+the typical parameters (``make model-plots``). The model is characterised
+near the specification's tone, so it is most exact near 47.7 MHz
+(cunning_hold real-number model, section 4).
+
+.. image:: model_spectrum.png
+   :width: 600
+
+4096-point spectrum of the model on the typical parameters
+(``make model-plots``).
+
+.. image:: settle_waveform.png
+   :width: 600
+
+Full-scale steps on the hold nodes at ss_100C_1v71_rhi, the slowest corner,
+with the error against the source on a 1 mV band below (``make
+settle-png``).
 
 10 Items not met or not run
 ===========================
