@@ -317,4 +317,30 @@ settle-png``).
 10 Items not met or not run
 ===========================
 
-OPEN
+The items below are not met, not run, or run in a reduced form. Each is
+also kept in ``signoff/pending`` or in the document named.
+
+* The stress rows are met, but with 22 mV of margin (1.928 V against
+  1.95 V at ss_100C_1v71_rhi, 0 C and 1.89 V, on the extracted core), where
+  the review of the first circuit asked for 30 mV. Four attempts are recorded
+  in cunning_hold failures, section 2.4, and the target stays in
+  ``signoff/pending``.
+* Hold-mode feedthrough, a stretch goal, is met by less than 1 dB on the
+  extracted core, which couples 3.0 fF from each input to its hold node.
+  Cross-coupled dummy capacitance is not drawn.
+* The spur of each mechanism alone is printed by the model bench and not
+  held to the architecture's allowances. The track-phase Ron variation alone
+  exceeds its allowance at ss_000C_1v71_rlo, and the pedestal term at four
+  corners, while the total meets the sfdr row.
+* Only th_sampler is drawn. th_follower, th_bias, th_clock and th_testmux
+  are simulated from their schematics with estimated wiring.
+* Noise is an estimate from .noise, not a transient noise simulation.
+* The flow's own LVS (``make lvs``) fails on the CDL that the flow writes.
+  th_ctrl's routed GDS is compared with its routed netlist by Magic and
+  Netgen instead (row flow_lvs). The flow has nominal extraction rules only,
+  so its slow and fast corners are timed with R and C scaled by 11 %.
+* The model uses one follower transfer for both sides, passes the test pins
+  ideally, and is checked against the transistors on SFDR alone (row
+  model_agreement).
+* The crossings and the mismatch runs are made outside CI by ``make
+  crossings`` and ``make mismatch``.
