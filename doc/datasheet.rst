@@ -45,21 +45,21 @@ placed and routed on sky130_fd_sc_hd.
 The pins of the track-and-hold and of its controller are listed in the table
 below.
 
-=============  =========  ==============================================================
-Pin            Direction  Function
-=============  =========  ==============================================================
-vdd, vss       supply     1.8 V and ground, vss is the only substrate tie
-inp, inn       in         differential input, common mode 0.3 V
-outp, outn     out        held outputs into the ADC, about 0.6 to 1.5 V
-clk            in         sample clock, track while high, sample on the falling edge
-test_p, test_n out        held outputs through transmission gates, for the tester
-test_i         out        copy of the reference current, into a forced 0 to 0.9 V
-tck            in         tester clock of th_ctrl, at most 50 MHz
-trst_n         in         asynchronous reset of th_ctrl, active low
-tdi, tsen      in         serial data and shift enable
-tdo            out        last bit of the shift register, for read-back
-strobe         out        high when a reading on the test pins is valid
-=============  =========  ==============================================================
+===============  =========  ==============================================================
+Pin              Direction  Function
+===============  =========  ==============================================================
+vdd, vss         supply     1.8 V and ground, vss is the only substrate tie
+inp, inn         in         differential input, common mode 0.3 V
+outp, outn       out        held outputs into the ADC, about 0.6 to 1.5 V
+clk              in         sample clock, track while high, sample on the falling edge
+test_p, test_n   out        held outputs through transmission gates, for the tester
+test_i           out        copy of the reference current, into a forced 0 to 0.9 V
+tck              in         tester clock of th_ctrl, at most 50 MHz
+trst_n           in         asynchronous reset of th_ctrl, active low
+tdi, tsen        in         serial data and shift enable
+tdo              out        last bit of the shift register, for read-back
+strobe           out        high when a reading on the test pins is valid
+===============  =========  ==============================================================
 
 track_on, hold_on, out_sel, bias_sel, ack_track and ack_hold run between
 th_ctrl and the analog part and are not pins of the finished block.
@@ -89,7 +89,78 @@ ff_100C_1v89_rlo.
 4 Electrical characteristics
 ============================
 
-RESULTS
+The table below gives every row of the specification and of the project,
+from ``signoff run signoff/cunning_hold.toml`` in ``.ci/run`` on a clean
+clone at revision c3672d7 with an empty HOME, which ended in SIGNOFF PASS,
+with the switch_ron row of ``signoff/th_sampler.toml`` from the same run at
+the end. Each figure is the worst over the row's corners and conditions,
+and the margin is its distance from the limit. The basis column says what
+was simulated: "core extracted" is the whole circuit with the th_sampler
+core extracted from its layout (capacitance only) and the other analog
+blocks from their schematics, which signoff labels a schematic run. Rows
+marked stretch are goals and gate nothing. The rows from device_stress on
+are the project's own.
+
+=====================  ======================  ==========  ==================================  ========  ========================
+Row                    Limit                   Worst       Where                               Margin    Basis
+=====================  ======================  ==========  ==================================  ========  ========================
+function_typical       0.90 to 1.05            0.9575      tt_027C_1v80                        0.0575    core extracted
+function               0.90 to 1.05            0.9563      ff_100C_1v89_rlo                    0.0563    core extracted
+sfdr                   at least 54 dB          63.81 dB    ss_000C_1v71_rlo                    9.81 dB   core extracted
+sfdr_stretch           at least 60 dB          63.81 dB    ss_000C_1v71_rlo                    3.81 dB   core extracted, stretch
+settling               at most 4 ns            3.502 ns    ss_100C_1v71_rhi                    0.498 ns  core extracted
+feedthrough            at most -50 dB          -50.81 dB   ss_000C_1v71_rlo                    0.81 dB   core extracted, stretch
+droop                  at most 4 mV            0.136 mV    ff_100C_1v89_rlo                    3.86 mV   core extracted, th_ctrl
+offset                 -8 to 8 mV              3.321 mV    tt_027C_1v80, 3 sigma, 30 samples   4.68 mV   core extracted
+gm_spread              0.80 to 1.20            1.172       ss_000C_1v71_rlo                    0.028     th_bias, th_follower
+bias_stability         at most -2 dB           -5.46 dB    ff_100C_1v89_rlo                    3.46 dB   th_bias, th_follower
+startup                at most 2 us            0.0007 us   ss_000C_1v71_rlo, 1 us ramp         2.00 us   th_bias, th_follower
+power                  at most 3.2 mW          1.487 mW    tt_027C_1v80                        1.71 mW   core extracted
+model_agreement        at most 3 dB            1.145 dB    ff_000C_1v89_rlo                    1.86 dB   model against core extracted
+logic_bench            0 failures              0           no corner                           0         RTL and model
+logic_reset            0 unknown outputs       0           no corner                           0         RTL
+flow_setup             at least 0 ns           10.09 ns    slow corner, 5 % derate             10.09 ns  routed th_ctrl
+flow_hold              at least 0 ns           0.182 ns    fast corner, 5 % derate             0.182 ns  routed th_ctrl
+flow_violations        0                       0           both corners                        0         routed th_ctrl
+device_stress          at most 1.95 V          1.918 V     ff_000C_1v89_rlo                    32 mV     core extracted
+device_stress_boost    at most 1.95 V          1.928 V     ss_100C_1v71_rhi, 0 C, 1.89 V       22 mV     core extracted
+junction_forward       at most 0.3 V           0.2765 V    ss_000C_1v71_rlo                    24 mV     core extracted
+testmux_ron            at most 2000 ohm        817.3 ohm   ss_000C_1v71_rlo                    1183 ohm  th_testmux
+forced_hold_error      at most 1 mV            0.0058 mV   ff_000C_1v89_rlo                    0.994 mV  core extracted
+testmode_hold          at most 2 mV            0.293 mV    tt_027C_1v80, clk low               1.71 mV   core extracted, th_ctrl
+testmode_bias          at most 2 %             1.455 %     ss_000C_1v71_rlo, clk high          0.55 %    core extracted, th_ctrl
+testmode_stopped_clk   0 strobe rises          0           tt_027C_1v80 and ss_000C_1v71_rlo   0         core extracted, th_ctrl
+flow_netlist           0 failures              0           no corner                           0         routed netlist and model
+flow_lvs               0 mismatches            0           no corner                           0         routed th_ctrl
+noise_poly             0.95 to 1.05            0.9941      ss_100C_1v71_rhi                    0.044     .noise estimate
+noise_held             at most 282 uV          218.7 uV    ss_100C_1v71_rhi                    63 uV     .noise estimate
+model_sfdr             at least 54 dB          63.98 dB    ss_000C_1v71_rlo                    9.98 dB   model
+switch_ron             at most 180 ohm         173.6 ohm   ss_000C_1v71_rlo                    6.4 ohm   th_sampler extracted
+=====================  ======================  ==========  ==================================  ========  ========================
+
+SFDR at each corner is given in the table below, on transistors with the
+core extracted and from the model with its parameters characterised at the
+same corner, from the sfdr, agreement and model benches of the same run.
+The largest spur is the third harmonic (bin 55) at every corner.
+
+================  =============  =============  ==========  ==============
+Corner            sfdr bench     agreement      model       hold node
+================  =============  =============  ==========  ==============
+tt_027C_1v80      68.92 dB       68.92 dB       68.66 dB    70.05 dB
+ss_100C_1v71_rhi  67.53 dB       67.53 dB       67.48 dB    68.94 dB
+ss_000C_1v71_rlo  63.81 dB       63.81 dB       63.98 dB    64.16 dB
+ff_000C_1v89_rlo  70.05 dB       70.05 dB       71.19 dB    71.60 dB
+ff_100C_1v89_rlo  64.21 dB       64.21 dB       64.74 dB    77.10 dB
+================  =============  =============  ==========  ==============
+
+The hold-node column is the SFDR of the differential hold node in the
+agreement bench. It shows that the sampler sets the spur at four corners and
+the followers' third-order term at ff_100C_1v89_rlo.
+
+Power at tt_027C_1v80 is 1.487 mW with the full-scale tone, within the
+architecture's 2.0 mW plan. The switch on-resistance of the extracted core
+is 128.7, 172.6, 173.6, 103.7 and 126.3 ohm at tt_027C_1v80,
+ss_100C_1v71_rhi, ss_000C_1v71_rlo, ff_000C_1v89_rlo and ff_100C_1v89_rlo.
 
 5 Operating modes
 =================
@@ -166,21 +237,31 @@ hold_on falls (leaving forced hold)    U
 strobe rises                           A + (wait + 1) x 16
 =====================================  ====================================
 
-With wait = 0 and tck at 50 MHz, strobe rises about 341 ns after the update
-edge of a bias-measure frame (testmode bench at tt_027C_1v80 and
-ss_000C_1v71_rlo). Wait = 0 is enough for the test pins: with 20 pF on
-test_p and test_n starting from 0 V, the pins settle within 0.5 mV of their
-final value in 200 ns at ss_000C_1v71_rlo, and the forced-hold reading at
-the rise of strobe is within 0.29 mV of the normal-mode held output at both
-corners and both clk phases (section 4).
+With wait = 0 and tck at 50 MHz, the testmode bench of section 4 gives the
+times in the table below, from the update edge, at tt_027C_1v80 and
+ss_000C_1v71_rlo alike within 1 ns.
+
+=====================  ============  ============
+Frame                  hold_on       strobe
+=====================  ============  ============
+bias measure           not raised    321 ns
+continuous track       not raised    381 ns
+forced hold            320 ns        701 ns
+=====================  ============  ============
+
+Wait = 0 is enough for the test pins. With 20 pF on test_p and test_n
+starting from 0 V, the forced-hold reading at the rise of strobe is within
+0.29 mV of the normal-mode held output at both corners and both clk phases
+(row testmode_hold). It is 14.7 to 16.0 mV below the input itself, which is
+the follower gain of about 0.96.
 
 The first sample after continuous track ends is taken with the switch gates
-falling from vdd and not from their bootstrapped level, and it is 7.1 to
-7.2 mV off the settled value of the same input (testmode bench, continuous
-track, tt_027C_1v80 and ss_000C_1v71_rlo). The next sample is settled within
-10 uV. The converter must discard that first sample. A tester that waits for
-strobe never reads it, because strobe rises at least 16 tck cycles, 32 clk
-periods at 50 MHz, after the acknowledge of normal mode.
+falling from vdd and not from their bootstrapped level, and it is 7.14 to
+7.22 mV off the settled value of the same input (testmode bench, continuous
+track, both corners and both clk phases). The next sample is settled. The
+converter must discard that first sample. A tester that waits for strobe
+never reads it, because strobe rises at least 16 tck cycles, 32 clk periods
+at 50 MHz, after the acknowledge of normal mode.
 
 5.3 Reset
 ---------
@@ -196,12 +277,12 @@ power-on reset releases.
 The noise figures below are estimates from ngspice .noise, integrated from
 1 kHz to 100 GHz, because ngspice has no periodic noise analysis and its
 devices are silent in transient. They were made by the noise bench
-(``benches/noise.sp``, ``measure/noise.py``) with ``signoff sim`` at revision
-65ff259 on the extracted th_sampler core. The switches are held on by the
+(``benches/noise.sp``, ``measure/noise.py``) in the sign-off run of section 4,
+on the extracted th_sampler core. The switches are held on by the
 continuous-track levels, so that the hold node sees the on-resistance that
 tracks it, and the clock block is left out because its flip-flops have no DC
-state. The kit's res_high_po alone into 1 pF integrates to 0.995 and 0.994 of kT/C at
-the two corners, so the poly resistors make noise in these runs.
+state. The kit's res_high_po alone into 1 pF integrates to 0.995 and 0.994
+of kT/C at the two corners, so the poly resistors make noise in these runs.
 
 The table gives the rms noise in uV. The hold figures are the noise on the
 hold capacitors at the end of track, which the switch samples. The follower
@@ -214,18 +295,19 @@ Figure (uV rms)              tt_027C_1v80    ss_100C_1v71_rhi
 ===========================  ==============  ===================
 hold node, each side         61.2            65.3
 hold node, differential      86.9            92.7
-follower, each side          198.8           217.9
+follower, each side          172.8           191.5
 follower, differential       180.0           198.0
-held output, each side       208.0           227.4
-held output, differential    199.8           218.6
+held output, each side       183.3           202.3
+held output, differential    199.9           218.7
 ===========================  ==============  ===================
 
-The follower dominates, as the architecture expected. Its differential
-figure is lower than one side's because the bias chain's noise, 35 uV on each
-side from the reference resistor alone at tt_027C_1v80, is common to both
-sides. The held differential estimate stays under 282 uV, the quantisation
-noise of a 10-bit converter at 1.0 Vppd full scale, at both corners; this is
-the project's own row noise_held.
+The follower dominates, as the architecture expected. The noise of the bias
+chain, 28 uV on each side from the reference resistor alone at
+tt_027C_1v80, is common to both sides and cancels in the differential
+output, so the differential follower figure is well under 1.41 times one
+side's. The held differential estimate stays under 282 uV, the
+quantisation noise of a 10-bit converter at 1.0 Vppd full scale, at both
+corners. This is the project's own row noise_held.
 
 7 Corners and mismatch
 ======================

@@ -500,6 +500,45 @@ Infinite slack read as a figure
    The flow's report reader took "INF" as a slack. pytest caught it, and
    slacks must now be finite and no larger than the clock period.
 
+1.9 Model and its characterisation
+----------------------------------
+
+Start state read as samples
+   With two warm-up periods the first characterisation edge fell while
+   th_clock was still flushing its start state, and gave 290 mV errors. The
+   warm-up is now four periods.
+
+Ramps in place of a tone
+   Ramps through each level 2.5 ns before the edge gave a turn-off delay
+   term 45 % too large at ss_000C_1v71_rlo (-0.194 against -0.134 ns/V2
+   from a continuous tone), and the model read 60.7 dB against 63.7 dB on
+   transistors. A tone restarted at a new phase each period still read 62.2
+   to 62.7 dB. The sampler keeps part of the previous period, so the
+   characterisation now uses a continuous tone at 10/21 of the clock, which
+   gave 63.7 dB.
+
+RC lag counted twice
+   Fitting the sampling error as pedestal(x) + slope x delay(x) left the
+   in-phase part of the track lag in the pedestal, where the model's own RC
+   added it again, and the model was 1.34 dB high at ff_100C_1v89_rlo. The
+   turn-off instant and pedestal are now fitted through the model's own
+   track equation, which gave 0.75 dB there.
+
+Follower current floor for one side
+   The characterisation compared one side's follower current (297 uA at
+   tt_027C_1v80) with the 300 uA floor meant for both sides together and
+   reported a dead bias. The check now uses the total.
+
+Bias copy sign
+   The current into the tester's 0.45 V source read negative. The model
+   parameter now takes the current as it flows into that source.
+
+Crossings without the controller image
+   After the droop bench began to run th_ctrl through d_cosim, ``make
+   crossings`` still built only the layout, and signoff refused the droop
+   runs at every crossing ("sim_args: there is no file"). The target now
+   builds the controller image first, and the crossings were run again.
+
 2 Attempts at missed rows
 =========================
 

@@ -146,20 +146,20 @@ writes ``doc/model_spectrum.png`` and ``doc/model_sfdr_frequency.png``.
 =========
 
 The table below gives the agreement and model benches at the five corners,
-from ``signoff sim`` of both benches at revision 1f8ddeb with the extracted
-core. Every figure is in dB. Model figures come from the model with
-parameters characterised at the corner, and transistor figures from the
-whole circuit, whose hold node is also given. The last four columns give
-the model's SFDR with that mechanism alone.
+from ``signoff run`` in ``.ci/run`` on a clean clone at revision c3672d7,
+with the extracted core. Every figure is in dB. Model figures come from the
+model with parameters characterised at the corner, and transistor figures
+from the whole circuit, whose hold node is also given. The last four columns
+give the model's SFDR with that mechanism alone.
 
 ================  ======  ===========  =====  =========  =====  ========  ========  ========
 Corner            Model   Transistors  Error  Hold node  Ron    Turn-off  Pedestal  Follower
 ================  ======  ===========  =====  =========  =====  ========  ========  ========
-tt_027C_1v80      68.87   68.92        0.04   70.05      73.1   81.8      76.1      85.4
-ss_100C_1v71_rhi  67.46   67.23        0.22   68.66      71.7   80.6      78.0      81.8
-ss_000C_1v71_rlo  63.83   63.72        0.11   64.06      65.6   78.7      78.7      90.1
-ff_000C_1v89_rlo  71.19   69.99        1.20   71.55      76.3   83.3      80.2      83.5
-ff_100C_1v89_rlo  64.82   64.07        0.75   75.94      72.1   78.8      78.9      67.1
+tt_027C_1v80      68.66   68.92        0.27   70.05      73.1   81.6      75.5      85.4
+ss_100C_1v71_rhi  67.48   67.53        0.04   68.94      71.7   80.5      78.4      81.8
+ss_000C_1v71_rlo  63.98   63.81        0.17   64.16      65.6   79.7      73.9      90.0
+ff_000C_1v89_rlo  71.19   70.05        1.15   71.60      76.3   83.3      80.2      83.5
+ff_100C_1v89_rlo  64.74   64.21        0.53   77.10      72.1   78.7      78.5      67.1
 ================  ======  ===========  =====  =========  =====  ========  ========  ========
 
 The track-phase Ron variation dominates at every corner but ff_100C_1v89_rlo,

@@ -22,44 +22,52 @@ outputs and a copy of the bias current to tester pins.
 
 ## 1 Results
 
-The table below is `spec/table.md` of `signoff run signoff/cunning_hold.toml`
-from `.ci/run` on a clean clone at revision 4dced0b, 2026-12-25, condensed,
-with the one row of `signoff/th_sampler.toml` from the same run added at the
-end. Every whole-circuit bench simulates the drawn th_sampler core extracted
-from its layout (capacitance only) with the other four blocks from their
-schematics; signoff labels such a run "on the schematic", because four of
-its blocks are, and the Simulated column says what each bench holds. None
-comes from the real-number model, which is not built yet. device_stress,
-device_stress_boost, junction_forward, testmux_ron, forced_hold_error and
-switch_ron are the project's own rows. The crossings and the mismatch runs,
+The table below is condensed from `spec/table.md` of `signoff run
+signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision c3672d7,
+2026-12-25, with an empty HOME. It ended in SIGNOFF PASS, as did
+`signoff/th_sampler.toml`, whose one row is added at the end. Every
+whole-circuit bench simulates the drawn th_sampler core extracted from its
+layout (capacitance only) with the other four analog blocks from their
+schematics; signoff labels such a run "on the schematic", because four of its
+blocks are. The Simulated column says what each bench holds. The rows from
+device_stress on are the project's own. The crossings and the mismatch runs,
 made outside CI, are given in cunning_hold crossings and mismatch
-(`make corners-doc`).
+(`make corners-doc`), and the datasheet (`doc/datasheet.rst`) gives the
+figures per corner.
 
 | Row | Limit | Worst | Unit | Where | Simulated | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 0.9, at most 1.05 | 0.95745 |  | tt_027C_1v80 | whole circuit, core extracted | met |
-| function | at least 0.9, at most 1.05 | 0.95632 |  | ff_100C_1v89_rlo | whole circuit, core extracted | met |
-| sfdr | at least 54 | 63.724 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met |
-| sfdr_stretch | at least 60 | 63.724 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
-| settling | at most 4 | 3.5052 | ns | ss_100C_1v71_rhi | whole circuit, core extracted | met |
-| feedthrough | at most -50 | -50.811 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
-| droop | at most 4 | 0.14265 | mV | ff_100C_1v89_rlo | whole circuit, core extracted | met |
-| offset | at least -8, at most 8 | 3.3211 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
-| gm_spread | at least 0.8, at most 1.2 | 1.1752 |  | ff_000C_1v89_rlo | th_bias, th_follower | met |
-| bias_stability | at most -2 | -5.5322 | dB | ff_100C_1v89_rlo | th_bias | met |
-| startup | at most 2 | 0 | us | tt_027C_1v80 ramp_us=1 | th_bias, th_follower | met |
-| power | at most 3.2 | 1.4816 | mW | tt_027C_1v80 | whole circuit, core extracted | met |
-| model_agreement | at most 3 | - | dB | - | - | not built yet (pending) |
-| logic_bench | at most 0 | - |  | - | - | not built yet (pending) |
-| logic_reset | at most 0 | - |  | - | - | not built yet (pending) |
-| flow_setup | at least 0 | - | ns | - | - | not built yet (pending) |
-| flow_hold | at least 0 | - | ns | - | - | not built yet (pending) |
-| flow_violations | at most 0 | - |  | - | - | not built yet (pending) |
-| device_stress | at most 1.95 | 1.9181 | V | ff_000C_1v89_rlo | whole circuit, core extracted | met |
-| device_stress_boost | at most 1.95 | 1.9279 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
-| junction_forward | at most 0.3 | 0.27646 | V | ss_000C_1v71_rlo | whole circuit, core extracted | met |
-| testmux_ron | at most 2000 | 817.33 | ohm | ss_000C_1v71_rlo | th_testmux | met |
-| forced_hold_error | at most 1 | 0.0057803 | mV | ff_000C_1v89_rlo | whole circuit, core extracted | met |
+| function_typical | 0.9 to 1.05 | 0.9575 |  | tt_027C_1v80 | whole circuit, core extracted | met |
+| function | 0.9 to 1.05 | 0.9563 |  | ff_100C_1v89_rlo | whole circuit, core extracted | met |
+| sfdr | at least 54 | 63.81 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met |
+| sfdr_stretch | at least 60 | 63.81 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
+| settling | at most 4 | 3.502 | ns | ss_100C_1v71_rhi | whole circuit, core extracted | met |
+| feedthrough | at most -50 | -50.81 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
+| droop | at most 4 | 0.1358 | mV | ff_100C_1v89_rlo | whole circuit, core extracted, th_ctrl | met |
+| offset | -8 to 8 | 3.321 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
+| gm_spread | 0.8 to 1.2 | 1.172 |  | ss_000C_1v71_rlo | th_bias, th_follower | met |
+| bias_stability | at most -2 | -5.46 | dB | ff_100C_1v89_rlo | th_bias, th_follower | met |
+| startup | at most 2 | 0.0007 | us | ss_000C_1v71_rlo ramp_us=1 | th_bias, th_follower | met |
+| power | at most 3.2 | 1.487 | mW | tt_027C_1v80 | whole circuit, core extracted | met |
+| model_agreement | at most 3 | 1.145 | dB | ff_000C_1v89_rlo | model against whole circuit | met |
+| logic_bench | at most 0 | 0 |  | no corner | th_ctrl RTL with the model | met |
+| logic_reset | at most 0 | 0 |  | no corner | th_ctrl RTL | met |
+| flow_setup | at least 0 | 10.09 | ns | slow corner, 5 % derate | routed th_ctrl | met |
+| flow_hold | at least 0 | 0.1822 | ns | fast corner, 5 % derate | routed th_ctrl | met |
+| flow_violations | at most 0 | 0 |  | both corners | routed th_ctrl | met |
+| device_stress | at most 1.95 | 1.918 | V | ff_000C_1v89_rlo | whole circuit, core extracted | met |
+| device_stress_boost | at most 1.95 | 1.928 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
+| junction_forward | at most 0.3 | 0.2765 | V | ss_000C_1v71_rlo | whole circuit, core extracted | met |
+| testmux_ron | at most 2000 | 817.3 | ohm | ss_000C_1v71_rlo | th_testmux | met |
+| forced_hold_error | at most 1 | 0.0058 | mV | ff_000C_1v89_rlo | whole circuit, core extracted | met |
+| testmode_hold | at most 2 | 0.2933 | mV | tt_027C_1v80 mode=2 update_clk=0 | whole circuit, core extracted, th_ctrl | met |
+| testmode_bias | at most 2 | 1.455 | % | ss_000C_1v71_rlo mode=3 update_clk=1 | whole circuit, core extracted, th_ctrl | met |
+| testmode_stopped_clk | at most 0 | 0 |  | tt_027C_1v80 and ss_000C_1v71_rlo | whole circuit, core extracted, th_ctrl | met |
+| flow_netlist | at most 0 | 0 |  | no corner | routed th_ctrl netlist with the model | met |
+| flow_lvs | at most 0 | 0 |  | no corner | routed th_ctrl | met |
+| noise_poly | 0.95 to 1.05 | 0.9941 |  | ss_100C_1v71_rhi | .noise estimate | met |
+| noise_held | at most 282 | 218.7 | uV | ss_100C_1v71_rhi | .noise estimate, core extracted | met |
+| model_sfdr | at least 54 | 63.98 | dB | ss_000C_1v71_rlo | model | met |
 | switch_ron (th_sampler sign-off) | at most 180 | 173.6 | ohm | ss_000C_1v71_rlo | th_sampler, extracted | met |
 
 Two figures are close to their limits. feedthrough, a stretch goal, is
@@ -68,6 +76,13 @@ its hold node, where the schematic gave -93 dB (th_sampler drawn core,
 section 5). The stress rows leave 22 mV under 1.95 V, where the review of
 the first circuit asked for 30 mV; that target stays open in
 `signoff/pending` with its attempts in cunning_hold failures, section 2.4.
+
+The CI run took 73 minutes of wall time on this 8-core machine while the
+crossing and mismatch runs shared it, with 272.8 minutes of user and 2.5 of
+system CPU. Its simulations add up to about 180 core-minutes when the
+machine is not shared (the earlier whole-circuit benches took 84, and the
+controller, model, agreement, testmode and noise benches about 95 in their
+own runs), so a 2-core machine needs about 95 minutes.
 
 The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
