@@ -539,6 +539,13 @@ Crossings without the controller image
    runs at every crossing ("sim_args: there is no file"). The target now
    builds the controller image first, and the crossings were run again.
 
+Droop figure taken for a unit slip
+   At the crossings away from 100 C the droop bench reads 4.5 to 7.1 uV,
+   and signoff judged such a figure as printed without its unit prefix, so
+   the droop row read "not measured" there. The bench now lists droop_mv
+   as printed in mV, as the forced_hold bench does for its error, and the
+   crossings were run again.
+
 2 Attempts at missed rows
 =========================
 
