@@ -120,8 +120,10 @@ The project needs `signoff`, the sign-off command installed on the machine
 `signoff/cunning_hold.limits.toml` and holds each figure to the specification.
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not yet met
 and parts not yet built are listed in `signoff/pending`, and a run with open
-items ends in `SIGNOFF OPEN`. The project is not signed off today, because
-of the items in the pending list.
+items ends in `SIGNOFF OPEN`. Both configurations end in `SIGNOFF PASS` in
+the run of section 1. The pending list still holds one item of the project's
+own, the 30 mV stress margin that the review of the first circuit asked for,
+which signoff does not judge.
 
 The commands are these.
 
