@@ -314,27 +314,28 @@ corners. This is the project's own row noise_held.
 
 Each block's benches were also run outside CI at the crossings of the
 operating ranges, and the offset and SFDR under mismatch, by ``make
-crossings`` and ``make mismatch`` on the extracted core. Their full tables
-are in cunning_hold crossings and mismatch (sections 1 and 2), with the
-revision of each run. Every row is met at all five crossings
-(ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi, sf_027C_1v80,
-fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi. The figures with
-the least margin there are given in the table below.
+crossings`` (revision 99be48d) and ``make mismatch`` (revision 91e5753, the
+same circuits) on the extracted core. Their full tables are in cunning_hold
+crossings and mismatch, sections 1 and 2. Every row is met at all five
+crossings (ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi,
+sf_027C_1v80, fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi.
+The figures with the least margin there are given in the table below.
 
 =====================  ==============  ===============  =====================
 Row                    Limit           Worst            Crossing
 =====================  ==============  ===============  =====================
-sfdr                   at least 54 dB  62.43 dB         ff_100C_1v71_rlo
-settling               at most 4 ns    3.321 ns         ss_000C_1v71_rhi
-gm_spread              0.8 to 1.2      0.8641           ff_100C_1v89_rhi
+sfdr                   at least 54 dB  62.46 dB         ff_100C_1v71_rlo
+settling               at most 4 ns    3.304 ns         ss_000C_1v71_rhi
+gm_spread              0.8 to 1.2      0.8534           ff_100C_1v89_rhi
 device_stress_boost    at most 1.95 V  1.928 V          ss_000C_1v71_rhi
 junction_forward       at most 0.3 V   0.2516 V         ss_000C_1v71_rhi
+feedthrough            at most -50 dB  -51.10 dB        ff_100C_1v71_rlo
 =====================  ==============  ===============  =====================
 
 Over 300 mismatch samples at tt_027C_1v80 the differential offset, pedestal
 included, has a mean of 0.119 mV and a sigma of 1.070 mV, so mean plus and
 minus 3 sigma lies between -3.09 and +3.33 mV against the specification's
-8 mV. Over 20 mismatch samples the lowest SFDR is 67.98 dB, with its largest
+8 mV. Over 20 mismatch samples the lowest SFDR is 68.00 dB, with its largest
 spur in bin 55, the third harmonic.
 
 8 Layout

@@ -143,8 +143,9 @@ The commands are these.
 | `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
 | `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
 
-`make crossings` and `make mismatch` took 22 and 29 minutes on eight cores
-for the runs in `doc/corners.rst`; `JOBS` sets how many benches run at once.
+`make crossings` took 27 minutes on eight cores for the run in
+`doc/corners.rst`, and `make mismatch` took about an hour on a machine
+shared with other runs; `JOBS` sets how many benches run at once.
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib), checks
 that the simulators, logic and layout tools and the OpenROAD flow are on the
