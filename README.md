@@ -143,8 +143,8 @@ The commands are these.
 | `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
 | `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
 
-`make crossings` took 27 minutes on eight cores for the run in
-`doc/corners.rst`, and `make mismatch` took about an hour on a machine
+`make crossings` took about 30 minutes on eight cores for the run in
+`doc/corners.rst`, and `make mismatch` took about 80 minutes on a machine
 shared with other runs; `JOBS` sets how many benches run at once.
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib), checks
