@@ -151,15 +151,6 @@ write follower.raw v(hold) v(outp) i(vfol)
 """
 
 
-def harness():
-    """The bench harness without its own include of the top netlist."""
-    lines = (ROOT / "benches" / "harness.inc").read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith(".include")]
-    if len(kept) != len(lines) - 1:
-        raise waves.MeasureError("benches/harness.inc no longer has exactly one .include")
-    return "\n".join(kept)
-
-
 def ron_body():
     """The th_sampler on-resistance bench without its title, supply value and analysis."""
     lines = (ROOT / "benches" / "th_sampler_ron.sp").read_text().splitlines()[1:]
@@ -399,7 +390,7 @@ def simulate(folder):
     header = ngspice.environment("SIGNOFF_HEADER")
     netlist = ngspice.environment("SIGNOFF_NETLIST")
     capacitors = check_extracted(pathlib.Path(netlist).read_text())
-    top = TOP.format(header=header, netlist=netlist, root=ROOT, harness=harness())
+    top = TOP.format(header=header, netlist=netlist, root=ROOT, harness=ngspice.bench_harness())
 
     values = ngspice.run_deck(folder, "follower.sp", FOLLOWER_DECK.format(header=header, netlist=netlist, vcm=VCM))
     if "i_test" not in values:

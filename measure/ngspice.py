@@ -9,6 +9,7 @@ import subprocess
 
 from measure import waves
 
+ROOT           = pathlib.Path(__file__).resolve().parent.parent
 FOLLOWER_FLOOR = 300e-6
 SPICEINIT      = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -50,3 +51,12 @@ def live_follower(values, deck):
     if current is None or current < FOLLOWER_FLOOR:
         raise waves.MeasureError(f"{deck}: follower current {current} A is below {FOLLOWER_FLOOR} A, so the bias is dead")
     return current
+
+
+def bench_harness():
+    """benches/harness.inc without its include of the top netlist, for decks that include it themselves."""
+    lines = (ROOT / "benches" / "harness.inc").read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".include")]
+    if len(kept) != len(lines) - 1:
+        raise waves.MeasureError("benches/harness.inc no longer has exactly one .include")
+    return "\n".join(kept)

@@ -10,19 +10,15 @@ from measure import ngspice, raw, sfdr, spectrum, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# same stimulus and record as the sfdr bench
+# the sfdr bench's own sources and analysis, with the hold nodes saved too
 DECK = """\
 whole-circuit SFDR at 61/128 of the clock, 1.0 Vppd
 .include {header}
 .include {netlist}
 .include {root}/circuits/cunning_hold.spice
 {harness}
-vinp    sourcep   0  sin(0.3  0.25 47.65625meg)
-vinn    sourcen   0  sin(0.3 -0.25 47.65625meg)
-vtrack  track_on  0  0
-vhold   hold_on   0  0
+{stimulus}
 .options reltol=1e-4
-.tran 50p 1363n
 .control
 save v(vdd) v(clk) v(outp) v(outn) v(xdut.hold_p) v(xdut.hold_n)
 run
@@ -30,15 +26,17 @@ write transistor_sfdr.raw v(vdd) v(clk) v(outp) v(outn) v(xdut.hold_p) v(xdut.ho
 .endc
 .end
 """
+SOURCES = ("vinp", "vinn", "vtrack", "vhold")
 
 
-def harness():
-    """The bench harness without its include of the top netlist, which the deck makes itself."""
-    lines = (ROOT / "benches" / "harness.inc").read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith(".include")]
-    if len(kept) != len(lines) - 1:
-        raise waves.MeasureError("benches/harness.inc no longer has exactly one .include")
-    return "\n".join(kept)
+def stimulus(path=ROOT / "benches" / "sfdr.sp"):
+    """The tone, mode sources and .tran line of the sfdr bench, so both benches run one record."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    sources = [line for line in lines if line.split()[0].lower() in SOURCES]
+    analysis = [line for line in lines if line.lower().startswith(".tran")]
+    if sorted(line.split()[0].lower() for line in sources) != sorted(SOURCES) or len(analysis) != 1:
+        raise waves.MeasureError(f"{path.name} no longer has one each of {', '.join(SOURCES)} and one .tran")
+    return "\n".join(sources + analysis)
 
 
 def held_records(plot):
@@ -56,7 +54,8 @@ def held_records(plot):
 
 def run(folder):
     text = DECK.format(header=ngspice.environment("SIGNOFF_HEADER"),
-                       netlist=ngspice.environment("SIGNOFF_NETLIST"), root=ROOT, harness=harness())
+                       netlist=ngspice.environment("SIGNOFF_NETLIST"), root=ROOT,
+                       harness=ngspice.bench_harness(), stimulus=stimulus())
     ngspice.run_deck(folder, "transistor_sfdr.sp", text)
     records = held_records(raw.read(folder / "transistor_sfdr.raw"))
     figures = {"transistor_sfdr_db": spectrum.sfdr_db(records["out"], sfdr.TONE),

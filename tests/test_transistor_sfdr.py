@@ -53,9 +53,23 @@ def test_missing_hold_node_fails():
 
 
 def test_harness_loses_only_its_include():
-    text = transistor_sfdr.harness()
+    from measure import ngspice
+    text = ngspice.bench_harness()
     assert ".include" not in text.lower()
     assert "xdut" in text and "cloadp" in text
+
+
+def test_stimulus_is_the_sfdr_bench_own():
+    text = transistor_sfdr.stimulus()
+    assert "47.65625meg" in text and ".tran 50p 1363n" in text
+    assert ".param" not in text.lower() and ".include" not in text.lower()
+
+
+def test_stimulus_without_its_tone_fails(tmp_path):
+    deck = tmp_path / "sfdr.sp"
+    deck.write_text("title\nvtrack track_on 0 0\nvhold hold_on 0 0\n.tran 50p 1363n\n")
+    with pytest.raises(waves.MeasureError, match="no longer has"):
+        transistor_sfdr.stimulus(deck)
 
 
 def waves_sfdr(record):
