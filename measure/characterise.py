@@ -6,28 +6,27 @@ import pathlib
 
 import numpy as np
 
-from measure import ngspice, raw, ron, waves
+from measure import ngspice, raw, ron, transistor_sfdr, waves
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 VCM    = 0.3
 SWING  = 0.25
-PERIOD = 10e-9
+PERIOD = transistor_sfdr.PERIOD
 
-# 10/21 of the clock, within 0.1 % of the specification's tone: 21 samples in
-# a row fall at 21 evenly spread phases, and the negative side adds the 21
-# opposite ones
-PROBE  = 10 / 21 / PERIOD
+# the specification's tone and a low one, both 1.0 Vppd
+FREQUENCY = {tone: cycles / transistor_sfdr.RECORD / PERIOD for tone, cycles in transistor_sfdr.TONES.items()}
 
 # bench clock: falling edge of the source mid-way at 7.05 ns, then every period
-FIRST_FALL = 7.05e-9
-WARMUP     = 4
-PHASES     = 21
+FIRST_FALL = transistor_sfdr.FIRST_FALL
+WARMUP     = transistor_sfdr.WARMUP
+PHASES     = 12
 
 # same order and names as the model's parameter table
 PARAMETERS = [
     "hold_farad", "ron_ohm", "ron_1_ohm_per_v", "ron_2_ohm_per_v2",
-    "turnoff_ns", "turnoff_1_ns_per_v", "turnoff_2_ns_per_v2",
+    "turnoff_ns", "turnoff_1_ns_per_v", "turnoff_2_ns_per_v2", "turnoff_slope2_ns3_per_v2",
     "pedestal_v", "pedestal_1", "pedestal_2_per_v", "pedestal_3_per_v2",
+    "pedestal_slope2_ns2_per_v", "pedestal_slope2_x_ns2_per_v2",
     "leak_per_ns", "leak_v_per_ns",
     "follower_v", "follower_gain", "follower_2_per_v", "follower_3_per_v2",
     "compression_per_v", "compression_knee_v",
@@ -62,9 +61,9 @@ def check_extracted(netlist_text):
 
 
 # ---------------------------------------------------------------- stimulus
-def tone(time):
-    """(level, slope) of the characterisation tone about the common mode at the given instants."""
-    omega = 2 * np.pi * PROBE
+def tone(time, frequency=FREQUENCY["high"]):
+    """(level, slope) of a characterisation tone about the common mode at the given instants."""
+    omega = 2 * np.pi * frequency
     return SWING * np.sin(omega * time), SWING * omega * np.cos(omega * time)
 
 
@@ -77,32 +76,16 @@ TOP = """\
 .options reltol=1e-4
 """
 
-DYNAMIC_DECK = """\
-sampling error against level and slope
-{top}
-vinp    sourcep   0  sin({vcm}  {swing} {probe})
-vinn    sourcen   0  sin({vcm} -{swing} {probe})
-vtrack  track_on  0  0
-vhold   hold_on   0  0
-.tran 50p {stop}n
-.control
-save v(vdd) v(clk) v(sourcep) v(sourcen) v(xdut.hold_p) v(xdut.hold_n)
-run
-write dynamic.raw v(vdd) v(clk) v(sourcep) v(sourcen) v(xdut.hold_p) v(xdut.hold_n)
-.endc
-.end
-"""
-
-# forced hold from the falling edge near 47 ns, inputs swapped at 60 ns
+# forced hold from the falling edge near 47 ns, inputs swapped at 50 ns
 DROOP_DECK = """\
 hold-node leakage in forced hold
 {top}
-vinp    sourcep   0  pwl(0 0.55 60n 0.55 60.5n 0.05)
-vinn    sourcen   0  pwl(0 0.05 60n 0.05 60.5n 0.55)
+vinp    sourcep   0  pwl(0 0.55 50n 0.55 50.5n 0.05)
+vinn    sourcen   0  pwl(0 0.05 50n 0.05 50.5n 0.55)
 vtrack  track_on  0  0
 vholdsrc holdsrc  0  pwl(0 0 23n 0 23.5n {{vdd}})
 rhold   holdsrc   hold_on  1k
-.tran 50p 212n
+.tran 50p 132n
 .control
 save v(vdd) v(clk) v(xdut.hold_p) v(xdut.hold_n) v(ack_hold)
 run
@@ -189,14 +172,14 @@ def level_and_slope_fit(levels, slopes, values, sides):
     return solution[:4], solution[4:7], residual
 
 
-def tracked(time, sign, tau):
-    """Source and hold node of one side tracking the probe tone, as the model integrates them.
+def tracked(time, sign, tau, frequency=FREQUENCY["high"]):
+    """Source and hold node of one side tracking a tone, as the model integrates them.
 
     tau holds the coefficients of tau(x) in s, s/V and s/V^2. Each step takes
     the input as linear and tau at the input at the step's end, as the
     model does.
     """
-    source = VCM + sign * tone(time)[0]
+    source = VCM + sign * tone(time, frequency)[0]
     x = source - VCM
     taus = tau[0] + tau[1] * x + tau[2] * x ** 2
     if np.any(taus <= 0):
@@ -212,65 +195,110 @@ def tracked(time, sign, tau):
     return source, held
 
 
-def model_errors(edges, sides, tau, turnoff, pedestal, offset=0.0, step=MODEL_STEP):
+def model_errors(edges, sides, frequencies, tau, turnoff, pedestal, slope2=(0.0, 0.0, 0.0), offset=0.0,
+                 step=MODEL_STEP):
     """Error at the end of hold that the model gives at each edge: the tracked
     value at the turn-off instant plus the pedestal, less the input at the edge.
 
-    Returns the errors and the hold node's slope at each turn-off instant.
+    turnoff is in s, pedestal in V, both against the level x. slope2 holds the
+    terms in the square of the hold node's slope r at the edge, in V/ns: the
+    turn-off delay u r^2 in ns and the pedestal (q0 + q1 x) r^2 in V.
+
+    Returns the errors, the hold node's slope at each turn-off instant in V/s
+    and its slope at each edge in V/ns.
     """
-    edges, sides = np.asarray(edges, float), np.asarray(sides, float)
-    errors, slopes = np.empty_like(edges), np.empty_like(edges)
-    for sign in (1, -1):
-        chosen = sides == sign
-        if not np.any(chosen):
-            continue
-        time = np.arange(edges[chosen].min() - 5e-9, edges[chosen].max() + 3e-9, step)
-        source, held = tracked(time, sign, tau)
-        level = sign * tone(edges[chosen])[0]
-        instants = edges[chosen] + np.polyval(turnoff[::-1], level)
-        errors[chosen] = (np.interp(instants, time, held) + np.polyval(pedestal[::-1], level)
-                          + offset * sign - VCM - level)
-        slopes[chosen] = np.interp(instants, time, np.gradient(held, time))
-    return errors, slopes
+    edges, sides, frequencies = (np.asarray(array, float) for array in (edges, sides, frequencies))
+    errors, slopes, edge_slopes = np.empty_like(edges), np.empty_like(edges), np.empty_like(edges)
+    delay_slope2, pedestal_slope2, pedestal_slope2_x = slope2
+    for frequency in np.unique(frequencies):
+        for sign in (1, -1):
+            chosen = (sides == sign) & (frequencies == frequency)
+            if not np.any(chosen):
+                continue
+            time = np.arange(edges[chosen].min() - 5e-9, edges[chosen].max() + 3e-9, step)
+            _, held = tracked(time, sign, tau, frequency)
+            rate = np.gradient(held, time)
+            level = sign * tone(edges[chosen], frequency)[0]
+            edge_rate = np.interp(edges[chosen], time, rate) * 1e-9
+            instants = edges[chosen] + np.polyval(turnoff[::-1], level) + delay_slope2 * edge_rate ** 2 * 1e-9
+            errors[chosen] = (np.interp(instants, time, held) + np.polyval(pedestal[::-1], level)
+                              + (pedestal_slope2 + pedestal_slope2_x * level) * edge_rate ** 2
+                              + offset * sign - VCM - level)
+            slopes[chosen] = np.interp(instants, time, rate)
+            edge_slopes[chosen] = edge_rate
+    return errors, slopes, edge_slopes
 
 
-def fit_sampler(edges, levels, slopes, sides, errors, lags, ron0):
-    """Track RC, turn-off instant and pedestal from the sampling errors and track lags.
+def fit_sampler(points, ron0):
+    """Track RC, turn-off instant and pedestal from the sampling errors and track lags of both tones.
 
-    The slope term of the lag in track is the track time constant tau(x).
-    With Ron at the common mode from the sink run it gives the hold
-    capacitance and Ron(x). The turn-off instant and the pedestal are then
-    fitted through the model's own track equation, so that the model gives
-    the measured error at every edge. A fit to slope times delay alone left
-    the in-phase terms of the track lag (tau squared times the tone's
-    curvature) in the pedestal, where the model added them a second time.
+    points holds edges, levels, slopes, sides, errors, lags and frequencies,
+    one entry for each sampling edge of each side. The slope term of the lag
+    in track at the high tone is the track time constant tau(x). With Ron at
+    the common mode from the sink run it gives the hold capacitance and
+    Ron(x). The turn-off instant and the pedestal are then fitted through the
+    model's own track equation, so that the model gives the measured error at
+    every edge. A fit to slope times delay alone left the in-phase terms of
+    the track lag (tau squared times the tone's curvature) in the pedestal,
+    where the model added them a second time.
+
+    At one tone the square of the slope is a polynomial in the level, so
+    terms in it can only be told from the pedestal with the second tone. The
+    input also moves during hold and couples into the hold node, by an amount
+    linear in level and slope that differs between the tones, so the low
+    tone gets linear terms of its own. They are left out of the result,
+    which keeps the high tone's linear terms.
     """
-    _, tau, _ = level_and_slope_fit(levels, slopes, lags, sides)
+    edges, x, s, sides, errors, lags, frequencies = (
+        np.asarray(points[name], float) for name in ("edges", "levels", "slopes", "sides", "errors", "lags",
+                                                     "frequencies"))
+    high = frequencies == FREQUENCY["high"]
+    low = frequencies == FREQUENCY["low"]
+    if not (np.any(high) and np.any(low)) or np.any(~(high | low)):
+        raise waves.MeasureError("the sampler is fitted from both characterisation tones and no other")
+    _, tau, _ = level_and_slope_fit(x[high], s[high], lags[high], sides[high])
     if not tau[0] > 0:
         raise waves.MeasureError(f"the track time constant {tau[0]:.3g} s is not positive")
     if not SOURCE_OHM + ron0 > 0:
         raise waves.MeasureError(f"Ron {ron0:.3g} ohm at the common mode is not physical")
-    pedestal, delay, _ = level_and_slope_fit(levels, slopes, errors, sides)
-    x, sides, errors = np.asarray(levels, float), np.asarray(sides, float), np.asarray(errors, float)
-    turnoff, offset = delay + tau, 0.0
-    for _ in range(8):
-        model, rate = model_errors(edges, sides, tau, turnoff, pedestal, offset)
-        columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, rate, rate * x, rate * x ** 2, sides])
-        change, _, _, _ = np.linalg.lstsq(columns, errors - model, rcond=None)
-        pedestal, turnoff, offset = pedestal + change[:4], turnoff + change[4:7], offset + change[7]
-        if np.max(np.abs(change[4:7])) < 1e-16:
+    pedestal, delay, _ = level_and_slope_fit(x[high], s[high], errors[high], sides[high])
+    turnoff, slope2, offset, own = delay + tau, np.zeros(3), 0.0, np.zeros(2)
+    lowness = low.astype(float)
+
+    def error_model():
+        model, rate, edge_rate = model_errors(edges, sides, frequencies, tau, turnoff, pedestal, slope2, offset)
+        rate = rate * 1e-9
+        return model + lowness * (own[0] * x + own[1] * rate), rate, edge_rate
+
+    for _ in range(12):
+        model, rate, edge_rate = error_model()
+        columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, rate, rate * x, rate * x ** 2,
+                                   rate * edge_rate ** 2, edge_rate ** 2, x * edge_rate ** 2,
+                                   lowness * x, lowness * rate, sides])
+        change, _, rank, _ = np.linalg.lstsq(columns, errors - model, rcond=None)
+        if rank < columns.shape[1]:
+            raise waves.MeasureError("the sampling points cannot separate the slope-squared terms from the pedestal")
+        pedestal = pedestal + change[:4]
+        turnoff = turnoff + change[4:7] * 1e-9
+        slope2 = slope2 + change[7:10]
+        own = own + change[10:12]
+        offset += change[12]
+        if np.max(np.abs(change[4:8])) < 1e-7:
             break
     else:
         raise waves.MeasureError("the turn-off instant and pedestal did not converge through the track equation")
-    model, _ = model_errors(edges, sides, tau, turnoff, pedestal, offset)
+    model, _, _ = error_model()
     hold_farad = tau[0] / (SOURCE_OHM + ron0)
     return {"hold_farad": hold_farad, "ron_ohm": ron0,
             "ron_1_ohm_per_v": tau[1] / hold_farad, "ron_2_ohm_per_v2": tau[2] / hold_farad,
             "pedestal_v": pedestal[0], "pedestal_1": pedestal[1],
             "pedestal_2_per_v": pedestal[2], "pedestal_3_per_v2": pedestal[3],
+            "pedestal_slope2_ns2_per_v": slope2[1], "pedestal_slope2_x_ns2_per_v2": slope2[2],
             "turnoff_ns": turnoff[0] * 1e9, "turnoff_1_ns_per_v": turnoff[1] * 1e9,
-            "turnoff_2_ns_per_v2": turnoff[2] * 1e9,
-            "sampling_residual_v": float(np.sqrt(np.mean((model - errors) ** 2)))}
+            "turnoff_2_ns_per_v2": turnoff[2] * 1e9, "turnoff_slope2_ns3_per_v2": slope2[0],
+            "sampling_residual_v": float(np.sqrt(np.mean((model - errors) ** 2))),
+            "high_residual_v": float(np.sqrt(np.mean((model - errors)[high] ** 2))),
+            "low_residual_v": float(np.sqrt(np.mean((model - errors)[low] ** 2)))}
 
 
 def fit_ron(levels, resistances):
@@ -336,34 +364,43 @@ def fit_leak(held_p, rate_p, input_p, held_n, rate_n, input_n):
 
 
 # ---------------------------------------------------------------- measurements
-def sampling_errors(plot):
-    """(edges, levels, slopes, sides, errors, lags) of both sides from the dynamic run."""
+def sampling_errors(plot, tone_name):
+    """Edges, levels, slopes, sides, errors, lags and frequencies of both sides from one tone run."""
+    frequency = FREQUENCY[tone_name]
     time = plot["time"]
     vdd = waves.supply(plot)
     _, falling = waves.clock_edges(time, plot["v(clk)"], vdd)
     falling = falling[falling > FIRST_FALL + (WARMUP - 0.5) * PERIOD][:PHASES]
     if len(falling) < PHASES:
-        raise waves.MeasureError(f"{len(falling)} sampling edges in the record, short of {PHASES}")
+        raise waves.MeasureError(f"{len(falling)} sampling edges in the {tone_name} tone run, short of {PHASES}")
     ends = falling + PERIOD / 2 - 0.15e-9
     before = falling - 0.1e-9
-    levels, slopes = tone(falling)
-    points = ([], [], [], [], [], [])
+    levels, slopes = tone(falling, frequency)
+    points = {name: [] for name in ("edges", "levels", "slopes", "sides", "errors", "lags")}
     for sign, source, hold in ((1, plot["v(sourcep)"], plot["v(xdut.hold_p)"]),
                                (-1, plot["v(sourcen)"], plot["v(xdut.hold_n)"])):
         at_edge = waves.at(time, source, falling)
         if np.max(np.abs(at_edge - VCM - sign * levels)) > 1e-3:
-            raise waves.MeasureError("the source is not the characterisation tone at the sampling edges")
+            raise waves.MeasureError(f"the source is not the {tone_name} characterisation tone at the sampling edges")
         drift = waves.at(time, hold, ends) - waves.at(time, hold, falling + 1.5e-9)
         if np.max(np.abs(drift)) > HELD_DRIFT:
             raise waves.MeasureError(f"the hold node moves {np.max(np.abs(drift)) * 1e3:.1f} mV in what should "
                                      "be hold, so the clock edges are not the sampling ones")
-        points[0].extend(falling)
-        points[1].extend(sign * levels)
-        points[2].extend(sign * slopes)
-        points[3].extend([sign] * len(falling))
-        points[4].extend(waves.at(time, hold, ends) - at_edge)
-        points[5].extend(waves.at(time, source - hold, before))
-    return tuple(np.array(values) for values in points)
+        points["edges"].extend(falling)
+        points["levels"].extend(sign * levels)
+        points["slopes"].extend(sign * slopes)
+        points["sides"].extend([sign] * len(falling))
+        points["errors"].extend(waves.at(time, hold, ends) - at_edge)
+        points["lags"].extend(waves.at(time, source - hold, before))
+    points = {name: np.array(values, float) for name, values in points.items()}
+    points["frequencies"] = np.full(len(points["edges"]), frequency)
+    return points
+
+
+def sampling_points(plots):
+    """The sampling points of every tone run, joined."""
+    each = [sampling_errors(plots[name], name) for name in FREQUENCY]
+    return {name: np.concatenate([points[name] for points in each]) for name in each[0]}
 
 
 def period_mean(time, wave, start):
@@ -371,7 +408,7 @@ def period_mean(time, wave, start):
     return float(np.mean(waves.at(time, wave, instants)))
 
 
-def droop_rates(plot, window=(80e-9, 200e-9)):
+def droop_rates(plot, window=(70e-9, 120e-9)):
     """(held level, rate in V/s) of each side over the window."""
     time = plot["time"]
     vdd = waves.supply(plot)
@@ -386,7 +423,13 @@ def droop_rates(plot, window=(80e-9, 200e-9)):
 
 
 # ---------------------------------------------------------------- runs
-def simulate(folder):
+def simulate(folder, plots=None):
+    """Parameters and notes at the run's corner.
+
+    plots may give the whole-circuit runs of both tones, as the agreement
+    bench makes them for its own records; otherwise each tone is run here
+    for its warm-up and sampling edges only.
+    """
     header = ngspice.environment("SIGNOFF_HEADER")
     netlist = ngspice.environment("SIGNOFF_NETLIST")
     capacitors = check_extracted(pathlib.Path(netlist).read_text())
@@ -409,9 +452,9 @@ def simulate(folder):
     ron_fit = fit_ron(np.concatenate([levels for levels, _ in results]),
                       np.concatenate([values for _, values in results]))
 
-    stop = (FIRST_FALL + (WARMUP + PHASES) * PERIOD) * 1e9
-    ngspice.run_deck(folder, "dynamic.sp", DYNAMIC_DECK.format(top=top, vcm=VCM, swing=SWING, probe=PROBE, stop=stop))
-    sampler = fit_sampler(*sampling_errors(raw.read(folder / "dynamic.raw")), ron_fit[0])
+    if plots is None:
+        plots = {name: transistor_sfdr.run(folder, name, WARMUP + PHASES, outputs=False) for name in FREQUENCY}
+    sampler = fit_sampler(sampling_points(plots), ron_fit[0])
 
     ngspice.run_deck(folder, "droop.sp", DROOP_DECK.format(top=top))
     (held_p, rate_p), (held_n, rate_n) = droop_rates(raw.read(folder / "droop.raw"))
@@ -420,7 +463,8 @@ def simulate(folder):
     parameters.update({name: sampler[name] for name in PARAMETERS if name in sampler})
     parameters.update(leak)
     notes = {"extracted_capacitors": capacitors, "sink_ron_1_ohm_per_v": ron_fit[1],
-             "sink_ron_2_ohm_per_v2": ron_fit[2], "sampling_residual_uv": sampler["sampling_residual_v"] * 1e6}
+             "sink_ron_2_ohm_per_v2": ron_fit[2], "sampling_residual_uv": sampler["sampling_residual_v"] * 1e6,
+             "high_residual_uv": sampler["high_residual_v"] * 1e6, "low_residual_uv": sampler["low_residual_v"] * 1e6}
     return parameters, notes
 
 
@@ -461,8 +505,8 @@ def read_parameters(path):
     return parameters
 
 
-def characterise(folder, generator):
-    parameters, notes = simulate(folder)
+def characterise(folder, generator, plots=None):
+    parameters, notes = simulate(folder, plots)
     path = folder / "params.txt"
     write_parameters(path, parameters, generator)
     return path, parameters, notes

@@ -18,8 +18,9 @@ CYCLES  = 61
 # nonlinear terms of each mechanism; a mechanism is off with its terms at zero
 MECHANISMS = {
     "ron":         ["ron_1_ohm_per_v", "ron_2_ohm_per_v2"],
-    "turnoff":     ["turnoff_1_ns_per_v", "turnoff_2_ns_per_v2"],
-    "pedestal":    ["pedestal_2_per_v", "pedestal_3_per_v2"],
+    "turnoff":     ["turnoff_1_ns_per_v", "turnoff_2_ns_per_v2", "turnoff_slope2_ns3_per_v2"],
+    "pedestal":    ["pedestal_2_per_v", "pedestal_3_per_v2", "pedestal_slope2_ns2_per_v",
+                    "pedestal_slope2_x_ns2_per_v2"],
     "follower":    ["follower_2_per_v", "follower_3_per_v2"],
     "compression": ["compression_per_v"],
 }
@@ -78,12 +79,12 @@ def linearised(parameters, keep=()):
     return variant
 
 
-def sfdr(image, parameters, folder, name, generator):
-    """SFDR in dB of the model with these parameters on the specification's record."""
+def sfdr(image, parameters, folder, name, generator, cycles=CYCLES):
+    """SFDR in dB of the model with these parameters on a 128-sample record, the specification's by default."""
     path = pathlib.Path(folder) / f"{name}.params"
     characterise.write_parameters(path, parameters, generator)
-    samples = run_record(image, path, folder, name)
-    return spectrum.sfdr_db(samples, CYCLES), samples
+    samples = run_record(image, path, folder, name, cycles)
+    return spectrum.sfdr_db(samples, cycles), samples
 
 
 def mechanisms(image, parameters, folder, generator):

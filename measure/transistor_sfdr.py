@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------
-# transistor_sfdr.py    whole-circuit SFDR run for the agreement bench
+# transistor_sfdr.py    whole-circuit tone runs at 61/128 and 13/128
 # ------------------------------------------------------------------------
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -10,9 +11,31 @@ from measure import ngspice, raw, sfdr, spectrum, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# the sfdr bench's own sources and analysis, with the hold nodes saved too
+# tone bins of the 128-sample record
+RECORD  = sfdr.RECORD
+TONES   = {"high": sfdr.TONE, "low": 13}
+PERIOD  = 10e-9
+FIRST_FALL = 7.05e-9
+
+# The start state of th_clock is flushed after three falling edges, and the
+# 61/128 record after 4 warm-up holds lies within 0.001 dB of the one after 8.
+WARMUP = 4
+
+# Maximum steps. Against the sfdr bench's 50 ps, 100 ps moved the 61/128 SFDR
+# from 68.92 to 68.68 dB at tt_027C_1v80 in 70 % of the run time, and 500 ps
+# moved the 13/128 SFDR from 76.24 to 76.21 dB in 62 %.
+STEP = {"high": "100p", "low": "500p"}
+
+LOW_STIMULUS = """\
+* 13/128 of the clock, 1.0 Vppd
+vinp    sourcep   0  sin(0.3  0.25 10.15625meg)
+vinn    sourcen   0  sin(0.3 -0.25 10.15625meg)
+vtrack  track_on  0  0
+vhold   hold_on   0  0
+.tran {step} {stop}n"""
+
 DECK = """\
-whole-circuit SFDR at 61/128 of the clock, 1.0 Vppd
+whole-circuit tone at {tone}/128 of the clock, 1.0 Vppd
 .include {header}
 .include {netlist}
 .include {root}/circuits/cunning_hold.spice
@@ -20,17 +43,19 @@ whole-circuit SFDR at 61/128 of the clock, 1.0 Vppd
 {stimulus}
 .options reltol=1e-4
 .control
-save v(vdd) v(clk) v(outp) v(outn) v(xdut.hold_p) v(xdut.hold_n)
+save {vectors}
 run
-write transistor_sfdr.raw v(vdd) v(clk) v(outp) v(outn) v(xdut.hold_p) v(xdut.hold_n)
+write {name}.raw {vectors}
 .endc
 .end
 """
+VECTORS = "v(vdd) v(clk) v(sourcep) v(sourcen) v(xdut.hold_p) v(xdut.hold_n)"
+OUTPUTS = "v(outp) v(outn)"
 SOURCES = ("vinp", "vinn", "vtrack", "vhold")
 
 
 def stimulus(path=ROOT / "benches" / "sfdr.sp"):
-    """The tone, mode sources and .tran line of the sfdr bench, so both benches run one record."""
+    """The tone, mode sources and .tran line of the sfdr bench."""
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     sources = [line for line in lines if line.split()[0].lower() in SOURCES]
     analysis = [line for line in lines if line.lower().startswith(".tran")]
@@ -39,31 +64,68 @@ def stimulus(path=ROOT / "benches" / "sfdr.sp"):
     return "\n".join(sources + analysis)
 
 
-def held_records(plot):
+def stop_ns(holds):
+    """End of a run that holds exactly this many samples after its first falling edge."""
+    return round((FIRST_FALL + holds * PERIOD) * 1e9, 3)
+
+
+def tone_stimulus(tone, holds):
+    """Sources and analysis of one tone, stopped after the given number of holds.
+
+    The high tone takes the sfdr bench's own sources, so the two benches
+    drive one tone.
+    """
+    if tone == "low":
+        return LOW_STIMULUS.format(step=STEP[tone], stop=stop_ns(holds))
+    text = stimulus()
+    if not re.match(r"^\.tran\s+\S+\s+\S+\s*$", text.splitlines()[-1], re.IGNORECASE):
+        raise waves.MeasureError(f"the sfdr bench's analysis line is not .tran STEP STOP: {text.splitlines()[-1]!r}")
+    return "\n".join(text.splitlines()[:-1] + [f".tran {STEP[tone]} {stop_ns(holds)}n"])
+
+
+def run(folder, tone, holds=WARMUP + RECORD, outputs=True):
+    """One tone through the whole circuit; returns its plot."""
+    if tone not in TONES:
+        raise waves.MeasureError(f"no tone named {tone}")
+    name = f"tone_{tone}"
+    vectors = VECTORS + (" " + OUTPUTS if outputs else "")
+    text = DECK.format(tone=TONES[tone], header=ngspice.environment("SIGNOFF_HEADER"),
+                       netlist=ngspice.environment("SIGNOFF_NETLIST"), root=ROOT,
+                       harness=ngspice.bench_harness(), stimulus=tone_stimulus(tone, holds),
+                       vectors=vectors, name=name)
+    ngspice.run_deck(folder, f"{name}.sp", text)
+    return raw.read(folder / f"{name}.raw")
+
+
+def held_records(plot, warmup=WARMUP):
     """Coherent records of the differential output and hold node at the end of each hold."""
     vdd = waves.supply(plot)
     records = {}
     for name, signal in (("out", plot["v(outp)"] - plot["v(outn)"]),
                          ("hold", plot["v(xdut.hold_p)"] - plot["v(xdut.hold_n)"])):
         _, held = waves.held_samples(plot["time"], plot["v(clk)"], vdd, signal)
-        if len(held) < sfdr.WARMUP + sfdr.RECORD:
-            raise waves.MeasureError(f"{len(held)} hold phases, short of {sfdr.WARMUP + sfdr.RECORD}")
-        records[name] = held[sfdr.WARMUP:sfdr.WARMUP + sfdr.RECORD]
+        if len(held) < warmup + RECORD:
+            raise waves.MeasureError(f"{len(held)} hold phases, short of {warmup + RECORD}")
+        records[name] = held[warmup:warmup + RECORD]
     return records
 
 
-def run(folder):
-    text = DECK.format(header=ngspice.environment("SIGNOFF_HEADER"),
-                       netlist=ngspice.environment("SIGNOFF_NETLIST"), root=ROOT,
-                       harness=ngspice.bench_harness(), stimulus=stimulus())
-    ngspice.run_deck(folder, "transistor_sfdr.sp", text)
-    records = held_records(raw.read(folder / "transistor_sfdr.raw"))
-    figures = {"transistor_sfdr_db": spectrum.sfdr_db(records["out"], sfdr.TONE),
-               "transistor_spur_bin": spectrum.worst_spur_bin(records["out"], sfdr.TONE),
-               "transistor_hold_sfdr_db": spectrum.sfdr_db(records["hold"], sfdr.TONE)}
-    np.savetxt(folder / "transistor_record.txt", np.column_stack([records["out"], records["hold"]]))
-    return figures
+def figures(folder, tone, plot):
+    """SFDR of the output and the hold node, and the output's worst spur bin."""
+    records = held_records(plot)
+    cycles = TONES[tone]
+    np.savetxt(folder / f"transistor_{tone}_record.txt", np.column_stack([records["out"], records["hold"]]))
+    return {"sfdr_db":      spectrum.sfdr_db(records["out"], cycles),
+            "spur_bin":     spectrum.worst_spur_bin(records["out"], cycles),
+            "hold_sfdr_db": spectrum.sfdr_db(records["hold"], cycles)}
 
 
 if __name__ == "__main__":
-    waves.main(lambda: run(ngspice.run_folder()))
+    def main():
+        folder = ngspice.run_folder()
+        results = {}
+        for tone in TONES:
+            results.update({f"{tone}_{name}": value for name, value in figures(folder, tone, run(folder, tone)).items()})
+        return results
+
+    waves.main(main)

@@ -19,28 +19,31 @@ module cunning_hold_model #(
     output logic ack_track, ack_hold);
 
     // ---------------------------------------------------------------- parameters
-    localparam int COUNT = 20;
+    localparam int COUNT = 23;
 
-    localparam int HOLD_FARAD          = 0;
-    localparam int RON_OHM             = 1;
-    localparam int RON_1_OHM_PER_V     = 2;
-    localparam int RON_2_OHM_PER_V2    = 3;
-    localparam int TURNOFF_NS          = 4;
-    localparam int TURNOFF_1_NS_PER_V  = 5;
-    localparam int TURNOFF_2_NS_PER_V2 = 6;
-    localparam int PEDESTAL_V          = 7;
-    localparam int PEDESTAL_1          = 8;
-    localparam int PEDESTAL_2_PER_V    = 9;
-    localparam int PEDESTAL_3_PER_V2   = 10;
-    localparam int LEAK_PER_NS         = 11;
-    localparam int LEAK_V_PER_NS       = 12;
-    localparam int FOLLOWER_V          = 13;
-    localparam int FOLLOWER_GAIN       = 14;
-    localparam int FOLLOWER_2_PER_V    = 15;
-    localparam int FOLLOWER_3_PER_V2   = 16;
-    localparam int COMPRESSION_PER_V   = 17;
-    localparam int COMPRESSION_KNEE_V  = 18;
-    localparam int BIAS_TEST_A         = 19;
+    localparam int HOLD_FARAD                   = 0;
+    localparam int RON_OHM                      = 1;
+    localparam int RON_1_OHM_PER_V              = 2;
+    localparam int RON_2_OHM_PER_V2             = 3;
+    localparam int TURNOFF_NS                   = 4;
+    localparam int TURNOFF_1_NS_PER_V           = 5;
+    localparam int TURNOFF_2_NS_PER_V2          = 6;
+    localparam int TURNOFF_SLOPE2_NS3_PER_V2    = 7;
+    localparam int PEDESTAL_V                   = 8;
+    localparam int PEDESTAL_1                   = 9;
+    localparam int PEDESTAL_2_PER_V             = 10;
+    localparam int PEDESTAL_3_PER_V2            = 11;
+    localparam int PEDESTAL_SLOPE2_NS2_PER_V    = 12;
+    localparam int PEDESTAL_SLOPE2_X_NS2_PER_V2 = 13;
+    localparam int LEAK_PER_NS                  = 14;
+    localparam int LEAK_V_PER_NS                = 15;
+    localparam int FOLLOWER_V                   = 16;
+    localparam int FOLLOWER_GAIN                = 17;
+    localparam int FOLLOWER_2_PER_V             = 18;
+    localparam int FOLLOWER_3_PER_V2            = 19;
+    localparam int COMPRESSION_PER_V            = 20;
+    localparam int COMPRESSION_KNEE_V           = 21;
+    localparam int BIAS_TEST_A                  = 22;
 
     string NAMES [COUNT] = '{
         "hold_farad",
@@ -50,10 +53,13 @@ module cunning_hold_model #(
         "turnoff_ns",
         "turnoff_1_ns_per_v",
         "turnoff_2_ns_per_v2",
+        "turnoff_slope2_ns3_per_v2",
         "pedestal_v",
         "pedestal_1",
         "pedestal_2_per_v",
         "pedestal_3_per_v2",
+        "pedestal_slope2_ns2_per_v",
+        "pedestal_slope2_x_ns2_per_v2",
         "leak_per_ns",
         "leak_v_per_ns",
         "follower_v",
@@ -145,15 +151,28 @@ module cunning_hold_model #(
         return (SOURCE_OHM + ron(v)) * p[HOLD_FARAD] * 1e9;
     endfunction
 
-    function automatic real turnoff(real v);
+    // Hold-node slope in V/ns while tracking. The slope terms are fitted on
+    // full-scale tones up to 61/128 of the clock, so a hold node faster than a
+    // full-scale tone at half the clock, as just after an input step, takes
+    // them at that slope (0.0785 V/ns, rounded up).
+    localparam real SLOPE_LIMIT = 0.08;
+
+    function automatic real slope(real held, real v);
+        real rate = (v - held) / tau_ns(v);
+        return rate > SLOPE_LIMIT ? SLOPE_LIMIT : (rate < -SLOPE_LIMIT ? -SLOPE_LIMIT : rate);
+    endfunction
+
+    function automatic real turnoff(real v, real rate);
         real x = v - VCM;
-        real delay = p[TURNOFF_NS] + p[TURNOFF_1_NS_PER_V] * x + p[TURNOFF_2_NS_PER_V2] * x * x;
+        real delay = p[TURNOFF_NS] + p[TURNOFF_1_NS_PER_V] * x + p[TURNOFF_2_NS_PER_V2] * x * x
+                     + p[TURNOFF_SLOPE2_NS3_PER_V2] * rate * rate;
         return delay > 0.0 ? delay : 0.0;
     endfunction
 
-    function automatic real pedestal(real v);
+    function automatic real pedestal(real v, real rate);
         real x = v - VCM;
-        return p[PEDESTAL_V] + p[PEDESTAL_1] * x + p[PEDESTAL_2_PER_V] * x * x + p[PEDESTAL_3_PER_V2] * x * x * x;
+        return p[PEDESTAL_V] + p[PEDESTAL_1] * x + p[PEDESTAL_2_PER_V] * x * x + p[PEDESTAL_3_PER_V2] * x * x * x
+               + (p[PEDESTAL_SLOPE2_NS2_PER_V] + p[PEDESTAL_SLOPE2_X_NS2_PER_V2] * x) * rate * rate;
     endfunction
 
     function automatic real follower(real v);
@@ -223,24 +242,31 @@ module cunning_hold_model #(
     end
 
     // Each side opens after its own turn-off delay, and takes its pedestal,
-    // both set by its input level at the falling edge, as characterised.
-    // A switch turned on again in between cancels the pending opening.
-    task automatic open_side(bit positive, real level, int issued);
-        #(turnoff(level));
+    // both set by its input level and hold-node slope at the falling edge, as
+    // characterised. A switch turned on again in between cancels the pending
+    // opening.
+    task automatic open_side(bit positive, real level, real rate, int issued);
+        #(turnoff(level, rate));
         if (issued != ticket)
             return;
         settle_to_now();
         if (positive) begin
             tracking_p = 1'b0;
-            hold_p     = hold_p + pedestal(level);
+            hold_p     = hold_p + pedestal(level, rate);
         end else begin
             tracking_n = 1'b0;
-            hold_n     = hold_n + pedestal(level);
+            hold_n     = hold_n + pedestal(level, rate);
         end
         drive_outputs();
     endtask
 
+    // The slope is taken from the state of the last step, before settling to
+    // the edge, because an input that a bench updates at the same instant as
+    // clk may or may not be seen yet.
     always @(switch_on) begin
+        real rate_p, rate_n;
+        rate_p = tracking_p ? slope(hold_p, input_p) : 0.0;
+        rate_n = tracking_n ? slope(hold_n, input_n) : 0.0;
         settle_to_now();
         ticket = ticket + 1;
         if (switch_on === 1'b1) begin
@@ -248,8 +274,8 @@ module cunning_hold_model #(
             tracking_n = 1'b1;
         end else begin
             fork
-                open_side(1'b1, inp, ticket);
-                open_side(1'b0, inn, ticket);
+                open_side(1'b1, inp, rate_p, ticket);
+                open_side(1'b0, inn, rate_n, ticket);
             join_none
         end
         drive_outputs();

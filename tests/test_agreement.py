@@ -14,3 +14,15 @@ def test_error_is_a_magnitude_in_both_orders(model, transistors):
 
 def test_equal_figures_agree():
     assert agreement.sfdr_error(63.7, 63.7) == 0.0
+
+
+def test_figure_is_the_larger_error_of_the_two_tones():
+    assert agreement.worst_error([(68.66, 68.92), (72.69, 76.22)]) == pytest.approx(3.53)
+    assert agreement.worst_error([(72.69, 76.22), (68.66, 68.92)]) == pytest.approx(3.53)
+    assert agreement.worst_error([(70.0, 68.0), (75.0, 76.0)]) == pytest.approx(2.0)
+
+
+def test_no_tone_compared_fails():
+    from measure import waves
+    with pytest.raises(waves.MeasureError):
+        agreement.worst_error([])

@@ -80,44 +80,93 @@ def test_one_side_only_fails():
         characterise.level_and_slope_fit(x, s, values, np.ones_like(sides))
 
 
-def sampler_points(tau, turnoff, pedestal, offset=20e-6):
-    """Edges, levels, slopes, sides, errors and lags of a sampler that is exactly the model."""
-    edges = characterise.FIRST_FALL + (characterise.WARMUP + np.arange(characterise.PHASES)) * characterise.PERIOD
-    edges = np.concatenate([edges, edges])
-    sides = np.concatenate([np.ones(characterise.PHASES), -np.ones(characterise.PHASES)])
-    levels, slopes = characterise.tone(edges)
-    levels, slopes = sides * levels, sides * slopes
-    errors, _ = characterise.model_errors(edges, sides, np.array(tau), np.array(turnoff), np.array(pedestal), offset)
-    lags = slopes * np.polyval(np.array(tau)[::-1], levels)
-    return edges, levels, slopes, sides, errors, lags
+def sampler_points(tau, turnoff, pedestal, slope2=(0.0, 0.0, 0.0), offset=20e-6, low_linear=(0.0, 0.0)):
+    """Sampling points of both tones from a sampler that is exactly the model.
+
+    low_linear adds terms in level and in slope to the low tone's errors
+    alone, as the input's coupling during hold does.
+    """
+    each = []
+    for tone, frequency in characterise.FREQUENCY.items():
+        edges = characterise.FIRST_FALL + (characterise.WARMUP + np.arange(characterise.PHASES)) * characterise.PERIOD
+        edges = np.concatenate([edges, edges])
+        sides = np.concatenate([np.ones(characterise.PHASES), -np.ones(characterise.PHASES)])
+        frequencies = np.full(len(edges), frequency)
+        levels, slopes = characterise.tone(edges, frequency)
+        levels, slopes = sides * levels, sides * slopes
+        errors, rates, _ = characterise.model_errors(edges, sides, frequencies, np.array(tau), np.array(turnoff),
+                                                     np.array(pedestal), slope2, offset)
+        if tone == "low":
+            errors = errors + low_linear[0] * levels + low_linear[1] * rates * 1e-9
+        lags = slopes * np.polyval(np.array(tau)[::-1], levels)
+        each.append({"edges": edges, "levels": levels, "slopes": slopes, "sides": sides, "errors": errors,
+                     "lags": lags, "frequencies": frequencies})
+    return {name: np.concatenate([points[name] for points in each]) for name in each[0]}
 
 
 TAU      = [(characterise.SOURCE_OHM + 100.0) * 1.2e-12, 60 * 1.2e-12, 150 * 1.2e-12]
 TURNOFF  = [0.6e-9, -0.03e-9, 0.02e-9]
 PEDESTAL = [-0.01, 0.002, -0.005, -0.006]
+SLOPE2   = (-0.3, 0.06, 0.08)
 
 
 def test_sampler_is_recovered_through_the_track_equation():
-    found = characterise.fit_sampler(*sampler_points(TAU, TURNOFF, PEDESTAL), 100.0)
+    found = characterise.fit_sampler(sampler_points(TAU, TURNOFF, PEDESTAL), 100.0)
     assert found["hold_farad"] == pytest.approx(1.2e-12, rel=1e-6)
     assert found["ron_2_ohm_per_v2"] == pytest.approx(150, rel=1e-5)
     assert found["turnoff_ns"] == pytest.approx(0.6, rel=1e-4)
     assert found["turnoff_2_ns_per_v2"] == pytest.approx(0.02, abs=1e-4)
     assert found["pedestal_3_per_v2"] == pytest.approx(-0.006, abs=1e-5)
+    assert abs(found["pedestal_slope2_x_ns2_per_v2"]) < 1e-3
     assert found["sampling_residual_v"] < 1e-7
+
+
+def test_slope_squared_terms_are_told_from_the_pedestal():
+    points = sampler_points(TAU, TURNOFF, PEDESTAL, SLOPE2, low_linear=(1.2e-3, -0.2))
+    found = characterise.fit_sampler(points, 100.0)
+    assert found["turnoff_slope2_ns3_per_v2"] == pytest.approx(-0.3, rel=1e-3)
+    assert found["pedestal_slope2_ns2_per_v"] == pytest.approx(0.06, rel=1e-3)
+    assert found["pedestal_slope2_x_ns2_per_v2"] == pytest.approx(0.08, rel=1e-3)
+    assert found["pedestal_3_per_v2"] == pytest.approx(-0.006, abs=1e-5)
+    assert found["pedestal_1"] == pytest.approx(0.002, abs=1e-6)
+    assert found["sampling_residual_v"] < 1e-7
+
+
+def test_high_tone_fit_folds_the_slope_term_into_the_pedestal():
+    # At one tone x r^2 is A^2 w^2 x - w^2 x^3, so a fit of the high tone
+    # alone moves the term into the cubic pedestal.
+    def high_tone_cubic(points):
+        high = points["frequencies"] == characterise.FREQUENCY["high"]
+        pedestal, _, _ = characterise.level_and_slope_fit(points["levels"][high], points["slopes"][high],
+                                                          points["errors"][high], points["sides"][high])
+        return pedestal[3]
+
+    points = sampler_points(TAU, TURNOFF, PEDESTAL, (0.0, 0.0, 0.08))
+    folded = high_tone_cubic(points) - high_tone_cubic(sampler_points(TAU, TURNOFF, PEDESTAL))
+    omega = 2 * np.pi * characterise.FREQUENCY["high"] * 1e-9
+    assert folded == pytest.approx(-0.08 * omega ** 2, rel=0.1)
+    found = characterise.fit_sampler(points, 100.0)
+    assert found["pedestal_3_per_v2"] == pytest.approx(-0.006, abs=1e-5)
 
 
 def test_sampler_turnoff_term_doubled_is_seen():
     doubled = [TURNOFF[0], TURNOFF[1], 2 * TURNOFF[2]]
-    found = characterise.fit_sampler(*sampler_points(TAU, doubled, PEDESTAL), 100.0)
+    found = characterise.fit_sampler(sampler_points(TAU, doubled, PEDESTAL), 100.0)
     assert found["turnoff_2_ns_per_v2"] == pytest.approx(0.04, abs=1e-4)
 
 
 def test_sampler_with_no_lag_fails():
-    points = list(sampler_points(TAU, TURNOFF, PEDESTAL))
-    points[5] = np.zeros_like(points[5])
+    points = sampler_points(TAU, TURNOFF, PEDESTAL)
+    points["lags"] = np.zeros_like(points["lags"])
     with pytest.raises(waves.MeasureError):
-        characterise.fit_sampler(*points, 100.0)
+        characterise.fit_sampler(points, 100.0)
+
+
+def test_sampler_from_one_tone_fails():
+    points = sampler_points(TAU, TURNOFF, PEDESTAL)
+    high = points["frequencies"] == characterise.FREQUENCY["high"]
+    with pytest.raises(waves.MeasureError, match="both characterisation tones"):
+        characterise.fit_sampler({name: values[high] for name, values in points.items()}, 100.0)
 
 
 # ---------------------------------------------------------------- sink run and follower
@@ -192,7 +241,7 @@ def test_leak_from_one_side_of_the_input_fails():
 
 
 def droop_plot(rate_p, rate_n, acknowledged=True):
-    time = np.arange(0, 212e-9, 50e-12)
+    time = np.arange(0, 132e-9, 50e-12)
     vdd = np.full_like(time, 1.8)
     clock = np.where(np.mod(time - 2.05e-9, 10e-9) < 5e-9, 1.8, 0.0)
     hold_p = 0.55 + rate_p * time
@@ -206,7 +255,7 @@ def test_droop_rates_per_side():
     (held_p, rate_p), (held_n, rate_n) = characterise.droop_rates(droop_plot(-2e3, 1e3))
     assert rate_p == pytest.approx(-2e3, rel=1e-6)
     assert rate_n == pytest.approx(1e3, rel=1e-6)
-    assert held_p == pytest.approx(0.55 - 2e3 * 85e-9, rel=1e-6)
+    assert held_p == pytest.approx(0.55 - 2e3 * 75e-9, rel=1e-6)
 
 
 def test_droop_without_forced_hold_fails():
@@ -248,8 +297,8 @@ def test_incomplete_parameters_are_not_written(tmp_path):
 
 
 # ---------------------------------------------------------------- dynamic run
-def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False):
-    """Probe tone through an ideal sampler with a fixed pedestal, delay and track lag.
+def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False, tone="high"):
+    """A characterisation tone through an ideal sampler with a fixed pedestal, delay and track lag.
 
     swap_edge inverts the clock that the measurement sees, so it takes the
     rising edges for the sampling ones.
@@ -261,32 +310,41 @@ def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False):
     clock = np.where(tracking != swap_edge, 1.8, 0.0)
     plot = {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(clk)": clock}
     for sign, source, hold in ((1, "v(sourcep)", "v(xdut.hold_p)"), (-1, "v(sourcen)", "v(xdut.hold_n)")):
-        level, slope = characterise.tone(time)
+        frequency = characterise.FREQUENCY[tone]
+        level, slope = characterise.tone(time, frequency)
         source_wave = characterise.VCM + sign * level
         lagged = source_wave - sign * slope * tau
         edges = time[1:][tracking[:-1] & ~tracking[1:]]
         held = np.copy(lagged)
         for edge in edges:
             after = (time >= edge) & (time < edge + period / 2)
-            level_at, _ = characterise.tone(np.array([edge + delay]))
+            level_at, _ = characterise.tone(np.array([edge + delay]), frequency)
             held[after] = characterise.VCM + sign * level_at[0] + pedestal
         plot[source], plot[hold] = source_wave, held
     return raw.Plot("tran", plot)
 
 
-def test_sampling_errors_give_pedestal_and_delay():
-    edges, levels, slopes, sides, errors, lags = characterise.sampling_errors(dynamic_plot())
+@pytest.mark.parametrize("tone", ["high", "low"])
+def test_sampling_errors_give_pedestal_and_delay(tone):
+    points = characterise.sampling_errors(dynamic_plot(tone=tone), tone)
+    levels, slopes, sides = points["levels"], points["slopes"], points["sides"]
     assert len(levels) == 2 * characterise.PHASES
-    pedestal, delay, _ = characterise.level_and_slope_fit(levels, slopes, errors, sides)
-    _, tau, _ = characterise.level_and_slope_fit(levels, slopes, lags, sides)
+    assert np.all(points["frequencies"] == characterise.FREQUENCY[tone])
+    pedestal, delay, _ = characterise.level_and_slope_fit(levels, slopes, points["errors"], sides)
+    _, tau, _ = characterise.level_and_slope_fit(levels, slopes, points["lags"], sides)
     assert pedestal[0] == pytest.approx(-0.01, abs=2e-4)
     assert delay[0] == pytest.approx(0.5e-9, rel=0.05)
     assert tau[0] == pytest.approx(0.2e-9, rel=0.02)
 
 
+def test_sampling_errors_of_the_other_tone_fail():
+    with pytest.raises(waves.MeasureError, match="low characterisation tone"):
+        characterise.sampling_errors(dynamic_plot(tone="high"), "low")
+
+
 def test_sampling_errors_on_the_swapped_edge_fail():
     with pytest.raises(waves.MeasureError):
-        characterise.sampling_errors(dynamic_plot(swap_edge=True))
+        characterise.sampling_errors(dynamic_plot(swap_edge=True), "high")
 
 
 def test_sampling_errors_of_a_short_run_fail():
@@ -294,4 +352,4 @@ def test_sampling_errors_of_a_short_run_fail():
     keep = plot["time"] < characterise.FIRST_FALL + (characterise.WARMUP + 10) * characterise.PERIOD
     short = raw.Plot("tran", {name: values[keep] for name, values in plot.vectors.items()})
     with pytest.raises(waves.MeasureError):
-        characterise.sampling_errors(short)
+        characterise.sampling_errors(short, "high")

@@ -75,3 +75,28 @@ def test_stimulus_without_its_tone_fails(tmp_path):
 def waves_sfdr(record):
     from measure import spectrum
     return spectrum.sfdr_db(record, sfdr.TONE)
+
+
+def test_high_tone_keeps_the_sfdr_bench_tone_and_is_cut_to_its_holds():
+    text = transistor_sfdr.tone_stimulus("high", transistor_sfdr.WARMUP + sfdr.RECORD)
+    assert "47.65625meg" in text and "vtrack" in text
+    assert text.splitlines()[-1] == ".tran 100p 1327.05n"
+
+
+def test_low_tone_is_13_of_128():
+    text = transistor_sfdr.tone_stimulus("low", 25)
+    assert f"{13 / 128 * 100:.5f}meg" in text
+    assert text.splitlines()[-1] == ".tran 500p 257.05n"
+    assert text.count("0.25") == 2
+
+
+def test_runs_hold_their_samples():
+    for holds in (25, transistor_sfdr.WARMUP + sfdr.RECORD):
+        stop = transistor_sfdr.stop_ns(holds) * 1e-9
+        last_hold_end = transistor_sfdr.FIRST_FALL + (holds - 1) * transistor_sfdr.PERIOD + 4.9e-9
+        assert last_hold_end < stop
+
+
+def test_unknown_tone_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        transistor_sfdr.run(tmp_path, "middle")
