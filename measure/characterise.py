@@ -19,7 +19,7 @@ FREQUENCY = {tone: cycles / transistor_sfdr.RECORD / PERIOD for tone, cycles in 
 # bench clock: falling edge of the source mid-way at 7.05 ns, then every period
 FIRST_FALL = transistor_sfdr.FIRST_FALL
 WARMUP     = transistor_sfdr.WARMUP
-PHASES     = 12
+PHASES     = {"high": 16, "low": 10}
 
 # same order and names as the model's parameter table
 PARAMETERS = [
@@ -85,7 +85,7 @@ vinn    sourcen   0  pwl(0 0.05 50n 0.05 50.5n 0.55)
 vtrack  track_on  0  0
 vholdsrc holdsrc  0  pwl(0 0 23n 0 23.5n {{vdd}})
 rhold   holdsrc   hold_on  1k
-.tran 50p 132n
+.tran 200p 132n
 .control
 save v(vdd) v(clk) v(xdut.hold_p) v(xdut.hold_n) v(ack_hold)
 run
@@ -100,7 +100,7 @@ sampling-switch on-resistance over the input range
 .include {netlist}
 {body}
 .options reltol=1e-4
-.tran 10p 80n
+.tran 20p 80n
 .control
 save v(vdd) v(phi) v(inp) v(inn) v(hold_p) v(hold_n) i(vsensep) i(vsensen)
 run
@@ -370,9 +370,10 @@ def sampling_errors(plot, tone_name):
     time = plot["time"]
     vdd = waves.supply(plot)
     _, falling = waves.clock_edges(time, plot["v(clk)"], vdd)
-    falling = falling[falling > FIRST_FALL + (WARMUP - 0.5) * PERIOD][:PHASES]
-    if len(falling) < PHASES:
-        raise waves.MeasureError(f"{len(falling)} sampling edges in the {tone_name} tone run, short of {PHASES}")
+    count = PHASES[tone_name]
+    falling = falling[falling > FIRST_FALL + (WARMUP - 0.5) * PERIOD][:count]
+    if len(falling) < count:
+        raise waves.MeasureError(f"{len(falling)} sampling edges in the {tone_name} tone run, short of {count}")
     ends = falling + PERIOD / 2 - 0.15e-9
     before = falling - 0.1e-9
     levels, slopes = tone(falling, frequency)
@@ -453,7 +454,7 @@ def simulate(folder, plots=None):
                       np.concatenate([values for _, values in results]))
 
     if plots is None:
-        plots = {name: transistor_sfdr.run(folder, name, WARMUP + PHASES, outputs=False) for name in FREQUENCY}
+        plots = {name: transistor_sfdr.run(folder, name, WARMUP + PHASES[name], outputs=False) for name in FREQUENCY}
     sampler = fit_sampler(sampling_points(plots), ron_fit[0])
 
     ngspice.run_deck(folder, "droop.sp", DROOP_DECK.format(top=top))

@@ -38,7 +38,7 @@ def test_extracted_sampler_without_capacitance_fails():
 # ---------------------------------------------------------------- level and slope
 def tone_points(pedestal, delay, side_offset=0.0):
     """Both sides of the probe tone's phases with known pedestal(x) and delay(x)."""
-    time = characterise.FIRST_FALL + np.arange(characterise.PHASES) * characterise.PERIOD
+    time = characterise.FIRST_FALL + np.arange(characterise.PHASES["high"]) * characterise.PERIOD
     levels, slopes = characterise.tone(time)
     x = np.concatenate([levels, -levels])
     s = np.concatenate([slopes, -slopes])
@@ -88,9 +88,10 @@ def sampler_points(tau, turnoff, pedestal, slope2=(0.0, 0.0, 0.0), offset=20e-6,
     """
     each = []
     for tone, frequency in characterise.FREQUENCY.items():
-        edges = characterise.FIRST_FALL + (characterise.WARMUP + np.arange(characterise.PHASES)) * characterise.PERIOD
+        count = characterise.PHASES[tone]
+        edges = characterise.FIRST_FALL + (characterise.WARMUP + np.arange(count)) * characterise.PERIOD
         edges = np.concatenate([edges, edges])
-        sides = np.concatenate([np.ones(characterise.PHASES), -np.ones(characterise.PHASES)])
+        sides = np.concatenate([np.ones(count), -np.ones(count)])
         frequencies = np.full(len(edges), frequency)
         levels, slopes = characterise.tone(edges, frequency)
         levels, slopes = sides * levels, sides * slopes
@@ -304,7 +305,7 @@ def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False, tone
     rising edges for the sampling ones.
     """
     period = characterise.PERIOD
-    time = np.arange(0, characterise.FIRST_FALL + (characterise.WARMUP + characterise.PHASES + 1) * period, 10e-12)
+    time = np.arange(0, characterise.FIRST_FALL + (characterise.WARMUP + characterise.PHASES[tone] + 1) * period, 10e-12)
     phase = np.mod(time - (characterise.FIRST_FALL - period / 2), period)
     tracking = phase < period / 2
     clock = np.where(tracking != swap_edge, 1.8, 0.0)
@@ -328,7 +329,7 @@ def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False, tone
 def test_sampling_errors_give_pedestal_and_delay(tone):
     points = characterise.sampling_errors(dynamic_plot(tone=tone), tone)
     levels, slopes, sides = points["levels"], points["slopes"], points["sides"]
-    assert len(levels) == 2 * characterise.PHASES
+    assert len(levels) == 2 * characterise.PHASES[tone]
     assert np.all(points["frequencies"] == characterise.FREQUENCY[tone])
     pedestal, delay, _ = characterise.level_and_slope_fit(levels, slopes, points["errors"], sides)
     _, tau, _ = characterise.level_and_slope_fit(levels, slopes, points["lags"], sides)

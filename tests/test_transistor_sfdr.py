@@ -80,7 +80,7 @@ def waves_sfdr(record):
 def test_high_tone_keeps_the_sfdr_bench_tone_and_is_cut_to_its_holds():
     text = transistor_sfdr.tone_stimulus("high", transistor_sfdr.WARMUP + sfdr.RECORD)
     assert "47.65625meg" in text and "vtrack" in text
-    assert text.splitlines()[-1] == ".tran 100p 1327.05n"
+    assert text.splitlines()[-1] == ".tran 100p 1317.05n"
 
 
 def test_low_tone_is_13_of_128():
