@@ -379,10 +379,11 @@ hold, whole circuit with the extracted core at tt_027C_1v80 (``make sim``).
 .. image:: model_sfdr_frequency.png
    :width: 600
 
-SFDR against input frequency from 1 to 49 MHz, from the real-number model on
-the typical parameters (``make model-plots``). The model is characterised
-near the specification's tone, so it is most exact near 47.7 MHz
-(cunning_hold real-number model, section 4).
+SFDR against input frequency from 10.2 to 47.7 MHz (13/128 to 61/128 of the
+clock), from the real-number model on the typical parameters (``make
+model-plots``). The model is characterised at both ends of that range, and
+the agreement bench holds it to the transistors there (cunning_hold
+real-number model, sections 4 and 5). It is not shown outside the range.
 
 .. image:: model_spectrum.png
    :width: 600

@@ -546,6 +546,67 @@ Droop figure taken for a unit slip
    as printed in mV, as the forced_hold bench does for its error, and the
    crossings were run again.
 
+Model low at 13/128
+   The review of the built circuit (item R4.1) found the model on the
+   typical parameters at 72.69 dB for a tone at 13/128 of the clock, where
+   the transistors gave 76.22 dB at tt_027C_1v80, while the two agreed
+   within 0.3 dB at 61/128. With the sampler fitted at one tone, every term
+   in the square of the hold node's slope was folded into the pedestal
+   polynomial, where it does not fall with frequency. The sampler is now
+   fitted at 61/128 and 13/128 together, with a turn-off term and two
+   pedestal terms in the square of the slope, and the agreement bench
+   compares both tones.
+
+Two tones with one set of linear terms
+   The first joint fit gave both tones the same linear terms. It left 90 to
+   140 uV of residual, against 15 uV at one tone, and predicted the hold
+   node at 68.3 dB for 13/128 against 78.9 dB on transistors. The input's
+   coupling into the hold node during hold is linear in level and slope but
+   differs between the tones, so the 13/128 points now get linear terms of
+   their own. With the level-times-slope-squared pedestal term alone, and no
+   turn-off term, the output was predicted 1.5 dB high at 13/128 (77.95
+   against 76.49 dB). Both figures come from the fit redone in Python on
+   tone runs made by hand with plain ngspice at tt_027C_1v80, revision
+   8ce4f46.
+
+Agreement bench over its run time
+   The first two-tone agreement bench (50 ps at 61/128, 200 ps at 13/128,
+   21 sampling edges a tone, run uncommitted on revision 8ce4f46) took
+   400 s of CPU at tt_027C_1v80, against 302 s for the one-tone bench, and
+   the model bench 124 s against 98 s. It agreed within 0.10 dB at 61/128
+   and 0.46 dB at 13/128. The cuts below brought the
+   agreement and model benches and the model fault to 481 s together at
+   tt_027C_1v80 against 495 s before (revision REV). Each moved a figure by
+   more than its last printed digit.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Cut
+        - Figure at tt_027C_1v80
+      * - 61/128 tone run at a 100 ps step, where the sfdr bench takes 50 ps
+        - transistor SFDR 68.92 to 68.68 dB
+      * - 13/128 tone run at a 500 ps step in place of 50 ps
+        - transistor SFDR 76.24 to 76.21 dB
+      * - 10 sampling edges at 13/128 in place of 21
+        - model SFDR 76.32 to 76.20 dB at 13/128, in the fit redone in
+          Python on the agreement bench's runs
+      * - droop window 70 to 120 ns in place of 80 to 200 ns, 200 ps step
+        - leak_v_per_ns -2.7e-9 to -1.7e-8 V/ns (the step alone 0.13 %)
+      * - on-resistance run at a 20 ps step in place of 10 ps
+        - ron_ohm 101.50 to 101.47 ohm
+
+   The 3 warm-up holds in place of 4 (three falling edges flush th_clock's
+   start state) moved both transistor SFDRs by 0.004 dB or less.
+
+   Sixteen sampling edges at 61/128 were tried as well. They fall in eight
+   pairs of nearby phases, and the model read 66.40 dB against 63.84 dB on
+   transistors at ss_000C_1v71_rlo (agreement bench, revision a7d1c9c), an
+   error of 2.57 dB. The 21 edges kept at 61/128 fall at nearly evenly
+   spread phases, as 10/21 is within 1/2688 of 61/128, and the same runs
+   refitted with them read 64.58 dB.
+
 2 Attempts at missed rows
 =========================
 

@@ -10,8 +10,9 @@ cunning_hold real-number model
 ``model/cunning_hold_model.sv`` is a real-number SystemVerilog model of the
 whole track-and-hold. Each side's hold node follows its input through a
 first-order lag while the switch is on, is released after a turn-off delay
-that depends on the input level at the falling clk edge, takes a pedestal
-that depends on the same level, and then leaks towards the input. Each
+that depends on the input level and the hold node's slope at the falling clk
+edge, takes a pedestal that depends on the same two, and then leaks towards
+the input. Each
 output is the follower's transfer of its hold node. The clk-domain logic is
 that of th_clock, written as flops and one latch. The model runs in Icarus
 (``iverilog -g2012``) and takes its parameters from a file.
@@ -64,7 +65,11 @@ bias measure         on while clk is high        as normal, test_i on
 3 Equations
 ===========
 
-Every polynomial is in x, the level less the 0.3 V common mode. The
+Every polynomial is in x, the level less the 0.3 V common mode, and r is the
+hold node's slope in V/ns at the falling clk edge, (input - V) / tau(x) on
+the last step before the edge. r is limited to 0.08 V/ns, a little above the
+slope of a full-scale tone at half the clock, so an input step just before an
+edge does not carry the slope terms beyond the range that was fitted. The
 parameters are read at time 0 from the file named by ``+params=FILE``, one
 name and value a line. A missing file, an unknown or repeated name, a line
 that is not a name and a number, or a missing parameter stops the run with
@@ -72,16 +77,31 @@ that is not a name and a number, or a missing parameter stops the run with
 
 The equations and their parameters are given in the table below.
 
-===================  =========================================================  ==============================
-Mechanism            Equation                                                   Parameters
-===================  =========================================================  ==============================
-track                tau(x) = (SOURCE_OHM + Ron(x)) C, Ron = r0 + r1 x + r2 x²  hold_farad, ron_*
-turn-off instant     t_off(x) = t0 + t1 x + t2 x² after the falling edge         turnoff_*
-pedestal             p(x) = p0 + p1 x + p2 x² + p3 x³                           pedestal_*
-leakage in hold      dV/dt = g (input - V) + c                                  leak_per_ns, leak_v_per_ns
-follower             f(x) = f0 + g x + a2 x² + a3 x³ - k max(0, x - xk)²        follower_*, compression_*
-bias copy            test_i                                                     bias_test_a
-===================  =========================================================  ==============================
+===================  ============================================================  ==============================
+Mechanism            Equation                                                      Parameters
+===================  ============================================================  ==============================
+track                tau(x) = (SOURCE_OHM + Ron(x)) C, Ron = r0 + r1 x + r2 x²     hold_farad, ron_*
+turn-off instant     t_off = t0 + t1 x + t2 x² + u r² after the falling edge        turnoff_*
+pedestal             p = p0 + p1 x + p2 x² + p3 x³ + (q0 + q1 x) r²                pedestal_*
+leakage in hold      dV/dt = g (input - V) + c                                     leak_per_ns, leak_v_per_ns
+follower             f(x) = f0 + g x + a2 x² + a3 x³ - k max(0, x - xk)²           follower_*, compression_*
+bias copy            test_i                                                        bias_test_a
+===================  ============================================================  ==============================
+
+The terms in r² are those that a single tone cannot tell from the pedestal.
+On a tone of amplitude A, r² is close to w² (A² - x²), so x r² adds to p1
+and takes from p3 in proportion to the square of the frequency. u r² is the
+turn-off delay that grows with the slope, and q0 r² cancels between the sides
+but is kept so that the constant pedestal of each tone is fitted. Their
+parameters are given in the table below.
+
+============================  =========  =================================================
+Parameter                     Symbol     Unit
+============================  =========  =================================================
+turnoff_slope2_ns3_per_v2     u          ns per (V/ns)²
+pedestal_slope2_ns2_per_v     q0         V per (V/ns)²
+pedestal_slope2_x_ns2_per_v2  q1         V per V (V/ns)²
+============================  =========  =================================================
 
 4 Characterisation
 ==================
@@ -89,38 +109,42 @@ bias copy            test_i                                                     
 ``measure/characterise.py`` simulates the blocks through the header and
 netlist that signoff gives a command bench, at that bench's corner, and
 checks first that th_sampler in that netlist is the core extracted by Magic
-with its wiring capacitance. It makes four runs.
+with its wiring capacitance. It makes five runs.
 
 1. th_follower with th_bias, DC sweep of both hold nodes from 0 to 0.6 V,
    and the bias copy into 0.45 V. The follower polynomial is fitted over the
    swing. When the follower current falls 1 % below its straight line, a
    compression term is fitted above a knee.
 2. th_sampler alone with the on-resistance bench's staircase and 50 uA sink
-   (the sampler sign-off's own stimulus). Ron at the common mode sets the
-   hold capacitance below.
-3. The whole circuit with the extracted core and the bench harness, a
-   full-scale tone at 10/21 of the clock, 4 warm-up periods and 21 samples.
-   Both sides give 42 points of level x and slope s at the falling edge.
-   The slope term of the lag in track is tau(x). tau at the common mode and
-   Ron give C, and tau(x) gives Ron(x). The turn-off instant and the
-   pedestal are then fitted through the model's own track equation, so that
-   the model gives the measured error at the end of hold at every edge.
-4. The whole circuit in forced hold with each side held 0.5 V away from its
-   input, for the leakage of each side over 120 ns.
+   (the sampler sign-off's own stimulus) at a 20 ps step. Ron at the common
+   mode sets the hold capacitance below.
+3. The whole circuit with the extracted core and the bench harness, driven
+   with the sfdr bench's own tone (1.0 Vppd at 61/128 of the clock) at a
+   100 ps step, for 3 warm-up holds and 21 sampling edges.
+4. The same with a 1.0 Vppd tone at 13/128 of the clock at a 500 ps step,
+   for 3 warm-up holds and 10 sampling edges. Both counts put the edges at
+   nearly evenly spread phases of their tone.
+5. The whole circuit in forced hold with each side held 0.5 V away from its
+   input, for the leakage of each side over 50 ns.
 
-The tone of run 3 is within 0.1 % of the specification's. A tone that jumps
-to a new phase each period, or a ramp, gave a delay term up to 45 % larger
-than the continuous tone at ss_000C_1v71_rlo, because the sampler keeps some
-memory of the previous period. A fit of the error to p(x) + s d(x) alone
-left the in-phase part of the track lag (tau squared times the tone's
-curvature) in the pedestal, where the model added it a second time, and the
-model's SFDR was 1.3 dB high at ff_100C_1v89_rlo.
+Runs 3 and 4 give points of level x, slope and error at the end of hold on
+both sides. The slope term of the lag in track at 61/128 is tau(x). tau at
+the common mode and Ron give C, and tau(x) gives Ron(x). The turn-off
+instant, the pedestal and the terms in r² are then fitted to both tones at
+once through the model's own track equation, so that the model gives the
+measured error at every edge. The input keeps moving during hold and couples
+into the hold node by an amount linear in level and slope that differs
+between the tones, so the 13/128 points get linear terms of their own, and
+the model keeps the linear terms of 61/128.
 
-The sampler's parameters hold best for tones near the specification's
-frequency. At other frequencies the model's track lag and turn-off instant
-scale with the slope, but effects that scale with the square of the slope
-(the lag of the boost capacitor's bottom plate, for example) were fitted
-into the pedestal at the characterisation tone and do not scale.
+A tone that jumps to a new phase each period, or a ramp, gave a delay term up
+to 45 % larger than the continuous tone at ss_000C_1v71_rlo, because the
+sampler keeps some memory of the previous period. A fit of the error to
+p(x) + s d(x) alone left the in-phase part of the track lag (tau squared
+times the tone's curvature) in the pedestal, where the model added it a
+second time. A fit at 61/128 alone folded the terms in r² into p1 and p3,
+and the model read 3.5 dB low at 13/128 (cunning_hold failures, section
+1.9).
 
 5 Benches
 =========
@@ -129,18 +153,47 @@ The model bench characterises at its corner and runs the model on the
 specification's record (1.0 Vppd at 61/128 of 100 MHz, 8 warm-up periods,
 128 samples at the end of hold). It prints the model's SFDR, which the row
 model_sfdr holds to 54 dB, and the SFDR with each mechanism alone, every
-other mechanism's nonlinear terms set to zero in the parameters. The
-mechanism figures are printed and gate nothing.
+other mechanism's nonlinear terms set to zero in the parameters. The terms
+in r² count with the turn-off instant and the pedestal. The mechanism figures
+are printed and gate nothing.
 
-The agreement bench characterises likewise, runs the model, then runs the
-whole circuit on the sfdr bench's record, and prints the magnitude of the
-difference as sfdr_error_db. It also prints the SFDR of the differential
-hold node on transistors, which separates the sampler from the followers.
+The agreement bench runs the whole circuit on a 128-sample record at each
+tone, 61/128 with the sfdr bench's sources and 13/128 with its own, after 3
+warm-up holds and with the steps of section 4. The first holds of each
+record are those of the characterisation's tone runs, so the bench
+characterises from its own records and gives the same parameters as the
+model bench. It then runs the model on both tones and prints the magnitude
+of each difference, and the larger of the two as sfdr_error_db, which the
+row model_agreement holds to 3 dB. It also prints all four SFDRs and the
+SFDR of the differential hold node on transistors, which separates the
+sampler from the followers. Its 61/128 record differs from the sfdr bench's
+own in its step (100 ps against 50 ps) and its warm-up, which moved the
+transistor figure from 68.92 to 68.68 dB at tt_027C_1v80 (cunning_hold
+failures, section 1.9).
+
+The figures of the agreement bench are given in the table below.
+
+==========================  ==================================================
+Figure                      Meaning
+==========================  ==================================================
+sfdr_error_db               larger of the two errors, judged by model_agreement
+high_error_db               model against transistors at 61/128, magnitude
+low_error_db                the same at 13/128
+high_model_sfdr_db          model at 61/128
+low_model_sfdr_db           model at 13/128
+high_transistor_sfdr_db     whole circuit at 61/128, output
+low_transistor_sfdr_db      whole circuit at 13/128, output
+\*_transistor_hold_sfdr_db  whole circuit, differential hold node
+\*_transistor_spur_bin      bin of the largest spur at the output
+==========================  ==================================================
 
 ``make model-params`` writes ``model/params_typical.txt`` from the model
 bench at tt_027C_1v80. ``make model-plots`` runs a 4096-point spectrum and
-SFDR against input frequency from 1 to 49 MHz on those parameters and
-writes ``doc/model_spectrum.png`` and ``doc/model_sfdr_frequency.png``.
+SFDR against input frequency on those parameters, and writes
+``doc/model_spectrum.png`` and ``doc/model_sfdr_frequency.png``. The
+frequency sweep runs from 13/128 to 61/128 of the clock (10.2 to 47.7 MHz),
+the range between the two tones at which the agreement bench holds the
+model to the transistors. Outside it the model is not compared.
 
 6 Results
 =========
