@@ -95,13 +95,13 @@ turn-off delay that grows with the slope, and q0 r² cancels between the sides
 but is kept so that the constant pedestal of each tone is fitted. Their
 parameters are given in the table below.
 
-============================  =========  =================================================
-Parameter                     Symbol     Unit
-============================  =========  =================================================
-turnoff_slope2_ns3_per_v2     u          ns per (V/ns)²
-pedestal_slope2_ns2_per_v     q0         V per (V/ns)²
-pedestal_slope2_x_ns2_per_v2  q1         V per V (V/ns)²
-============================  =========  =================================================
+============================  ======  ======  ==========================================
+Parameter                     Symbol  Unit    Term
+============================  ======  ======  ==========================================
+turnoff_slope2_ns3_per_v2     u       ns³/V²  turn-off delay u r², in ns
+pedestal_slope2_ns2_per_v     q0      ns²/V   pedestal q0 r², in V
+pedestal_slope2_x_ns2_per_v2  q1      ns²/V²  pedestal q1 x r², in V
+============================  ======  ======  ==========================================
 
 4 Characterisation
 ==================

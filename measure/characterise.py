@@ -21,9 +21,7 @@ FIRST_FALL = transistor_sfdr.FIRST_FALL
 WARMUP     = transistor_sfdr.WARMUP
 
 # Sampling edges of each tone. 61/128 lies within 1/2688 of 10/21 and 13/128
-# within 1/640 of 1/10, so these fall at nearly evenly spread phases. Sixteen
-# edges at 61/128 left gaps in phase and read the model 2.6 dB high at
-# ss_000C_1v71_rlo.
+# within 1/640 of 1/10, so these counts fall at nearly evenly spread phases.
 PHASES     = {"high": 21, "low": 10}
 
 # same order and names as the model's parameter table
