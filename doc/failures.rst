@@ -514,8 +514,8 @@ Ramps in place of a tone
    from a continuous tone), and the model read 60.7 dB against 63.7 dB on
    transistors. A tone restarted at a new phase each period still read 62.2
    to 62.7 dB. The sampler keeps part of the previous period, so the
-   characterisation now uses a continuous tone at 10/21 of the clock, which
-   gave 63.7 dB.
+   characterisation uses continuous tones. One at 10/21 of the clock gave
+   63.7 dB.
 
 RC lag counted twice
    Fitting the sampling error as pedestal(x) + slope x delay(x) left the
@@ -555,7 +555,9 @@ Model low at 13/128
    polynomial, where it does not fall with frequency. The sampler is now
    fitted at 61/128 and 13/128 together, with a turn-off term and two
    pedestal terms in the square of the slope, and the agreement bench
-   compares both tones.
+   compares both tones. At tt_027C_1v80 the model now reads 76.21 dB
+   against 76.22 dB at 13/128 and 69.03 dB against 68.68 dB at 61/128
+   (agreement bench, revision 804f112).
 
 Two tones with one set of linear terms
    The first joint fit gave both tones the same linear terms. It left 90 to
@@ -574,10 +576,11 @@ Agreement bench over its run time
    21 sampling edges a tone, run uncommitted on revision 8ce4f46) took
    400 s of CPU at tt_027C_1v80, against 302 s for the one-tone bench, and
    the model bench 124 s against 98 s. It agreed within 0.10 dB at 61/128
-   and 0.46 dB at 13/128. The cuts below brought the
-   agreement and model benches and the model fault to 481 s together at
-   tt_027C_1v80 against 495 s before (revision REV). Each moved a figure by
-   more than its last printed digit.
+   and 0.46 dB at 13/128. Each cut below moved a figure by more than its
+   last printed digit. With them, the agreement and model benches and the
+   model fault take 469.6 s together at tt_027C_1v80 against 475.7 s before,
+   each pair run side by side on the shared machine (revisions 690f696 and
+   8ce4f46, user and system time).
 
    .. list-table::
       :header-rows: 1
@@ -586,7 +589,9 @@ Agreement bench over its run time
       * - Cut
         - Figure at tt_027C_1v80
       * - 61/128 tone run at a 100 ps step, where the sfdr bench takes 50 ps
-        - transistor SFDR 68.92 to 68.68 dB
+        - transistor SFDR 68.92 to 68.68 dB, and 67.53 to 66.36 dB at
+          ss_100C_1v71_rhi (the one-tone agreement bench at revision c3672d7
+          against the two-tone one at revision 804f112)
       * - 13/128 tone run at a 500 ps step in place of 50 ps
         - transistor SFDR 76.24 to 76.21 dB
       * - 10 sampling edges at 13/128 in place of 21

@@ -198,22 +198,55 @@ model to the transistors. Outside it the model is not compared.
 6 Results
 =========
 
-The table below gives the agreement and model benches at the five corners,
-from ``signoff run`` in ``.ci/run`` on a clean clone at revision c3672d7,
-with the extracted core. Every figure is in dB. Model figures come from the
-model with parameters characterised at the corner, and transistor figures
-from the whole circuit, whose hold node is also given. The last four columns
-give the model's SFDR with that mechanism alone.
+The table below gives the agreement bench at the five corners, each from
+``signoff sim signoff/cunning_hold.toml agreement --corner CORNER`` at
+revision 804f112 with the extracted core. Every figure is in dB. Model
+figures come from the model with parameters characterised at the corner, and
+transistor figures from the whole circuit's output. The row's figure is the
+larger of the two errors.
 
-================  ======  ===========  =====  =========  =====  ========  ========  ========
-Corner            Model   Transistors  Error  Hold node  Ron    Turn-off  Pedestal  Follower
-================  ======  ===========  =====  =========  =====  ========  ========  ========
-tt_027C_1v80      68.66   68.92        0.27   70.05      73.1   81.6      75.5      85.4
-ss_100C_1v71_rhi  67.48   67.53        0.04   68.94      71.7   80.5      78.4      81.8
-ss_000C_1v71_rlo  63.98   63.81        0.17   64.16      65.6   79.7      73.9      90.0
-ff_000C_1v89_rlo  71.19   70.05        1.15   71.60      76.3   83.3      80.2      83.5
-ff_100C_1v89_rlo  64.74   64.21        0.53   77.10      72.1   78.7      78.5      67.1
-================  ======  ===========  =====  =========  =====  ========  ========  ========
+================  =====  ===========  =====  =====  ===========  =====  ======
+Corner            61/128                     13/128                     Figure
+----------------  -------------------------  -------------------------  ------
+\                 Model  Transistors  Error  Model  Transistors  Error
+================  =====  ===========  =====  =====  ===========  =====  ======
+tt_027C_1v80      69.03  68.68        0.36   76.21  76.22        0.00   0.36
+ss_100C_1v71_rhi  65.83  66.36        0.54   75.24  74.64        0.60   0.60
+ss_000C_1v71_rlo  64.58  63.84        0.75   73.40  73.90        0.49   0.75
+ff_000C_1v89_rlo  70.89  69.99        0.90   78.23  77.78        0.44   0.90
+ff_100C_1v89_rlo  64.53  63.80        0.73   64.51  63.93        0.58   0.73
+================  =====  ===========  =====  =====  ===========  =====  ======
+
+The SFDR of the differential hold node on transistors is given in the table
+below, from the same runs. It separates the sampler from the followers.
+
+================  ======  ======
+Corner            61/128  13/128
+================  ======  ======
+tt_027C_1v80      69.86   78.80
+ss_100C_1v71_rhi  67.69   77.83
+ss_000C_1v71_rlo  64.19   74.82
+ff_000C_1v89_rlo  71.61   79.77
+ff_100C_1v89_rlo  75.42   76.85
+================  ======  ======
+
+The table below gives the model bench, from ``signoff sim
+signoff/cunning_hold.toml model --corner CORNER`` at revisions 804f112
+(ss_100C_1v71_rhi, ff_100C_1v89_rlo), 062cf15 (tt_027C_1v80, by ``make
+model-params``) and 690f696 (ss_000C_1v71_rlo, ff_000C_1v89_rlo). The three
+revisions run the same code. The model's figure is held to 54 dB by
+model_sfdr, and the last four columns give the model's SFDR with that
+mechanism alone.
+
+================  ======  =====  ========  ========  ========
+Corner            Model   Ron    Turn-off  Pedestal  Follower
+================  ======  =====  ========  ========  ========
+tt_027C_1v80      69.03   72.95  80.74     74.67     85.45
+ss_100C_1v71_rhi  65.83   70.99  74.44     73.23     81.83
+ss_000C_1v71_rlo  64.58   65.32  82.73     74.23     89.97
+ff_000C_1v89_rlo  70.89   76.24  81.06     76.98     83.50
+ff_100C_1v89_rlo  64.53   72.06  77.25     76.63     67.13
+================  ======  =====  ========  ========  ========
 
 The track-phase Ron variation dominates at every corner but ff_100C_1v89_rlo,
 where the followers' third-order term does. Current-source compression is
@@ -225,6 +258,9 @@ The 4096-point spectrum on the typical parameters is shown below.
 
 .. image:: model_spectrum.png
 
-SFDR against input frequency on the typical parameters is shown below.
+SFDR against input frequency on the typical parameters, from 13/128 to
+61/128 of the clock, is shown below. At its ends it reads 76.21 and
+69.03 dB, where the agreement bench gives 76.22 and 68.68 dB on transistors
+at tt_027C_1v80.
 
 .. image:: model_sfdr_frequency.png

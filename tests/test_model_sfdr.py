@@ -90,6 +90,11 @@ def test_even_order_cancels_between_the_sides(image, tmp_path):
     assert value > 100
 
 
+def test_even_slope_term_cancels_between_the_sides(image, tmp_path):
+    value, _ = run_sfdr(image, tmp_path, pedestal_slope2_ns2_per_v=0.5)
+    assert value > 100
+
+
 def test_linear_model_is_nearly_clean(image, tmp_path):
     value, _ = run_sfdr(image, tmp_path)
     assert value > 100
