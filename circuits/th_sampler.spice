@@ -15,6 +15,15 @@
 xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
 
+* cross-coupled dummy switch, gate at vss
+* The drawn switch couples about 3 fF from its input to its own hold node,
+* through its alternating input and hold strips and the straps across them,
+* which gave -50.8 dB of hold-mode feedthrough. The same device drawn from inn
+* to hold_p, and its twin from inp to hold_n, cancels that coupling in the
+* differential output down to their mismatch.
+xdsp    hold_n vss         inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
++ as=2.61  ad=2.61  ps=20.61  pd=20.61
+
 * boost capacitor, top plate on tp
 * 200 fF: the boosted gate shares its charge with about 70 fF of gate and wiring,
 * so in plain track it stays under vdd (1.73 V at ff, 0 C, 1.89 V and 0.55 V in).
@@ -31,8 +40,13 @@ xbsp    bsp    ctb         inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  n
 * 8/0.15 on the slow phib filter: holds the bottom plate while the boost charge
 * is shared onto the gate at the start of track, until xbip conducts. With 2/0.15
 * let go at the hold-down's speed the bottom plate swung to -0.40 V.
-xbgp    bp     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
+xbgp    bp     phib_slowp  vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
+
+* slow phib filter of this side, beside xbgp
+* One filter a side keeps phib_slowp a short local net. Shared, it ran on a
+* 126 um track (about 28 fF) that released the far bottom plate late.
+xrbsp   phib   phib_slowp  phib  sky130_fd_pr__res_high_po  w=0.35  l=16
 
 * weak bottom-plate path in continuous track
 * xbsp is off in continuous track, so the bottom plate follows the input only
@@ -101,6 +115,8 @@ xh4p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 
 xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
 + as=2.61  ad=2.61  ps=20.61  pd=20.61
+xdsn    hold_p vss         inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
++ as=2.61  ad=2.61  ps=20.61  pd=20.61
 
 xcbn    tn     bn          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 
@@ -108,8 +124,9 @@ xbin    bn     gn          bsn     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  n
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xbsn    bsn    ctb         inn     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xbgn    bn     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
+xbgn    bn     phib_slown  vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
+xrbsn   phib   phib_slown  phib  sky130_fd_pr__res_high_po  w=0.35  l=16
 
 xrwn    bsn    inn    vss  sky130_fd_pr__res_high_po  w=0.35  l=12
 
@@ -152,15 +169,6 @@ xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 * arrives. Engaged after xtgp was off, that charge lifted a gate left at vdd by
 * continuous track to 1.97 V.
 xrpb    phib   phib_local  phib  sky130_fd_pr__res_high_po  w=0.35  l=4
-
-* slow phib for the bottom-plate pull-downs
-* About 16 kohm with the drawn phib_slow track (about 28 fF). The 21 kohm of
-* the schematic released the bottom plates late on the extracted core, and the
-* switch on-resistance missed its row; 12 kohm released them before xbip and
-* xbin conduct, and the bottom plate dipped 0.34 V below vss at
-* ss_000C_1v71_rlo (failure notes, junction_forward at the slow cold
-* corner and the crossings).
-xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=16
 
 * filtered phi for the top-plate PMOS gate drivers
 * About 7 kohm takes the 0.1 V overshoot of the phi driver down to 30 mV at

@@ -8,17 +8,18 @@
 
 # Widths are the netlist's totals, and each finger gets w/nf. Row devices are
 # placed in table order from the outer edge towards the centre line, with
-# their guard rings on the vss rail, so the devices on the switch gate and on
-# the top plate stay together under the boost capacitor. Instances are
-# x<stem>p and x<stem>n, and the side nets (b bs d g in t x hold) take the
-# side's letter. Exits: left strips, gate, right strips, n-well tie.
+# their guard rings on the vss rail, so the devices on the switch gate, the
+# top plate and the bottom plate stay together under the boost capacitor.
+# Instances are x<stem>p and x<stem>n, and the side nets (b bs d g in t x
+# hold phib_slow) take the side's letter. cross is the other side's hold
+# node. Exits: left strips, gate, right strips, n-well tie.
 #
 #   stem  model  w     l     nf  left        gate        right       tie
 set devices {
-    bs    nfet   4     0.15  2   bs          ctb         in          -
-    bg    nfet   8     0.15  4   b           phib_slow   vss         -
     hd    nfet   6     0.15  2   vss         phib_local  d           -
     hx    nfet   4     0.15  2   d           x           vss         -
+    bs    nfet   4     0.15  2   in          ctb         bs          -
+    bg    nfet   8     0.15  4   vss         phib_slow   b           -
     bi    nfet   6     0.15  2   b           g           bs          -
     sw    nfet   16    0.15  8   in          g           hold        -
     cg    nfet   6     0.15  2   d           vdd         g           -
@@ -29,6 +30,7 @@ set devices {
     ct    pfet   4     0.15  2   t           ctb         vdd         vdd
     xu    pfet   3     0.15  2   x           phi_local   vdd         vdd
     xd    nfet   2     0.15  1   x           phi_local   vss         -
+    ds    nfet   16    0.15  8   in          vss         cross       -
 }
 
 # shared inverter on the centre line, not mirrored (pull-down in the row, pull-up above the channel)
@@ -36,13 +38,16 @@ set devices {
 set inverter_down {xctd  nfet   1     0.15  1   ctb         ct_local    vss         -}
 set inverter_up   {xctu  pfet   1     0.15  1   ctb         ct_local    vdd         vdd}
 
-# boost capacitor and bottom-plate resistor of each side (distance from the centre line)
+# boost capacitor, bottom-plate resistor and slow phib filter of each side
+# (distance from the centre line)
 set boost_w        9.84
 set boost_l        9.84
-set boost_place    23.0
+set boost_place    40.5
 set weak_w         0.35
 set weak_l         12
-set weak_place     55.0
+set weak_place     62.0
+set slow_l         16
+set slow_place     62.0
 
 # Shared filters, each over its own n-well tied to the driven end. Upright
 # ones stand beside the inverter pull-up, flat ones lie above the boost
@@ -52,14 +57,13 @@ set filters {
     xrph  6     -4.0    upright  phi     phi_local
     xrpb  4     4.0     upright  phib    phib_local
     xrct  60    0.0     flat     ct      ct_local
-    xrbs  16    48.0    flat     phib    phib_slow
 }
 set filter_w       0.35
 
 # ctb hold capacitor, on the positive side's free corner
 set ctb_w          7
 set ctb_l          7
-set ctb_place      -40.0
+set ctb_place      -20.0
 
 # hold capacitor units, ABBA over BAAB (A = positive side)
 set hold_w         11.03
@@ -80,11 +84,11 @@ set track_width    0.4
 # input, and the top-plate track beside the bottom plate's, so the boost
 # charge is shared with little else. ct_local is held only through 60 kohm
 # and lies between the supplies, since a clock track beside it lifted it
-# above vdd. phib_slow lies between phib_local and phib, which fall with it,
-# because its own load delays the release of the bottom plates.
+# above vdd. Each side's phib_slow is a short piece between phib_local and
+# phib, which fall with it.
 set tracks {in g t b bs x d vss ct_local vdd ctb phi_local phib_local phib_slow phib ct phi}
 
-set side_nets {hold d x g t b bs in}
+set side_nets {hold d x g t b bs in phib_slow}
 
 # ------------------------------------------------------------------------
 # drawing helpers
@@ -212,6 +216,7 @@ proc ring_of {model w l nf} {
 
 proc side_net {net side} {
     global side_nets
+    if {$net eq "cross"} {return [expr {$side eq "p" ? "hold_n" : "hold_p"}]}
     if {[lsearch -exact $side_nets $net] < 0} {return $net}
     if {$net eq "hold"} {return hold_$side}
     return $net$side
@@ -425,9 +430,14 @@ proc mim {name w l x y flip top bottom top_x} {
     exit_to $bottom $bottom_x $via_y
 }
 
-# boost capacitor and weak bottom-plate path of each side
+set flat_y [expr {$upper_y + 2.0 + $boost_l + 0.4 + 1.5}]
+
+# Each side's boost capacitor sits between its top-plate devices and its
+# bottom-plate devices, top plate towards the centre line. The slow phib
+# filter lies flat above the bottom-plate pull-down, filtered end outwards
+# over its gate, and the weak path lies above it in the top row.
 foreach side {p n} sign {-1 1} {
-    set flip [expr {-$sign}]
+    set flip $sign
 
     set x [expr {$sign * $boost_place}]
     set y [expr {$upper_y + 2.0 + $boost_l / 2.0 + 0.2}]
@@ -443,16 +453,34 @@ foreach side {p n} sign {-1 1} {
     }
     mim xcb$side $boost_w $boost_l $x $y $flip t$side b$side $top_x
 
+    set name xrbs$side
+    generate sky130_fd_pr__res_high_po_0p35 $name w $filter_w l $slow_l n_guard 1
+    lassign [ring $name] ring_x ring_y
+    set x [expr {$sign * $slow_place}]
+    set y [expr {$upper_y + $ring_x}]
+    place $name $x $y 1 1
+    set end [expr {$slow_l / 2.0 + 1.0}]
+    set filtered_x [expr {$x + $sign * $end}]
+    set driven_x   [expr {$x - $sign * $end}]
+    via via1 $filtered_x $y
+    exit_to phib_slow$side $filtered_x $y
+    via via1 $driven_x $y
+    set tie_y [expr {$y - $ring_x}]
+    rect m2 [expr {$driven_x - 0.13}] $tie_y [expr {$driven_x + 0.13}] $y
+    via mcon $driven_x $tie_y
+    via via1 $driven_x $tie_y
+    exit_to phib $driven_x $tie_y
+
     set name xrw$side
     generate sky130_fd_pr__res_high_po_0p35 $name w $weak_w l $weak_l
     lassign [ring $name] ring_x ring_y
     set x [expr {$sign * $weak_place}]
-    set y [expr {$upper_y + $ring_x}]
+    set y [expr {$flat_y + $ring_x}]
     place $name $x $y 1 1
     set end [expr {$weak_l / 2.0 + 1.0}]
-    foreach u [list -$end $end] net [list bs$side in$side] {
-        via via1 [expr {$x + $flip * $u}] $y
-        exit_to $net [expr {$x + $flip * $u}] $y
+    foreach u [list $end -$end] net [list in$side bs$side] {
+        via via1 [expr {$x + $sign * $u}] $y
+        exit_to $net [expr {$x + $sign * $u}] $y
     }
 }
 
@@ -461,7 +489,6 @@ set y [expr {$upper_y + 2.0 + $ctb_l / 2.0 + 0.2}]
 mim xccb $ctb_w $ctb_l $ctb_place $y 1 ctb vss [expr {$ctb_place - 2.5}]
 
 # shared filters
-set flat_y [expr {$upper_y + 2.0 + $boost_l + 0.4 + 1.5}]
 foreach {name l x lie driven filtered} $filters {
     generate sky130_fd_pr__res_high_po_0p35 $name w $filter_w l $l n_guard 1
     lassign [ring $name] ring_x ring_y
@@ -535,9 +562,15 @@ set far_y  [expr {$array_top + 2.8}]
 # and on m3 for the near one, and the same column runs down the array's edge
 # on m4 to the lower bus. The edge keeps clear of the outer units' top plates.
 set drops {}
+set cross_drops {}
 foreach entry $exits {
     lassign $entry net x y
-    if {[string match hold_* $net]} {dict set drops $net [list $x $y]}
+    if {![string match hold_* $net]} {continue}
+    if {($net eq "hold_p") == ($x < 0)} {
+        dict set drops $net [list $x $y]
+    } else {
+        lappend cross_drops [list $net $x $y]
+    }
 }
 set drop_x [expr {abs([lindex [dict get $drops hold_p] 0])}]
 set hold_edge [expr {max($drop_x, $sheet_x + 1.2)}]
@@ -590,6 +623,24 @@ foreach side {p n} sign {-1 1} {
     }
     via via2 $x $y
     rect m4 [expr {$edge - 0.5}] [expr {-$far_y - 0.3}] [expr {$edge + 0.5}] [expr {$far_y + 0.3}]
+}
+
+# Each dummy switch stands beside the centre line on the other side's half
+# and drops straight onto its hold node's upper bus, which passes under it.
+foreach entry $cross_drops {
+    lassign $entry net x y
+    if {abs($x) > $hold_pitch_x / 2.0 - 1.5} {
+        error "the dummy switch output at $x lies beyond the upper buses"
+    }
+    if {$net eq "hold_p"} {
+        via via3 $x $y
+        rect m4 [expr {$x - 0.5}] [expr {$far_y - 0.3}] [expr {$x + 0.5}] $y
+        lappend stubs [list hold_p $x [expr {$far_y - 0.3}] $y]
+    } else {
+        rect m3 [expr {$x - 0.3}] [expr {$near_y - 0.3}] [expr {$x + 0.3}] $y
+        lappend stubs [list hold_n $x [expr {$near_y - 0.3}] $y]
+    }
+    via via2 $x $y
 }
 
 # vss from the rail to the bottom plate between the rows, on m2 under the buses
