@@ -43,10 +43,13 @@ xbsp    bsp    ctb         inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  n
 xbgp    bp     phib_slowp  vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
 
-* slow phib filter of this side, beside xbgp
-* One filter a side keeps phib_slowp a short local net. Shared, it ran on a
-* 126 um track (about 28 fF) that released the far bottom plate late.
-xrbsp   phib   phib_slowp  phib  sky130_fd_pr__res_high_po  w=0.35  l=16
+* slow phib filter of this side, above xbgp
+* About 40 kohm with the short local phib_slowp (about 8 fF): xbgp holds the
+* bottom plate until xbip conducts as the boost charge is shared onto the
+* gate, and lets go in time for the on-resistance row. One filter served both
+* sides before, on a 126 um track (about 28 fF) that released the far bottom
+* plate late.
+xrbsp   phib   phib_slowp  phib  sky130_fd_pr__res_high_po  w=0.35  l=40
 
 * weak bottom-plate path in continuous track
 * xbsp is off in continuous track, so the bottom plate follows the input only
@@ -81,10 +84,12 @@ xcvp    vdd    ctb         gp      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  n
 * on the signal. Pulled up from tp, it took 0.2 to 0.4 ns depending on the input.
 xxup    xp     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
 + as=0.65  ad=0.65  ps=5.37   pd=5.37
-* 4/0.15: ties xp to the top plate while the gate is low, so the phi edge coupled
-* through xxup and xxdp cannot lift xp far above vdd
-xxcp    xp     gp          tp      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
-+ as=0.87  ad=0.87  ps=6.87   pd=6.87
+* 1/0.15: ties xp to the top plate while the gate is low, so the phi edge coupled
+* through xxup and xxdp cannot lift xp far above vdd. At the start of track it
+* conducts from tp into xxdp until the gate rises; at 4/0.15 that drained the
+* boost capacitor and dragged the released bottom plate below vss.
+xxcp    xp     gp          tp      vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
++ as=0.29  ad=0.29  ps=2.58   pd=2.58
 
 * top-plate PMOS gate to vss in track
 * returned to vss rather than to the bottom plate, which swings below vss while the
@@ -126,7 +131,7 @@ xbsn    bsn    ctb         inn     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  n
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
 xbgn    bn     phib_slown  vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
-xrbsn   phib   phib_slown  phib  sky130_fd_pr__res_high_po  w=0.35  l=16
+xrbsn   phib   phib_slown  phib  sky130_fd_pr__res_high_po  w=0.35  l=40
 
 xrwn    bsn    inn    vss  sky130_fd_pr__res_high_po  w=0.35  l=12
 
@@ -140,8 +145,8 @@ xcvn    vdd    ctb         gn      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  n
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
 xxun    xn     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
 + as=0.65  ad=0.65  ps=5.37   pd=5.37
-xxcn    xn     gn          tn      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
-+ as=0.87  ad=0.87  ps=6.87   pd=6.87
+xxcn    xn     gn          tn      vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
++ as=0.29  ad=0.29  ps=2.58   pd=2.58
 
 xxdn    xn     phi_local   vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58

@@ -25,7 +25,7 @@ set devices {
     cg    nfet   6     0.15  2   d           vdd         g           -
     cv    pfet   8     0.15  4   vdd         ctb         g           vdd
     tg    pfet   8     0.15  4   t           x           g           t
-    xc    pfet   4     0.15  2   x           g           t           vdd
+    xc    pfet   1     0.15  1   x           g           t           vdd
     ch    pfet   4     0.15  2   vdd         g           t           vdd
     ct    pfet   4     0.15  2   t           ctb         vdd         vdd
     xu    pfet   3     0.15  2   x           phi_local   vdd         vdd
@@ -46,8 +46,9 @@ set boost_place    40.5
 set weak_w         0.35
 set weak_l         12
 set weak_place     62.0
-set slow_l         16
-set slow_place     62.0
+set slow_l         40
+set slow_place     57.5
+set slow_drop      49.5
 
 # Shared filters, each over its own n-well tied to the driven end. Upright
 # ones stand beside the inverter pull-up, flat ones lie above the boost
@@ -433,9 +434,9 @@ proc mim {name w l x y flip top bottom top_x} {
 set flat_y [expr {$upper_y + 2.0 + $boost_l + 0.4 + 1.5}]
 
 # Each side's boost capacitor sits between its top-plate devices and its
-# bottom-plate devices, top plate towards the centre line. The slow phib
-# filter lies flat above the bottom-plate pull-down, filtered end outwards
-# over its gate, and the weak path lies above it in the top row.
+# bottom-plate devices, top plate towards the centre line. The weak path
+# lies flat beyond it, and the slow phib filter above both in the top row,
+# filtered end outwards over the bottom-plate pull-down.
 foreach side {p n} sign {-1 1} {
     set flip $sign
 
@@ -453,35 +454,40 @@ foreach side {p n} sign {-1 1} {
     }
     mim xcb$side $boost_w $boost_l $x $y $flip t$side b$side $top_x
 
-    set name xrbs$side
-    generate sky130_fd_pr__res_high_po_0p35 $name w $filter_w l $slow_l n_guard 1
-    lassign [ring $name] ring_x ring_y
-    set x [expr {$sign * $slow_place}]
-    set y [expr {$upper_y + $ring_x}]
-    place $name $x $y 1 1
-    set end [expr {$slow_l / 2.0 + 1.0}]
-    set filtered_x [expr {$x + $sign * $end}]
-    set driven_x   [expr {$x - $sign * $end}]
-    via via1 $filtered_x $y
-    exit_to phib_slow$side $filtered_x $y
-    via via1 $driven_x $y
-    set tie_y [expr {$y - $ring_x}]
-    rect m2 [expr {$driven_x - 0.13}] $tie_y [expr {$driven_x + 0.13}] $y
-    via mcon $driven_x $tie_y
-    via via1 $driven_x $tie_y
-    exit_to phib $driven_x $tie_y
-
     set name xrw$side
     generate sky130_fd_pr__res_high_po_0p35 $name w $weak_w l $weak_l
     lassign [ring $name] ring_x ring_y
     set x [expr {$sign * $weak_place}]
-    set y [expr {$flat_y + $ring_x}]
+    set y [expr {$upper_y + $ring_x}]
     place $name $x $y 1 1
     set end [expr {$weak_l / 2.0 + 1.0}]
     foreach u [list $end -$end] net [list in$side bs$side] {
         via via1 [expr {$x + $sign * $u}] $y
         exit_to $net [expr {$x + $sign * $u}] $y
     }
+
+    set name xrbs$side
+    generate sky130_fd_pr__res_high_po_0p35 $name w $filter_w l $slow_l n_guard 1
+    lassign [ring $name] ring_x ring_y
+    set x [expr {$sign * $slow_place}]
+    set y [expr {$flat_y + $ring_x}]
+    place $name $x $y 1 1
+    set end [expr {$slow_l / 2.0 + 1.0}]
+    set filtered_x [expr {$x + $sign * $end}]
+    set driven_x   [expr {$x - $sign * $end}]
+    via via1 $filtered_x $y
+    exit_to phib_slow$side $filtered_x $y
+    via mcon $driven_x [expr {$y - $ring_x}]
+    via via1 $driven_x [expr {$y - $ring_x}]
+    rect m2 [expr {$driven_x - 0.13}] [expr {$y - $ring_x}] [expr {$driven_x + 0.13}] $y
+    via via1 $driven_x $y
+    # The driven end lies over the boost capacitor, so it leaves along the
+    # top of the ring and drops beyond the capacitor.
+    set jog_y [expr {$y + $ring_x + 0.6}]
+    set drop_x [expr {$sign * $slow_drop}]
+    rect m2 [expr {$driven_x - 0.13}] $y [expr {$driven_x + 0.13}] [expr {$jog_y + 0.13}]
+    rect m2 $driven_x [expr {$jog_y - 0.13}] $drop_x [expr {$jog_y + 0.13}]
+    exit_to phib $drop_x $jog_y
 }
 
 # ctb capacitor, bottom plate on vss
