@@ -12,8 +12,8 @@
 * 16/0.15: Ron at most 173.6 ohm over 0.05 to 0.55 V at the CI corners on the
 * extracted core (ron bench of the th_sampler sign-off), against the 180 ohm
 * that the settling budget allows
-xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
-+ as=2.61  ad=2.61  ps=20.61  pd=20.61
+xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 * cross-coupled dummy switch, gate at vss
 * The drawn switch couples about 3 fF from its input to its own hold node,
@@ -21,8 +21,8 @@ xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  n
 * which gave -50.8 dB of hold-mode feedthrough. The same device drawn from inn
 * to hold_p, and its twin from inp to hold_n, cancels that coupling in the
 * differential output down to their mismatch.
-xdsp    hold_n vss         inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
-+ as=2.61  ad=2.61  ps=20.61  pd=20.61
+xdsp    hold_n vss         inp     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 * boost capacitor, top plate on tp
 * 200 fF: the boosted gate shares its charge with about 70 fF of gate and wiring,
@@ -118,10 +118,10 @@ xh4p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 * negative side
 * ------------------------------------------------------------------------
 
-xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
-+ as=2.61  ad=2.61  ps=20.61  pd=20.61
-xdsn    hold_p vss         inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
-+ as=2.61  ad=2.61  ps=20.61  pd=20.61
+xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
+xdsn    hold_p vss         inn     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 xcbn    tn     bn          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 

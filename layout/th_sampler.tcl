@@ -21,7 +21,7 @@ set devices {
     bs    nfet   4     0.15  2   in          ctb         bs          -
     bg    nfet   8     0.15  4   vss         phib_slow   b           -
     bi    nfet   6     0.15  2   b           g           bs          -
-    sw    nfet   16    0.15  8   in          g           hold        -
+    sw    nfet   24    0.15  12  in          g           hold        -
     cg    nfet   6     0.15  2   d           vdd         g           -
     cv    pfet   8     0.15  4   vdd         ctb         g           vdd
     tg    pfet   8     0.15  4   t           x           g           t
@@ -30,7 +30,7 @@ set devices {
     ct    pfet   4     0.15  2   t           ctb         vdd         vdd
     xu    pfet   3     0.15  2   x           phi_local   vdd         vdd
     xd    nfet   2     0.15  1   x           phi_local   vss         -
-    ds    nfet   16    0.15  8   in          vss         cross       -
+    ds    nfet   24    0.15  12  in          vss         cross       -
 }
 
 # shared inverter on the centre line, not mirrored (pull-down in the row, pull-up above the channel)
