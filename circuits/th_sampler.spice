@@ -9,25 +9,28 @@
 * ------------------------------------------------------------------------
 
 * sampling switch
-* 16/0.15: Ron at most 173.6 ohm over 0.05 to 0.55 V at the CI corners on the
+* 24/0.15: Ron at most 137.8 ohm over 0.05 to 0.55 V at the CI corners on the
 * extracted core (ron bench of the th_sampler sign-off), against the 180 ohm
-* that the settling budget allows
+* that the settling budget allows. Wider than 16/0.15 for the SFDR at
+* ss_000C_1v71_rlo (63.4 to 65.0 dB, failure notes).
 xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
 + as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 * cross-coupled dummy switch, gate at vss
-* The drawn switch couples about 3 fF from its input to its own hold node,
-* through its alternating input and hold strips and the straps across them,
-* which gave -50.8 dB of hold-mode feedthrough. The same device drawn from inn
+* The drawn switch couples its input to its own hold node through its
+* alternating input and hold strips and the straps across them (3.0 fF at
+* 16/0.15, -50.8 dB of hold-mode feedthrough). The same device drawn from inn
 * to hold_p, and its twin from inp to hold_n, cancels that coupling in the
 * differential output down to their mismatch.
 xdsp    hold_n vss         inp     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
 + as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 * boost capacitor, top plate on tp
-* 200 fF: the boosted gate shares its charge with about 70 fF of gate and wiring,
-* so in plain track it stays under vdd (1.73 V at ff, 0 C, 1.89 V and 0.55 V in).
-* The top plate then never rises far above vdd, which the vdd wells below rely on.
+* 200 fF against the drawn wiring: 9.34 um square missed the on-resistance row
+* and 11.5 um lowered the SFDR. The boosted gate shares its charge with its own
+* capacitance and wiring, so in plain track it stays under vdd (1.70 V at
+* ff_000C_1v89_rlo with 0.55 V in, stress bench), and the top plate never
+* rises far above vdd, which the vdd wells below rely on.
 xcbp    tp     bp          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 
 * bottom plate to input in track, to vss in hold

@@ -10,18 +10,19 @@ cunning_hold failures
 Each failure met while designing is kept here with its cause and its fix.
 Section 2 records every attempt at a row that was missed. No row is missed
 today at the bench runs named here, on the schematic or on the extracted
-core. The 30 mV of stress margin that the review of the first circuit asked
-for is missed on the extracted core, by 8 mV (section 2.4).
+core. Two targets of the project's own are missed on the extracted core:
+the 30 mV of stress margin that the review of the first circuit asked for
+(section 2.4), and the 66 dB SFDR aim (section 2.6).
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
 run by hand with plain ngspice on the schematic while the block was sized.
 Those decks are not kept in the project. The figures in sections 1.4, 1.5,
 1.7, 2.1 and 2.2 come from the project's benches in ``benches/``, run with
 ``signoff sim`` on the schematic. An entry in sections 1.1 to 1.3 that names
-one of these benches took its figures from that bench. Sections 1.6, 2.3 and
-2.4 come from builds of ``layout/th_sampler.tcl``, the drawn checks of
-``signoff/th_sampler.toml``, and benches run with ``signoff sim`` on the
-extracted core, each named where it is given.
+one of these benches took its figures from that bench. Sections 1.6, 1.10
+and 2.3 to 2.7 come from builds of ``layout/th_sampler.tcl``, the drawn
+checks of ``signoff/th_sampler.toml``, and benches run with ``signoff sim``
+on the extracted core, each named where it is given.
 
 1 Design failures
 =================
@@ -546,6 +547,54 @@ Droop figure taken for a unit slip
    as printed in mV, as the forced_hold bench does for its error, and the
    crossings were run again.
 
+1.10 th_sampler after the review of the built circuit
+-----------------------------------------------------
+
+The review of the built circuit asked for cross-coupled dummy switches
+(R4.2) and for a compact bootstrap loop with a slow phib filter on each side
+(R4.3). Each figure below names its bench, corner and revision, run with
+``signoff sim signoff/cunning_hold.toml`` on the extracted core unless
+another configuration is named. "Hand runs" are runs of a deck written by
+``signoff sim`` in ngspice, with the extracted netlist of the named
+revision changed as the entry says.
+
+Bottom plate released at once by the local filters
+   With each side's slow phib filter at the former l = 16 um beside its own
+   pull-down (19441d1), phib_slowp and phib_slown came out at 6 fF against
+   the 28 fF of the shared track, and the bottom plates were let go about
+   0.3 ns sooner. The stress bench at ss_000C_1v71_rlo gave
+   junction_forward_v of 0.417 V at the source of xbip, and 1.954 V on
+   xcgp at 0 C and 1.89 V at that corner. The gate stays held until about
+   0.4 ns into track while the top plate shares its charge, and the
+   released bottom plate follows the top plate down. The filters are now
+   l = 40 um (section 2.7).
+
+Top-plate keeper drained the boost capacitor
+   Hand runs of the stress deck at ss_000C_1v71_rlo on 19441d1 with the
+   filters at l = 32 um showed the top plate falling by 0.47 V before the
+   gate rose. At the start of track xxcp, on while the gate is low,
+   conducts from tp into xxdp as xp is pulled down. Hand runs of the ron
+   deck at ss_000C_1v71_rlo on 19441d1 with the filters at l = 40 um gave
+   194.0 ohm with the 4/0.15 keeper and 165.1 ohm with a 1/0.15 one. A
+   4/0.5 keeper did as well in those runs, but the transistor procedure of
+   the script sets the strip pitch for l = 0.15 um, and its first build
+   shorted the strips (LVS and DRC failed). The keeper is 1/0.15 in one
+   finger.
+
+Wider bottom-plate pull-down
+   Hand runs of the ron deck at ss_000C_1v71_rlo on 19441d1 with xbgp and
+   xbgn widened to 12 and 16 um gave 140.5 and 159.2 ohm at l = 16 um, and
+   224.0 and 303.1 ohm at l = 32 um, against 131.2 and 164.8 ohm at 8 um.
+   A stronger pull-down fights the input for longer, and the width stays
+   8 um.
+
+Slow phib filter too long for the upper row
+   At l = 40 um the filter is about 43 um long and its ends may not drop
+   through a boost capacitor. It lies in the top row, and its driven end
+   reaches the phib track along the top of its ring, beyond the capacitor.
+   Its n-well first stood 1.0 um from the ct filter's well, where both
+   rule decks ask for 1.27 um, and it moved 0.5 um outwards.
+
 2 Attempts at missed rows
 =========================
 
@@ -777,9 +826,17 @@ The attempts are listed in the table below, in the order they were made.
      - 1.928
      - 0.184
      - 173.6, 172.6
+   * - a slow phib filter a side at l = 40 um, 1/0.15 top-plate keeper,
+       24/0.15 switches with their dummy switches (sections 2.6 and 2.7),
+       revision 6ae798b
+     - 1.930
+     - 0.118
+     - 137.8, 114.8
 
-The last line is the design, 1.928 V, 22 mV under the limit. It was run
-with ``make crossings`` at ss_000C_1v71_rhi with 0 C and 1.89 V, which is the
+The next to last line was the design before the review of the built
+circuit, 1.928 V, 22 mV under the limit. The last line is the design now,
+1.930 V, 20 mV under the limit. The earlier design was also run with
+``make crossings`` at ss_000C_1v71_rhi with 0 C and 1.89 V, which is the
 same point, since both corners have slow devices and high res and cap. The
 peak of the second line is the cascode xcgn between its gate
 at vdd (1.89 V) and the hold-down node dn. At the start of track phib_slow
@@ -875,3 +932,149 @@ on-resistance, and l = 16 um leaves 6 ohm of that row. The crossings with
 this design are given in cunning_hold crossings and mismatch, section 1:
 every row is met there, junction_forward at 0.252 V at ss_000C_1v71_rhi and
 0.223 V at fs_027C_1v80.
+
+2.6 SFDR aim of 66 dB on the extracted core
+-------------------------------------------
+
+The project aims at 66 dB of SFDR on the extracted core at every corner,
+where the sfdr row asks for 54 dB. The worst corner is ss_000C_1v71_rlo,
+and each attempt below was run there with the sfdr bench. The spur is the
+third harmonic (bin 55) in every run.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 62 14 24
+
+   * - Change
+     - SFDR (dB)
+     - Revision
+   * - as reviewed, one slow phib filter on a 126 um track
+     - 63.81
+     - c3672d7
+   * - cross-coupled dummy switches, a slow phib filter at l = 16 um beside
+       each bottom-plate pull-down, the bottom-plate devices beside the
+       switch, the boost capacitor between the top-plate and bottom-plate
+       devices
+     - 63.42
+     - 19441d1
+   * - slow phib filters at l = 40 um in the top row, 1/0.15 top-plate
+       keeper (section 2.7)
+     - 64.16
+     - 55dea2e
+   * - switches and dummy switches 24/0.15 in twelve fingers
+     - 65.03
+     - 6ae798b
+
+The aim is missed after three attempts, and it stays open in
+``signoff/pending``. Hand runs of the sfdr deck at the same corner separate
+the causes. On 55dea2e, taking out every extracted capacitor of gp, gn, tp,
+tn, bp and bn gave 76.99 dB, taking out only those of gp, gn, tp and tn to
+nets that do not follow the input gave 72.50 dB, and taking out only their
+capacitors to vdd and vss (about 19 fF a side) gave 74.04 dB. That
+capacitance comes mostly from the devices on those nets and their guard
+rings rather than from the tracks, and no placement tried here moved it.
+The other hand runs are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 66 14 20
+
+   * - Change in the extracted netlist
+     - SFDR (dB)
+     - Revision
+   * - slow phib filters at l = 32 um
+     - 65.09
+     - 19441d1
+   * - boost capacitors 11.5 um square
+     - 62.74
+     - 19441d1
+   * - switches and dummy switches 20 um, 24 um
+     - 64.03, 64.79
+     - 55dea2e
+   * - switches 24 um, filters at l = 48 um and 64 um
+     - 64.99, 64.11
+     - 55dea2e
+   * - switches 32 um, filters at l = 48 um
+     - 65.51
+     - 55dea2e
+   * - a diode-connected 1/0.15 nfet across each slow filter, for a fast
+       rising edge
+     - 64.49
+     - 55dea2e
+   * - hold-down devices xcg and xhd 1.5 times wider
+     - 62.40
+     - 55dea2e
+   * - gate clamps xcvp and xcvn 2/0.15
+     - 64.21
+     - 55dea2e
+
+A larger boost capacitor lowered the figure, and a smaller one missed the
+on-resistance row (section 2.7), so the boost capacitor stays 9.84 um
+square. The 32 um switch was not drawn, because it would add about 8 um to
+each side of the row for 0.5 dB.
+
+2.7 junction_forward and switch_ron with a slow phib filter a side
+-------------------------------------------------------------------
+
+The slow phib filter of each side trades the junction row against the
+on-resistance row. Held too briefly, the bottom plate dips below vss as the
+top plate shares its charge. Held too long, the boost capacitor is short of
+charge at the next track phase. The junction figure below is from the stress
+bench at ss_000C_1v71_rlo, and the on-resistance from the ron bench of
+``signoff/th_sampler.toml`` at the same corner. Rows marked "hand" are hand
+runs on the extraction of the named revision with the filters and the
+keeper changed.
+
+The attempts are listed in the table below, in the order they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 16 14 22
+
+   * - Change
+     - Junction (V)
+     - Ron (ohm)
+     - Revision
+   * - l = 16 um, 4/0.15 keeper
+     - 0.417
+     - 131.2
+     - 19441d1
+   * - l = 32 um
+     - 0.329
+     - 164.8
+     - 19441d1, hand
+   * - l = 40 um
+     - not run
+     - 194.0
+     - 19441d1, hand
+   * - l = 24 um, 4/0.5 keeper
+     - 0.376
+     - 138.5
+     - 19441d1, hand
+   * - l = 36 um, 1/0.15 keeper
+     - 0.271
+     - 157.4
+     - 19441d1, hand
+   * - l = 40 um, 1/0.15 keeper
+     - 0.235
+     - 165.1
+     - 19441d1, hand
+   * - l = 40 um, 1/0.15 keeper, drawn
+     - 0.190
+     - 170.0
+     - 55dea2e
+   * - boost capacitors 8.84 um and 9.34 um square
+     - not run
+     - 249.0, 201.1
+     - 55dea2e, hand
+   * - switches and dummy switches 24/0.15
+     - 0.207
+     - 137.8
+     - 6ae798b
+
+The last line is the design. With the same changes the stress bench at
+ss_100C_1v71_rhi at 0 C and 1.89 V gave 1.933 V with the 1/0.15 keeper at
+l = 40 um and 1.934 V with the 4/0.5 keeper at l = 24 um (hand runs on
+19441d1), and 1.932 V on 55dea2e, all under the row's 1.95 V.

@@ -31,26 +31,43 @@ bottom, the core holds the regions below.
      - eight 250 fF cap_mim_m3_1 units on one m3 bottom plate (vss), with
        their buses above and below
    * - transistor row
-     - the 28 switch-side transistors and the inverter pull-down, their guard
-       rings on one m1 vss rail
+     - the 28 switch-side transistors, both cross-coupled dummy switches and
+       the inverter pull-down, their guard rings on one m1 vss rail
    * - channel
      - one m2 track a net, 17 tracks; every device terminal reaches its
        track on an m3 drop
    * - upper row
      - both boost capacitors, both 13 kohm bottom-plate resistors (laid
-       flat), the phi and phib filters (upright), the ctb capacitor on the
-       positive side and the inverter pull-up
+       flat beyond the boost capacitors), the phi and phib filters
+       (upright), the ctb capacitor on the positive side and the inverter
+       pull-up
    * - top row
-     - the ct filter across the centre and the slow phib filter on the
-       negative side, both laid flat above the boost capacitors
+     - the ct filter across the centre and each side's slow phib filter,
+       all laid flat above the boost capacitors
 
-The devices on the switch gate (gp) and on the top plate (tp) are placed
-together in the transistor row under their boost capacitor, so that these
-two nets stay short. Their extracted wiring sets the boost ratio, since the
-boost charge is shared with it. For the same reason the gate track lies
-between the input and top-plate tracks, and the top-plate track beside the
-bottom-plate track, whose coupling adds to the boost capacitor. Both of
+The bootstrap loop of each side is drawn in one stretch of the row. The
+top-plate devices (xct, xch, xxc, xtg) lie on the inner side of the switch
+and the bottom-plate devices (xbi, xbg, xbs) on its outer side, with the
+gate devices between. The boost capacitor stands over the middle of that
+stretch, top plate towards the top-plate devices and bottom plate towards
+the bottom-plate devices, so gp, tp and bp stay short. The boost charge is
+shared with the extracted wiring of these nets, which sets the boost ratio.
+For the same reason the gate track lies between the input and top-plate
+tracks, and the top-plate track beside the bottom-plate track, because
 those neighbours move with the input, unlike a supply or a clock.
+
+Each side has its own slow phib filter (xrbsp, xrbsn), laid flat in the top
+row with its filtered end above that side's bottom-plate pull-down, so that
+phib_slowp and phib_slown are short local nets. The driven end lies over
+the boost capacitor, so its connection runs along the top of the filter's
+ring and drops to the phib track beyond the capacitor.
+
+The cross-coupled dummy switch of each side stands next to the centre line
+on the other side's half, where its input is local and both upper hold
+buses pass beneath it. xdsp (inp to hold_n) is on the positive half and
+xdsn (inn to hold_p) on the negative half. Each is drawn by the same
+procedure as the real switch, with the same fingers, straps and exits, and
+its gate goes to the vss track.
 
 The transistor row, from the outer edge to the centre line, is given in the
 table below. Each device sits in the guard ring that the generator draws.
@@ -58,10 +75,10 @@ table below. Each device sits in the guard ring that the generator draws.
 ========  =====================================  ==========================
 Device    Connections (drain, gate, source)      Well or ring
 ========  =====================================  ==========================
-xbs       bs, ctb, in                            p-tap on vss
-xbg       b, phib_slow, vss                      p-tap on vss
 xhd       d, phib_local, vss                     p-tap on vss
 xhx       d, x, vss                              p-tap on vss
+xbs       bs, ctb, in                            p-tap on vss
+xbg       b, phib_slow, vss                      p-tap on vss
 xbi       b, g, bs                               p-tap on vss
 xsw       hold, g, in                            p-tap on vss
 xcg       g, vdd, d                              p-tap on vss
@@ -72,6 +89,7 @@ xch       vdd, g, t                              n-well on vdd
 xct       vdd, ctb, t                            n-well on vdd
 xxu       x, phi_local, vdd                      n-well on vdd
 xxd       x, phi_local, vss                      p-tap on vss
+xds       other side's hold, vss, in             p-tap on vss
 ========  =====================================  ==========================
 
 The rings of the n-channel devices and of the two bottom-plate resistors are
@@ -111,8 +129,10 @@ bus on m4, so the far side's columns cross the near bus. The lower row's
 wiring is the upper row's turned by 180 degrees, so hold_p and hold_n see the
 same bus lengths. Each switch output drops straight onto its upper bus (m4 on
 the positive side, m3 on the negative side) and continues down the array's
-edge on m4 to its lower bus. All units face the same way. The units share one
-m3 bottom plate, which is tied to the vss rail on m2 between the rows of
+edge on m4 to its lower bus. Each dummy switch output drops straight onto
+the upper bus of its hold node, on m4 for hold_p and on m3 for hold_n, as
+the real switches do. All units face the same way. The units share one m3
+bottom plate, which is tied to the vss rail on m2 between the rows of
 units.
 
 3 Ports
@@ -136,25 +156,26 @@ hold_n    m4      column at the array's right edge
 4 Area and wiring
 =================
 
-The bounding box is 143.06 um by 68.48 um, 9797 um2. The width is set by the
+The bounding box is 164.46 um by 69.00 um, 11348 um2. The width is set by the
 transistor row, and the top row adds about 4 um of height.
 
-The extracted wiring totals 500 fF (the pex figure th_sampler.wiring_fF of
-``signoff run signoff/th_sampler.toml``). The nets that matter most are given
-in the table below, each net's total with every neighbour counted, from the
-same extraction.
+The extracted wiring totals 561 fF (the pex figure th_sampler.wiring_fF of
+``signoff run signoff/th_sampler.toml`` at revision 5337f8a). The nets that
+matter most are given in the table below, each net's total with every
+neighbour counted, from the same extraction.
 
 ==================  ===============  ==========================================
 Net                 Extracted (fF)   Largest parts (fF)
 ==================  ===============  ==========================================
-hold_p, hold_n      71.0, 71.3       62.5 to vss, 4.4 to each other, 3.0 to the input
-tp, tn              27.6, 27.6       10.2 to bp, 5.1 to vss, 3.9 to vdd
-gp, gn              21.4, 21.4       5.3 to vss, 5.0 to vdd, 3.8 to tp
-bp, bn              28.1, 28.1       10.2 to tp, 8.6 to vss
-inp, inn            12.1, 12.2       3.8 to vss, 3.0 to hold
-ctb                 45.9             18.4 to vss, 13.4 to vdd
-phib_local          24.4             8.6 to phib_slow, 7.5 to vss
-phib_slow           28.1             10.0 to vss, 8.6 to phib_local
+hold_p, hold_n      80.7, 81.0       65.7 to vss, 4.6 to each other, 4.5 to each input
+tp, tn              27.1, 27.1       9.5 to bp, 5.1 to vss, 4.3 to vdd
+gp, gn              23.8, 23.8       5.6 to vss, 4.9 to vdd, 4.3 to the input
+bp, bn              22.9, 22.9       9.5 to tp, 7.0 to vss
+inp, inn            27.5, 27.5       8.2 to vss, 4.5 to each hold node
+ctb                 47.8             17.1 to vss, 14.5 to vdd
+phib_local          25.4             10.9 to vss, 4.3 to phib
+phib_slowp, _n      7.9, 7.9         5.4 to vss, 1.0 to phib_local
+phib                59.0             50.7 to vss, 4.3 to phib_local
 ==================  ===============  ==========================================
 
 Much of this is not wiring. A generated MIM extracted alone gives a
@@ -165,16 +186,22 @@ carries a perimeter term (0.19 fF/um), so this fringe may be counted twice.
 The figures here keep it, because it is in the netlist that the sign-off
 simulates. Between tp and bp it acts as a larger boost capacitor.
 
-The boost charge is shared with about 27 fF of gate and top-plate wiring to
-nodes that stay still in track (vss, vdd, xp, dp, ctb), 13.8 fF of it on gp
-and 13.1 fF on tp.
+Each input couples to both hold nodes alike, 4.54 and 4.49 fF from inp and
+4.52 and 4.51 fF from inn, so the dummy switches cancel the switches' own
+coupling. The bottom plate lost 5 fF and phib_slow 20 fF a side against the
+layout before the review of the built circuit. The boost charge is still
+shared with about 26.5 fF a side of gate and top-plate capacitance to nodes
+that stay still in track, 13.1 fF on gp and 13.4 fF on tp, of which about
+20 fF is to vdd and vss. Most of it lies in the devices on these nets and
+their guard rings, and it sets the third harmonic (cunning_hold failures,
+section 2.6).
 
 5 Checks and figures
 ====================
 
 ``make layout`` builds ``build/layout/th_sampler.gds`` from nothing, and
 ``signoff/th_sampler.toml`` holds the core to the kit's KLayout deck and
-Magic's full rules (no violation), to its schematic (50 devices and 26 nets
+Magic's full rules (no violation), to its schematic (53 devices and 27 nets
 match, as Netgen counts them) and to its own row. That row is the switch
 on-resistance at the end of a track phase, read with 50 uA drawn from each
 hold node over the input range 0.05 to 0.55 V on either side
@@ -182,39 +209,70 @@ hold node over the input range 0.05 to 0.55 V on either side
 allows at most 180 ohm.
 
 The on-resistance figures are given in the table below, from the ron bench
-of ``signoff run signoff/th_sampler.toml`` on the extracted core. The worst is at the top of the input range at every corner.
+of ``signoff run signoff/th_sampler.toml`` at revision 5337f8a on the
+extracted core, which ended in SIGNOFF PASS. The worst is at the top of the
+input range at every corner.
 
 ==================================  ===========  ===========
 Corner                              Ron (ohm)    Least (ohm)
 ==================================  ===========  ===========
-tt_027C_1v80                        128.7        82.9
-ss_100C_1v71_rhi                    172.6        113.1
-ss_000C_1v71_rlo                    173.6        93.9
-ff_000C_1v89_rlo                    103.7        65.9
-ff_100C_1v89_rlo                    126.3        72.9
+tt_027C_1v80                        82.7         54.0
+ss_100C_1v71_rhi                    114.8        74.9
+ss_000C_1v71_rlo                    137.8        67.0
+ff_000C_1v89_rlo                    63.9         42.4
+ff_100C_1v89_rlo                    77.8         48.2
 ==================================  ===========  ===========
 
-The row is met at every corner, with 6 ohm to spare at ss_000C_1v71_rlo.
-The first layout of the repaired netlist missed it (198.5 ohm at
-ss_000C_1v71_rlo), because the drawn phib_slow wiring delayed the release of
-the bottom plates. The slow phib filter xrbs was then shortened from
-l = 20 um, first to 12 um, which released the bottom plates too early for
-the junction row at ss_000C_1v71_rlo, and then set at 16 um, in the netlist
-and in the script's filter table. The failure notes record each attempt.
+The row is met at every corner, with 42 ohm to spare at ss_000C_1v71_rlo.
+The slow phib filters are l = 40 um, so that each bottom plate is held
+until its xbi conducts, and the top-plate keepers xxcp and xxcn are 1/0.15,
+so that less boost charge is lost at the start of track. The switches and
+their dummies are 24/0.15 in twelve fingers. The failure notes record each
+attempt (sections 1.10, 2.6 and 2.7).
 
-Every whole-circuit bench of ``signoff/cunning_hold.toml`` simulates this
-extracted core, and the results table of ``README.md`` gives its figures
-from the whole sign-off run. The feedthrough row moved most with the
-drawing. The extraction puts 3.0 fF between each input and its hold node
-(section 4); where along the switch and its exits it lies was not separated
-here. 3.0 fF against the hold node's 1.07 pF gives -51 dB, where the schematic
-gave -93 dB. The row allows -50 dB. Cross-coupled dummy capacitance from
-each input to the other side's hold node would cancel most of it and is not
-drawn.
+The whole-circuit figures that moved with this layout are given in the
+table below, each from ``signoff sim signoff/cunning_hold.toml`` with the
+named bench at revision 6ae798b (the same core as 5337f8a). Stress points
+at 0 C and 1.89 V or 100 C and 1.89 V are the device_stress_boost
+conditions.
+
+=====================  ==========================================  ===========
+Figure                 Corner                                      Value
+=====================  ==========================================  ===========
+SFDR                   tt_027C_1v80                                71.26 dB
+SFDR                   ss_100C_1v71_rhi                            68.94 dB
+SFDR                   ss_000C_1v71_rlo                            65.03 dB
+SFDR                   ff_000C_1v89_rlo                            71.95 dB
+SFDR                   ff_100C_1v89_rlo                            64.81 dB
+settling               tt_027C_1v80                                2.434 ns
+settling               ss_100C_1v71_rhi                            3.067 ns
+settling               ss_000C_1v71_rlo                            2.773 ns
+settling               ff_000C_1v89_rlo                            1.981 ns
+settling               ff_100C_1v89_rlo                            2.122 ns
+feedthrough            tt_027C_1v80                                -90.41 dB
+feedthrough            ss_100C_1v71_rhi                            -91.37 dB
+feedthrough            ss_000C_1v71_rlo                            -89.37 dB
+feedthrough            ff_000C_1v89_rlo                            -89.45 dB
+feedthrough            ff_100C_1v89_rlo                            -89.68 dB
+stress_v               ff_000C_1v89_rlo                            1.925 V
+stress_v               ss_100C_1v71_rhi, 0 C and 1.89 V            1.930 V
+stress_v               ss_100C_1v71_rhi, 100 C and 1.89 V          1.925 V
+junction_forward_v     tt_027C_1v80                                0.104 V
+junction_forward_v     ss_100C_1v71_rhi                            0.131 V
+junction_forward_v     ss_000C_1v71_rlo                            0.207 V
+junction_forward_v     ff_000C_1v89_rlo                            0.094 V
+junction_forward_v     ff_100C_1v89_rlo                            0.092 V
+=====================  ==========================================  ===========
+
+Every row is met. The feedthrough row allows -50 dB, and the project's row
+feedthrough_cancelled asks for -66 dB with the dummy switches. The SFDR row
+asks for 54 dB, and the project's aim of 66 dB is missed by 1.2 dB at
+ff_100C_1v89_rlo and by 1.0 dB at ss_000C_1v71_rlo (cunning_hold failures,
+section 2.6).
 
 A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
 unit of the lower row to the wrong side, and the layout-versus-schematic check
-must fail on it. It does.
+must fail on it. It does, in the same run.
 
 6 Picture
 =========
