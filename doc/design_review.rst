@@ -196,12 +196,10 @@ raised the cases below.
        continuous track to 1.97 V, so the top plate still falls by up to
        0.30 V at tt before the PMOS is off. The bottom-plate pull-down is
        8/0.15 on a slower phib filter and holds the bottom plate until xbip
-       conducts. Once the core was drawn, that filter was shortened to about
-       16 kohm so that the switch on-resistance meets its row with the drawn
-       wiring, and the bottom plate dips again in the first track phase, to
-       0.276 V below vss at ss_000C_1v71_rlo on the extracted core, within
-       the row; 12 kohm gave 0.338 V there (failure notes, junction_forward
-       at the slow cold corner and the crossings).
+       conducts. Since the review of the built circuit each side has its
+       own filter of about 40 kohm on a short local net (R4.3), and the
+       bottom plate dips to 0.207 V below vss at ss_000C_1v71_rlo in the
+       first track phase on the extracted core, within the row.
      - ``junction_forward`` row at every corner (``measure/stress.py``);
        pytest cases of known forward bias in both device types and both
        orders, and of a missing node.
@@ -214,8 +212,8 @@ raised the cases below.
        resistors over wells tied to their driven ends, gate clamp to vdd in
        continuous track, ct filtered and ctb slowed by 100 fF. This gives
        1.919 V on the schematic. On the extracted core the stress bench gives
-       1.928 V at ss_100C_1v71_rhi at 0 C and 1.89 V: the row is met, but
-       the margin is 22 mV where 30 mV was asked for. That target stays open
+       1.930 V at ss_100C_1v71_rhi at 0 C and 1.89 V: the row is met, but
+       the margin is 20 mV where 30 mV was asked for. That target stays open
        in ``signoff/pending``, with its attempts in the failure notes.
      - ``device_stress_boost`` row at ss_100C_1v71_rhi, 0 C and 100 C at
        1.89 V, beside ``device_stress`` at ff_000C_1v89_rlo.
@@ -244,3 +242,49 @@ raised the cases below.
        is now 331 to 817 ohm over the five corners.
      - ``testmux_ron`` row at every corner, at most 2 kohm
        (``benches/testmux.sp``, both outputs swept from 0.4 to 1.6 V).
+
+4 Cases from the review of the built circuit
+============================================
+
+A review of the circuit as built, with the sampler drawn and extracted,
+raised the cases below, among others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.2
+     - In the extracted core inp couples 2.994 fF to hold_p and inn
+       2.993 fF to hold_n, inside the switch's own alternating strips and
+       the m2 straps across them. Hold-mode feedthrough is -50.81 dB at
+       ss_000C_1v71_rlo against the row's -50 dB.
+     - low
+     - A cross-coupled dummy switch a side (xdsp from inp to hold_n, xdsn
+       from inn to hold_p), gate at vss, drawn by the same procedure as the
+       real switch. Each input now couples 4.5 fF to both hold nodes alike,
+       and the feedthrough is -89.4 to -91.4 dB at the five corners.
+     - ``feedthrough_cancelled`` row at every corner, at most -66 dB
+       (``benches/feedthrough.sp``), beside ``feedthrough``.
+   * - R4.3
+     - The wiring on the bootstrap nodes takes the SFDR margin: 63.81 dB at
+       ss_000C_1v71_rlo as extracted, 75.76 dB with the extracted
+       capacitance of gp, gn, tp, tn, bp and bn removed, 68.17 dB with only
+       phib_slow's 28 fF removed. One phib_slow filter at one end of a
+       126 um track releases the far bottom plate late.
+     - low
+     - A slow phib filter a side (about 40 kohm) above its bottom-plate
+       pull-down, the bottom-plate devices beside the switch with the boost
+       capacitor between them and the top-plate devices, a 1/0.15 top-plate
+       keeper and 24/0.15 switches. SFDR is 65.03 dB at ss_000C_1v71_rlo and
+       64.81 dB at ff_100C_1v89_rlo, so the 66 dB aim stays open in
+       ``signoff/pending`` with its attempts in the failure notes. The
+       boost capacitor keeps its size: larger lowered the SFDR and smaller
+       missed the on-resistance row.
+     - ``sfdr`` (54 dB), ``settling``, ``device_stress``,
+       ``device_stress_boost`` and ``junction_forward`` rows at their
+       corners, and ``switch_ron`` of ``signoff/th_sampler.toml``.

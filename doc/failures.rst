@@ -561,12 +561,12 @@ revision changed as the entry says.
 Bottom plate released at once by the local filters
    With each side's slow phib filter at the former l = 16 um beside its own
    pull-down (19441d1), phib_slowp and phib_slown came out at 6 fF against
-   the 28 fF of the shared track, and the bottom plates were let go about
-   0.3 ns sooner. The stress bench at ss_000C_1v71_rlo gave
-   junction_forward_v of 0.417 V at the source of xbip, and 1.954 V on
-   xcgp at 0 C and 1.89 V at that corner. The gate stays held until about
-   0.4 ns into track while the top plate shares its charge, and the
-   released bottom plate follows the top plate down. The filters are now
+   the 28 fF of the shared track, and the bottom plates were let go
+   earlier. The stress bench at ss_000C_1v71_rlo gave junction_forward_v of
+   0.417 V at the source of xbip, and 1.954 V on xcgp at 0 C and 1.89 V at
+   that corner. In hand runs of that deck the gate was still held about
+   0.4 ns into track while the top plate shared its charge, and the
+   released bottom plate followed the top plate down. The filters are now
    l = 40 um (section 2.7).
 
 Top-plate keeper drained the boost capacitor
@@ -575,11 +575,11 @@ Top-plate keeper drained the boost capacitor
    gate rose. At the start of track xxcp, on while the gate is low,
    conducts from tp into xxdp as xp is pulled down. Hand runs of the ron
    deck at ss_000C_1v71_rlo on 19441d1 with the filters at l = 40 um gave
-   194.0 ohm with the 4/0.15 keeper and 165.1 ohm with a 1/0.15 one. A
-   4/0.5 keeper did as well in those runs, but the transistor procedure of
-   the script sets the strip pitch for l = 0.15 um, and its first build
-   shorted the strips (LVS and DRC failed). The keeper is 1/0.15 in one
-   finger.
+   194.0 ohm with the 4/0.15 keeper and 165.1 ohm with a 1/0.15 one. At
+   l = 24 um a 4/0.5 keeper gave 138.5 ohm and a 1/0.15 one 133.6 ohm, but
+   the transistor procedure of the script sets the strip pitch for
+   l = 0.15 um, and the first build of the 4/0.5 keeper shorted its strips
+   (LVS and DRC failed). The keeper is 1/0.15 in one finger.
 
 Wider bottom-plate pull-down
    Hand runs of the ron deck at ss_000C_1v71_rlo on 19441d1 with xbgp and

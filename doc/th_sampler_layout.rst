@@ -48,9 +48,9 @@ bottom, the core holds the regions below.
 The bootstrap loop of each side is drawn in one stretch of the row. The
 top-plate devices (xct, xch, xxc, xtg) lie on the inner side of the switch
 and the bottom-plate devices (xbi, xbg, xbs) on its outer side, with the
-gate devices between. The boost capacitor stands over the middle of that
-stretch, top plate towards the top-plate devices and bottom plate towards
-the bottom-plate devices, so gp, tp and bp stay short. The boost charge is
+gate devices xcg and xcv between. The boost capacitor stands above xcv and
+xcg, top plate towards the top-plate devices and bottom plate towards the
+bottom-plate devices, so gp, tp and bp stay short. The boost charge is
 shared with the extracted wiring of these nets, which sets the boost ratio.
 For the same reason the gate track lies between the input and top-plate
 tracks, and the top-plate track beside the bottom-plate track, because
@@ -62,10 +62,10 @@ phib_slowp and phib_slown are short local nets. The driven end lies over
 the boost capacitor, so its connection runs along the top of the filter's
 ring and drops to the phib track beyond the capacitor.
 
-The cross-coupled dummy switch of each side stands next to the centre line
-on the other side's half, where its input is local and both upper hold
-buses pass beneath it. xdsp (inp to hold_n) is on the positive half and
-xdsn (inn to hold_p) on the negative half. Each is drawn by the same
+Each cross-coupled dummy switch stands next to the centre line on the half
+of its input, where both upper hold buses pass beneath it. xdsp (inp to
+hold_n) is on the positive half and xdsn (inn to hold_p) on the negative
+half. Each is drawn by the same
 procedure as the real switch, with the same fingers, straps and exits, and
 its gate goes to the vss track.
 
