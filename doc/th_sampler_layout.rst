@@ -270,7 +270,7 @@ asks for 54 dB, and the project's aim of 66 dB is missed by 1.2 dB at
 ff_100C_1v89_rlo and by 1.0 dB at ss_000C_1v71_rlo (cunning_hold failures,
 section 2.6).
 
-As a check of the rest of the circuit at revision b5d5ab7 (the same core),
+As a check of the rest of the circuit at revision 5337f8a (the same core),
 the function bench gave a gain of 0.961, the forced_hold bench an error of
 0.008 mV and the offset bench -2.70 to 2.63 mV (3 sigma of 30 samples), all
 at tt_027C_1v80. The droop, power, testmode, noise, model and agreement
