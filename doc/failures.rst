@@ -967,6 +967,12 @@ The attempts are listed in the table below, in the order they were made.
      - 65.03
      - 6ae798b
 
+With the last line the sfdr bench gave 71.26, 68.94, 71.95 and 64.81 dB at
+tt_027C_1v80, ss_100C_1v71_rhi, ff_000C_1v89_rlo and ff_100C_1v89_rlo
+(revision 6ae798b), against 68.92, 67.53, 70.05 and 64.21 dB before. At
+ff_100C_1v89_rlo the followers' third-order term sets the spur, as the
+hold-node column of cunning_hold 100 MS/s differential track-and-hold,
+section 4, shows, so the sampler alone cannot lift that corner to the aim.
 The aim is missed after three attempts, and it stays open in
 ``signoff/pending``. Hand runs of the sfdr deck at the same corner separate
 the causes. On 55dea2e, taking out every extracted capacitor of gp, gn, tp,
