@@ -273,8 +273,11 @@ section 2.6).
 As a check of the rest of the circuit at revision 5337f8a (the same core),
 the function bench gave a gain of 0.961, the forced_hold bench an error of
 0.008 mV and the offset bench -2.70 to 2.63 mV (3 sigma of 30 samples), all
-at tt_027C_1v80. The droop, power, testmode, noise, model and agreement
-benches were not run on this core.
+at tt_027C_1v80. The model bench at ss_000C_1v71_rlo gave 65.33 dB
+(revision b44ae6d), and 47.45 dB on a copy of revision 4525050 with
+``tests/faults/th_sampler_boost_width.patch`` applied, under the model_sfdr
+row's 54 dB, so that planted fault is still caught there. The droop, power,
+testmode, noise and agreement benches were not run on this core.
 
 A planted fault (``tests/faults/th_sampler_hold_unit.patch``) gives the last
 unit of the lower row to the wrong side, and the layout-versus-schematic check
