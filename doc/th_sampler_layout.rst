@@ -57,8 +57,8 @@ tracks, and the top-plate track beside the bottom-plate track, because
 those neighbours move with the input, unlike a supply or a clock.
 
 Each side has its own slow phib filter (xrbsp, xrbsn), laid flat in the top
-row with its filtered end above that side's bottom-plate pull-down, so that
-phib_slowp and phib_slown are short local nets. The driven end lies over
+row above that side's bottom-plate devices with its filtered end towards the
+outer edge, so that phib_slowp and phib_slown are short local nets. The driven end lies over
 the boost capacitor, so its connection runs along the top of the filter's
 ring and drops to the phib track beyond the capacitor.
 

@@ -435,8 +435,8 @@ set flat_y [expr {$upper_y + 2.0 + $boost_l + 0.4 + 1.5}]
 
 # Each side's boost capacitor sits between its top-plate devices and its
 # bottom-plate devices, top plate towards the centre line. The weak path
-# lies flat beyond it, and the slow phib filter above both in the top row,
-# filtered end outwards over the bottom-plate pull-down.
+# lies flat beyond it. The slow phib filter lies in the top row above the
+# bottom-plate devices, filtered end outwards.
 foreach side {p n} sign {-1 1} {
     set flip $sign
 
