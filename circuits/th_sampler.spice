@@ -9,16 +9,28 @@
 * ------------------------------------------------------------------------
 
 * sampling switch
-* 16/0.15: Ron at most 173.6 ohm over 0.05 to 0.55 V at the CI corners on the
+* 24/0.15: Ron at most 137.8 ohm over 0.05 to 0.55 V at the CI corners on the
 * extracted core (ron bench of the th_sampler sign-off), against the 180 ohm
-* that the settling budget allows
-xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
-+ as=2.61  ad=2.61  ps=20.61  pd=20.61
+* that the settling budget allows. Wider than 16/0.15 for the SFDR at
+* ss_000C_1v71_rlo (63.4 to 65.0 dB, failure notes).
+xswp    hold_p gp          inp     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
+
+* cross-coupled dummy switch, gate at vss
+* The drawn switch couples its input to its own hold node through its
+* alternating input and hold strips and the straps across them (3.0 fF at
+* 16/0.15, -50.8 dB of hold-mode feedthrough). The same device drawn from inn
+* to hold_p, and its twin from inp to hold_n, cancels that coupling in the
+* differential output down to their mismatch.
+xdsp    hold_n vss         inp     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 * boost capacitor, top plate on tp
-* 200 fF: the boosted gate shares its charge with about 70 fF of gate and wiring,
-* so in plain track it stays under vdd (1.73 V at ff, 0 C, 1.89 V and 0.55 V in).
-* The top plate then never rises far above vdd, which the vdd wells below rely on.
+* 200 fF against the drawn wiring: 9.34 um square missed the on-resistance row
+* and 11.5 um lowered the SFDR. The boosted gate shares its charge with its own
+* capacitance and wiring, so in plain track it stays under vdd (1.70 V at
+* ff_000C_1v89_rlo with 0.55 V in, stress bench), and the top plate never
+* rises far above vdd, which the vdd wells below rely on.
 xcbp    tp     bp          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 
 * bottom plate to input in track, to vss in hold
@@ -31,8 +43,16 @@ xbsp    bsp    ctb         inp     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  n
 * 8/0.15 on the slow phib filter: holds the bottom plate while the boost charge
 * is shared onto the gate at the start of track, until xbip conducts. With 2/0.15
 * let go at the hold-down's speed the bottom plate swung to -0.40 V.
-xbgp    bp     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
+xbgp    bp     phib_slowp  vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
+
+* slow phib filter of this side, above xbgp
+* About 40 kohm with the short local phib_slowp (about 8 fF): xbgp holds the
+* bottom plate until xbip conducts as the boost charge is shared onto the
+* gate, and lets go in time for the on-resistance row. One filter served both
+* sides before, on a 126 um track (about 28 fF) that released the far bottom
+* plate late.
+xrbsp   phib   phib_slowp  phib  sky130_fd_pr__res_high_po  w=0.35  l=40
 
 * weak bottom-plate path in continuous track
 * xbsp is off in continuous track, so the bottom plate follows the input only
@@ -67,10 +87,12 @@ xcvp    vdd    ctb         gp      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  n
 * on the signal. Pulled up from tp, it took 0.2 to 0.4 ns depending on the input.
 xxup    xp     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
 + as=0.65  ad=0.65  ps=5.37   pd=5.37
-* 4/0.15: ties xp to the top plate while the gate is low, so the phi edge coupled
-* through xxup and xxdp cannot lift xp far above vdd
-xxcp    xp     gp          tp      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
-+ as=0.87  ad=0.87  ps=6.87   pd=6.87
+* 1/0.15: ties xp to the top plate while the gate is low, so the phi edge coupled
+* through xxup and xxdp cannot lift xp far above vdd. At the start of track it
+* conducts from tp into xxdp until the gate rises; at 4/0.15 that drained the
+* boost capacitor and dragged the released bottom plate below vss.
+xxcp    xp     gp          tp      vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
++ as=0.29  ad=0.29  ps=2.58   pd=2.58
 
 * top-plate PMOS gate to vss in track
 * returned to vss rather than to the bottom plate, which swings below vss while the
@@ -99,8 +121,10 @@ xh4p    hold_p vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 * negative side
 * ------------------------------------------------------------------------
 
-xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=8
-+ as=2.61  ad=2.61  ps=20.61  pd=20.61
+xswn    hold_n gn          inn     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
+xdsn    hold_p vss         inn     vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=12
++ as=3.92  ad=3.92  ps=30.92  pd=30.92
 
 xcbn    tn     bn          sky130_fd_pr__cap_mim_m3_1  w=9.84   l=9.84
 
@@ -108,8 +132,9 @@ xbin    bn     gn          bsn     vss  sky130_fd_pr__nfet_01v8  w=6   l=0.15  n
 + as=1.30  ad=1.30  ps=9.87   pd=9.87
 xbsn    bsn    ctb         inn     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2
 + as=0.87  ad=0.87  ps=6.87   pd=6.87
-xbgn    bn     phib_slow   vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
+xbgn    bn     phib_slown  vss     vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15  nf=4
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
+xrbsn   phib   phib_slown  phib  sky130_fd_pr__res_high_po  w=0.35  l=40
 
 xrwn    bsn    inn    vss  sky130_fd_pr__res_high_po  w=0.35  l=12
 
@@ -123,8 +148,8 @@ xcvn    vdd    ctb         gn      vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  n
 + as=1.45  ad=1.45  ps=11.45  pd=11.45
 xxun    xn     phi_local   vdd     vdd  sky130_fd_pr__pfet_01v8  w=3   l=0.15  nf=2
 + as=0.65  ad=0.65  ps=5.37   pd=5.37
-xxcn    xn     gn          tn      vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  nf=2
-+ as=0.87  ad=0.87  ps=6.87   pd=6.87
+xxcn    xn     gn          tn      vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15  nf=1
++ as=0.29  ad=0.29  ps=2.58   pd=2.58
 
 xxdn    xn     phi_local   vss     vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15  nf=1
 + as=0.58  ad=0.58  ps=4.58   pd=4.58
@@ -152,15 +177,6 @@ xh4n    hold_n vss         sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 * arrives. Engaged after xtgp was off, that charge lifted a gate left at vdd by
 * continuous track to 1.97 V.
 xrpb    phib   phib_local  phib  sky130_fd_pr__res_high_po  w=0.35  l=4
-
-* slow phib for the bottom-plate pull-downs
-* About 16 kohm with the drawn phib_slow track (about 28 fF). The 21 kohm of
-* the schematic released the bottom plates late on the extracted core, and the
-* switch on-resistance missed its row; 12 kohm released them before xbip and
-* xbin conduct, and the bottom plate dipped 0.34 V below vss at
-* ss_000C_1v71_rlo (failure notes, junction_forward at the slow cold
-* corner and the crossings).
-xrbs    phib   phib_slow   phib  sky130_fd_pr__res_high_po  w=0.35  l=16
 
 * filtered phi for the top-plate PMOS gate drivers
 * About 7 kohm takes the 0.1 V overshoot of the phi driver down to 30 mV at
