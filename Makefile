@@ -18,7 +18,7 @@ STRESS_CROSSING := ss_000C_1v89_rhi
 
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim settle-png test pytest layout layout-png signoff pending clean crossings mismatch corners-doc ctrl-image
+.PHONY: sim settle-png test test-steps pytest layout layout-png signoff pending clean crossings mismatch corners-doc ctrl-image
 
 # main job: SFDR at one corner, with its spectrum
 sim: layout
@@ -32,7 +32,12 @@ settle-png: layout
 	SIGNOFF_DIR=$(SETTLE_RUN) $(PYTHON) -m measure.settle --plot doc/settle_waveform.png \
 	    --title "full-scale steps on the hold nodes, extracted core, $(SETTLE_CORNER)"
 
-test: pytest layout ctrl-image signoff pending
+# CPU minutes of the whole test and the run time of each bench, printed at its
+# end; the ledger returns the exit status of the steps
+test:
+	$(PYTHON) runs/ledger.py --runs build/signoff -- $(MAKE) test-steps
+
+test-steps: pytest layout ctrl-image signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
