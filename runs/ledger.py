@@ -32,8 +32,12 @@ def run_folders(root):
 
 
 def seconds(folder):
-    """Wall time of one run, from its first file to its last, in s."""
-    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    """Wall time of one run, from its first file to its last, in s.
+
+    Links are left out: the d_cosim image that signoff links into a run
+    folder carries the time it was built, not the time of the run.
+    """
+    times = [path.lstat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
     return max(times) - min(times) if times else 0.0
 
 
