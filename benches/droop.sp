@@ -45,8 +45,12 @@ vtdi     tdisrc    0  pwl(0 0
 + {tf(update - 2)} {vdd*bit(frame, 2)}   {tf(update - 2) + 200p} {vdd*bit(frame, 1)}
 + {tf(update - 1)} {vdd*bit(frame, 1)}   {tf(update - 1) + 200p} 0)
 
-.tran 50p {stop_time}
+* ngspice drops trtol to 1 in any deck with XSPICE devices, and xtrtol puts it
+* back at 7, as in the benches without th_ctrl. The step may reach 1 ns between
+* the clk edges.
+.tran 50p {stop_time} 0 1n
 .control
+set xtrtol=7
 save v(vdd) v(clk) v(sourcep) v(sourcen) v(outp) v(outn) v(out_sel) v(hold_on) v(ack_hold)
 run
 write droop.raw v(vdd) v(clk) v(sourcep) v(sourcen) v(outp) v(outn) v(out_sel) v(hold_on) v(ack_hold)

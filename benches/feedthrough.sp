@@ -12,7 +12,9 @@ vholdsrc holdsrc  0  {vdd}
 rhold   holdsrc   hold_on  1k
 
 * six warm-up periods and 32 samples
-.tran 50p 382n
+* The step follows the truncation error and may reach 1 ns where nothing
+* moves.
+.tran 50p 382n 0 1n
 .control
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
 run

@@ -13,7 +13,10 @@ vinn    sourcen   0  pwl(0 0.3 9.5n 0.3 9.6n 0.1 19.5n 0.1 19.6n 0.45 29.5n 0.45
 vtrack  track_on  0  0
 vhold   hold_on   0  0
 
-.tran 10p 112n
+* six holds after the warm-up, the last ending at 102.05 ns
+* The step follows the truncation error and may reach 1 ns where nothing
+* moves. The clk edges keep it near 10 ps where the levels are set.
+.tran 10p 102.5n 0 1n
 .control
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)
 run

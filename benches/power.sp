@@ -9,7 +9,9 @@ vtrack  track_on  0  0
 vhold   hold_on   0  0
 
 * six clock periods after a four-period warm-up
-.tran 10p 102n
+* The step follows the truncation error and may reach 1 ns where nothing
+* moves.
+.tran 10p 102n 0 1n
 .meas tran supply_a avg i(vsup) from=42n to=102n
 .meas tran power_mw param='-supply_a*vdd*1e3'
 .end

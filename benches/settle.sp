@@ -10,7 +10,9 @@ vinn    sourcen   0  pwl(0 0.55 49.5n 0.55 49.6n 0.05 69.5n 0.05 69.6n 0.55)
 vtrack  track_on  0  0
 vhold   hold_on   0  0
 
-.tran 5p 80n
+* The step follows the truncation error up to 50 ps. Steps of up to 1 ns
+* moved the exit from the 1 mV band by 9 ps.
+.tran 5p 80n 0 50p
 .control
 save v(vdd) v(clk) v(sourcep) v(sourcen) v(xdut.hold_p) v(xdut.hold_n)
 run

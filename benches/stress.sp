@@ -15,7 +15,9 @@ rhold   holdsrc   hold_on  1k
 vtracksrc tracksrc 0 pwl(0 0 133n 0 133.5n {vdd} 183n {vdd} 183.5n 0)
 rtrack  tracksrc  track_on 1k
 
-.tran 10p 245n
+* The peaks are bumps a few hundred ps wide after the clk edges, and steps of
+* up to 20 ps read them within 1 mV of 10 ps steps.
+.tran 10p 245n 0 20p
 .control
 run
 write stress.raw all

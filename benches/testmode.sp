@@ -21,7 +21,9 @@ cunning_hold test modes through th_ctrl, entered and left at one clk phase
 * updates, in tck cycles: A enters the mode and B, after the expected strobe
 * and a margin of two to three cycles, returns to normal. In continuous track
 * the clk then stops, C enters continuous track and D forced hold while it is
-* stopped, and the clk restarts once D has raised hold_on and waited.
+* stopped, and the clk restarts once D has raised hold_on and waited. The run
+* ends about three clk periods after the last acknowledgement, or 60 ns after
+* the strobe that follows the restart.
 .param frame_a = {mode*64 + wait_units}
 .param frame_c = {64 + wait_units}
 .param frame_d = {128 + wait_units}
@@ -33,7 +35,7 @@ cunning_hold test modes through th_ctrl, entered and left at one clk phase
 .param clk_stop      = {mode == 1 ? floor((tr(update_b) + 150n - 2n)/10n) : 1e6}
 .param clk_stop_high = {update_clk}
 .param clk_restart   = {mode == 1 ? 2n + 10n*ceil((restart - 2n)/10n) : 2n + 10n*(clk_stop + 1)}
-.param stop_time     = {mode == 1 ? clk_restart + 20n*(wait_cycles + 10) : tr(update_b) + 120n}
+.param stop_time     = {mode == 1 ? clk_restart + 20n*(wait_cycles + 6) : tr(update_b) + 60n}
 
 * frame values, for the measurement
 vmode    modecode  0  {mode}
@@ -85,8 +87,12 @@ vtdi     tdisrc    0  pwl(0 0
 + {tf(update_d - 2)} {vdd*bit(frame_d, 2)}   {tf(update_d - 2) + 200p} {vdd*bit(frame_d, 1)}
 + {tf(update_d - 1)} {vdd*bit(frame_d, 1)}   {tf(update_d - 1) + 200p} 0)
 
-.tran 100p {stop_time}
+* ngspice drops trtol to 1 in any deck with XSPICE devices, which doubles the
+* steps at every clk edge. xtrtol puts it back at 7, as in the benches without
+* th_ctrl, and the step may reach 1 ns while clk is stopped.
+.tran 100p {stop_time} 0 1n
 .control
+set xtrtol=7
 save v(vdd) v(clk) v(tck) v(tsen) v(sourcep) v(sourcen) v(outp) v(outn) v(test_p) v(test_n)
 + i(vtesti) @m.xdut.xbias.xna.msky130_fd_pr__nfet_01v8[id] v(strobe) v(track_on) v(hold_on)
 + v(out_sel) v(bias_sel) v(ack_track) v(ack_hold) v(modecode) v(waitcode)

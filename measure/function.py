@@ -9,11 +9,14 @@ from measure import raw, waves
 WARMUP = 4
 
 
-def transfer(time, clock, vdd, inp, inn, outp, outn, warmup=WARMUP):
-    """(sampled differential input, held differential output), one pair a hold."""
+def transfer(time, clock, vdd, inp, inn, outp, outn, warmup=WARMUP, least=3):
+    """(sampled differential input, held differential output), one pair a hold.
+
+    At least least holds must follow the warm-up.
+    """
     instants, held = waves.held_samples(time, clock, vdd, outp - outn)
     sampled = waves.at(time, inp - inn, instants)
-    if len(held) <= warmup + 2:
+    if len(held) < warmup + least:
         raise waves.MeasureError(f"only {len(held)} hold phases, {warmup} of them warm-up")
     return sampled[warmup:], held[warmup:]
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from measure import function, waves
+from measure import function, offset, waves
 
 LEVELS = [0.0, 0.4, -0.3, 0.3, -0.5, 0.1, 0.5, -0.2, 0.2, -0.4, 0.0]
 
@@ -62,3 +62,13 @@ def test_too_few_holds_fail():
     time = synthetic.timebase(4)
     with pytest.raises(waves.MeasureError):
         function.transfer(time, synthetic.clock(time), synthetic.VDD, 0 * time, 0 * time, 0 * time, 0 * time)
+
+
+def test_offset_reads_two_holds_after_the_warm_up():
+    time = synthetic.timebase(function.WARMUP + 2)
+    clock = synthetic.clock(time)
+    sampled, held = function.transfer(time, clock, synthetic.VDD, 0 * time, 0 * time, 0 * time, 0 * time,
+                                      least=offset.SAMPLES)
+    assert len(held) == offset.SAMPLES
+    with pytest.raises(waves.MeasureError):
+        function.transfer(time, clock, synthetic.VDD, 0 * time, 0 * time, 0 * time, 0 * time)
