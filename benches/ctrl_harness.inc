@@ -37,7 +37,11 @@ cackh    ack_hold  0  10f
 
 * ---------------------------------------------------------------- tester
 * tck at 50 MHz, tdi and tsen change on its falling edge
-vtck     tcksrc    0  pulse(0 {vdd} {tck_delay} 200p 200p 9.8n 20n)
+* tck is a sine that crosses vdd/2 where a pulse with 200 ps edges from
+* tck_delay would, rising at tck_delay + 100 ps. Only the bridge into th_ctrl
+* sees it, and a pulse's corners forced short steps at every tck edge, about
+* a sixth of the run time.
+vtck     tcksrc    0  sin({vdd/2} {vdd/2} 50meg 0 0 {-1.8e10*(tck_delay + 100p)})
 rtck     tcksrc    tck     50
 ctck     tck       0  1p
 rtdi     tdisrc    tdi     50

@@ -17,9 +17,11 @@ rhold   holdsrc   hold_on  1k
 vtracksrc tracksrc 0 pwl(0 0 223.4n 0 223.9n {vdd} 308.9n {vdd} 309.4n 0)
 rtrack  tracksrc  track_on 1k
 
-* The step follows the truncation error and may reach 1 ns in the settled
-* stretches. The held values then differ from those of 10 ps steps by a few
-* uV, as much as a change of linear solver alone gives.
+* The step follows the truncation error at trtol=1 and may reach 1 ns in the
+* settled stretches. The held values then differ from those of 10 ps steps by
+* a few uV, as much as a change of linear solver alone gives. At the default
+* trtol of 7 the error at ff_000C_1v89_rlo read 0.046 mV.
+.options trtol=1
 .tran 10p 425n 0 1n
 .control
 save v(vdd) v(clk) v(holdsrc) v(ack_hold) v(ack_track) v(xdut.phi) v(outp) v(outn)

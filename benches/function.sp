@@ -15,7 +15,9 @@ vhold   hold_on   0  0
 
 * six holds after the warm-up, the last ending at 102.05 ns
 * The step follows the truncation error and may reach 1 ns where nothing
-* moves. The clk edges keep it near 10 ps where the levels are set.
+* moves. At the default trtol of 7 the gain at ff_100C_1v89_rlo moved by
+* 0.0001 from that of 10 ps steps, and at trtol=1 by 0.00007.
+.options trtol=1
 .tran 10p 102.5n 0 1n
 .control
 save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn)

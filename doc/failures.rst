@@ -21,7 +21,8 @@ Those decks are not kept in the project. The figures in sections 1.4, 1.5,
 one of these benches took its figures from that bench. Sections 1.6, 2.3 and
 2.4 come from builds of ``layout/th_sampler.tcl``, the drawn checks of
 ``signoff/th_sampler.toml``, and benches run with ``signoff sim`` on the
-extracted core, each named where it is given.
+extracted core, each named where it is given. Section 1.10 comes from the
+benches on the extracted core, run as it states.
 
 1 Design failures
 =================
@@ -545,6 +546,54 @@ Droop figure taken for a unit slip
    the droop row read "not measured" there. The bench now lists droop_mv
    as printed in mV, as the forced_hold bench does for its error, and the
    crossings were run again.
+
+1.10 Bench run times
+--------------------
+
+The benches were shortened so that CI fits its CPU budget, mostly by letting
+the step follow the truncation error between the clk edges. Each trial below
+moved a figure by more than its resolution and was not kept. Unless stated,
+it was run at tt_027C_1v80 with ngspice on the deck that ``signoff sim`` wrote
+for the bench at revision f8865f8, with only its analysis line or options
+changed, on the extracted core.
+
+Stress peaks between steps
+   With steps of up to 1 ns, and again up to 50 ps, the stress bench read
+   junction_forward 1.5 mV low (0.1722 V against 0.1737 V with 10 ps steps).
+   The peak is a bump about 200 ps wide after a track start, and the coarser
+   steps straddled its top. Steps of up to 20 ps read 0.1729 V and are kept.
+
+SFDR with coarser steps
+   The sfdr bench read 68.81 dB with steps of up to 100 ps, and 68.68 dB at
+   trtol=3 with steps of up to 200 ps, against 68.92 dB with its 50 ps steps.
+   At trtol=1 with steps of up to 200 ps it read 68.93 dB but took as long
+   as before. The bench keeps its 50 ps steps.
+
+Forced-hold error with 100 ps steps
+   The forced_hold bench read 0.0142 mV with steps of up to 100 ps, against
+   0.0035 mV with its 10 ps steps. The figure is the difference of two held
+   values near 0.384 V, and the KLU solver in place of Sparse alone moved it
+   by 0.005 mV, so it scatters by about 0.01 mV with the solver's settings.
+   Steps of up to 1 ns read 0.0045 mV and are kept.
+
+Test modes at reltol 1e-3
+   reltol=1e-3 halved the testmode run time but moved testmode_hold at
+   update_clk=1 from 0.290 to 0.259 mV. ngspice drops trtol to 1 in any deck
+   with XSPICE devices, and setting it back to 7 with xtrtol gave the same
+   saving with 0.2975 mV. The th_ctrl decks now set xtrtol instead.
+
+Sampler on-resistance with 1 ns steps
+   The ron bench of the th_sampler configuration read 172.25 ohm at
+   ss_000C_1v71_rlo with steps of up to 1 ns, against 173.60 ohm (``signoff
+   sim`` at revision b4809d8 with the analysis line changed). The figure is
+   a drop of about 9 mV between two nodes near 0.3 V. The bench keeps its
+   10 ps steps, at about 5 s a run.
+
+Ledger run times of the th_ctrl benches
+   ``runs/ledger.py`` took each run folder's time from its first file to its
+   last, and the d_cosim image that signoff links into the testmode and
+   droop folders carries the time it was built, so each such run read
+   about 2500 s. Links are now left out.
 
 2 Attempts at missed rows
 =========================
