@@ -569,12 +569,21 @@ SFDR with coarser steps
    At trtol=1 with steps of up to 200 ps it read 68.93 dB but took as long
    as before. The bench keeps its 50 ps steps.
 
-Forced-hold error with 100 ps steps
+Forced-hold error at the default trtol
    The forced_hold bench read 0.0142 mV with steps of up to 100 ps, against
-   0.0035 mV with its 10 ps steps. The figure is the difference of two held
-   values near 0.384 V, and the KLU solver in place of Sparse alone moved it
-   by 0.005 mV, so it scatters by about 0.01 mV with the solver's settings.
-   Steps of up to 1 ns read 0.0045 mV and are kept.
+   0.0035 mV with its 10 ps steps, and with steps of up to 1 ns it read
+   0.0462 mV at ff_000C_1v89_rlo against 0.0058 mV (``signoff sim`` at
+   revision fdf9511). The figure is the difference of two held values near
+   0.384 V, and the KLU solver in place of Sparse alone moved it by
+   0.005 mV at tt_027C_1v80. At trtol=1 with steps of up to 1 ns it reads
+   0.0036 mV at tt_027C_1v80 and 0.0081 mV at ff_000C_1v89_rlo, and that
+   setting is kept.
+
+Function gain at the default trtol
+   With steps of up to 1 ns the function bench read a gain of 0.95621 at
+   ff_100C_1v89_rlo against 0.95632 with 10 ps steps (``signoff sim`` at
+   revision fdf9511, and the same deck with its old analysis line). At
+   trtol=1 it reads 0.95625, and that setting is kept.
 
 Test modes at reltol 1e-3
    reltol=1e-3 halved the testmode run time but moved testmode_hold at
