@@ -46,8 +46,7 @@ vtdi     tdisrc    0  pwl(0 0
 + {tf(update - 1)} {vdd*bit(frame, 1)}   {tf(update - 1) + 200p} 0)
 
 * ngspice drops trtol to 1 in any deck with XSPICE devices, and xtrtol puts it
-* back at 7, as in the benches without th_ctrl. The step may reach 1 ns between
-* the clk edges.
+* back at its default of 7. The step may reach 1 ns between the clk edges.
 .tran 50p {stop_time} 0 1n
 .control
 set xtrtol=7

@@ -22,8 +22,8 @@ cunning_hold test modes through th_ctrl, entered and left at one clk phase
 * and a margin of two to three cycles, returns to normal. In continuous track
 * the clk then stops, C enters continuous track and D forced hold while it is
 * stopped, and the clk restarts once D has raised hold_on and waited. The run
-* ends about three clk periods after the last acknowledgement, or 60 ns after
-* the strobe that follows the restart.
+* ends 60 ns after B, about three clk periods past ack_hold's fall, or about
+* 60 ns after the strobe that follows the restart.
 .param frame_a = {mode*64 + wait_units}
 .param frame_c = {64 + wait_units}
 .param frame_d = {128 + wait_units}
@@ -87,9 +87,9 @@ vtdi     tdisrc    0  pwl(0 0
 + {tf(update_d - 2)} {vdd*bit(frame_d, 2)}   {tf(update_d - 2) + 200p} {vdd*bit(frame_d, 1)}
 + {tf(update_d - 1)} {vdd*bit(frame_d, 1)}   {tf(update_d - 1) + 200p} 0)
 
-* ngspice drops trtol to 1 in any deck with XSPICE devices, which doubles the
-* steps at every clk edge. xtrtol puts it back at 7, as in the benches without
-* th_ctrl, and the step may reach 1 ns while clk is stopped.
+* ngspice drops trtol to 1 in any deck with XSPICE devices, which nearly
+* doubles the steps at every clk edge. xtrtol puts it back at its default of
+* 7, and the step may reach 1 ns while clk is stopped.
 .tran 100p {stop_time} 0 1n
 .control
 set xtrtol=7
