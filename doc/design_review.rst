@@ -246,8 +246,11 @@ raised the cases below.
 4 Cases from the review of the built circuit
 ============================================
 
-A review of the circuit as built, with the sampler drawn and extracted,
-raised the cases below, among others.
+The circuit as built, with the sampler drawn and extracted, was reviewed
+from its netlists, the extracted sampler netlist and its capacitances, reruns
+of the sfdr and settle benches with chosen extracted capacitances removed,
+and the model against the transistors at a second tone. The cases below
+came of it.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +261,23 @@ raised the cases below, among others.
      - Severity
      - Fix
      - Covered by
+   * - R4.1
+     - The model's SFDR is off by more than 3 dB away from 61/128 of the
+       clock. At 13/128 and tt_027C_1v80 the transistors give 76.22 dB
+       (third harmonic) and the model on its typical parameters 72.69 dB,
+       the figure its published curve showed near 10 MHz, while at 61/128
+       the two agree (68.92 and 68.66 dB). Fitted at one tone, every term in
+       the square of the hold node's slope was folded into the pedestal
+       polynomial, where it does not fall with frequency.
+     - medium
+     - The sampler is characterised at 61/128 and 13/128 together, with a
+       turn-off term and two pedestal terms in the square of the slope,
+       and the model carries them. The agreement bench runs both tones and
+       takes the larger difference as its figure. The published SFDR curve
+       spans 13/128 to 61/128 only, where agreement is shown.
+     - ``model_agreement`` row at every corner, at most 3 dB, the larger
+       of the two tones' differences (``measure/agreement.py``);
+       ``make model-plots`` for the curve.
    * - R4.2
      - In the extracted core inp couples 2.994 fF to hold_p and inn
        2.993 fF to hold_n, inside the switch's own alternating strips and

@@ -23,12 +23,17 @@ STARTS = ("run.log.cmd", "command.log.cmd")
 
 
 def run_folders(root):
-    """Every run folder below root: those holding a command line that signoff wrote."""
+    """Every run folder below root: those holding a command line that signoff wrote.
+
+    A planted fault's own folder encloses the runs of its row, so a folder
+    with run folders below it is left out, and its runs are counted once.
+    """
     root = pathlib.Path(root)
     found = set()
     for start in STARTS:
         found.update(path.parent for path in root.rglob(start))
-    return sorted(found)
+    enclosing = {parent for folder in found for parent in folder.parents if parent in found}
+    return sorted(found - enclosing)
 
 
 def seconds(folder):
@@ -48,9 +53,9 @@ def bench_of(folder, root):
     if "spec" in parts[1:-1]:
         index = parts.index("spec", 1)
         bench = "/".join(parts[index + 1:-1])
-        fault = "/".join(part for part in parts[1:index] if part not in ("faults",))
+        fault = "/".join(part for part in parts[1:index] if part not in ("faults", "run"))
         return configuration, f"{bench} ({fault})" if fault else bench
-    return configuration, "/".join(parts[1:-1]) or parts[0]
+    return configuration, "/".join(parts[1:]) or parts[0]
 
 
 def ledger(root):

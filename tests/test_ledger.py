@@ -34,11 +34,19 @@ def test_runs_add_up_per_bench(tmp_path):
 
 def test_fault_runs_kept_apart(tmp_path):
     run_folder(tmp_path, ["cunning_hold", "spec", "startup", "tt_027C_1v80"], 0, 10)
-    run_folder(tmp_path, ["cunning_hold", "faults", "startup_release_gate", "spec", "startup", "tt_027C_1v80"],
-               0, 30)
+    run_folder(tmp_path, ["cunning_hold", "faults", "startup_release_gate", "run", "spec", "startup",
+                          "tt_027C_1v80"], 0, 30)
     table = ledger.ledger(tmp_path)
     assert table[("cunning_hold", "startup")][1] == pytest.approx(10.0)
     assert table[("cunning_hold", "startup (startup_release_gate)")][1] == pytest.approx(30.0)
+
+
+def test_fault_folder_counted_once(tmp_path):
+    run_folder(tmp_path, ["cunning_hold", "faults", "boost_width"], 0, 200)
+    run_folder(tmp_path, ["cunning_hold", "faults", "boost_width", "run", "spec", "model", "tt_027C_1v80"],
+               50, 170)
+    table = ledger.ledger(tmp_path)
+    assert table == {("cunning_hold", "model (boost_width)"): [1, pytest.approx(120.0)]}
 
 
 def test_folder_without_command_line_is_no_run(tmp_path):
