@@ -9,9 +9,11 @@ vinn    sourcen   0  sin(0.3 -0.25 47.65625meg)
 vtrack  track_on  0  0
 vhold   hold_on   0  0
 
-* 8 warm-up holds and 128 held samples
-* A 50 ps step lies within 1 dB of a 10 ps step at tt, at a fifth of the run time.
-.tran 50p 1363n
+* 3 warm-up holds, as th_clock's start state is flushed by three falling
+* edges, and 128 held samples
+* Steps of up to 100 ps read 0.4 to 0.6 dB below 10 ps steps, on the low
+* side, in a quarter of the run time.
+.tran 100p 1313n
 .control
 save v(vdd) v(clk) v(outp) v(outn)
 run

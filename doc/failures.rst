@@ -684,6 +684,29 @@ SFDR with coarser steps
    At trtol=1 with steps of up to 200 ps it read 68.93 dB but took as long
    as before. The bench keeps its 50 ps steps.
 
+SFDR at 100 ps steps on the redrawn core
+   The first clean-clone CI run with the redrawn core and the two-tone
+   agreement bench (revision a055142) took 107.4 CPU minutes, over the
+   100 that CI is allowed. The sfdr deck of that run was then run by hand
+   in ngspice at three step limits, with nothing else changed. The figures
+   are given in the table below, in dB, with the CPU time of each run.
+
+   ================  ===============  ===============  ===============
+   Corner            10 ps            50 ps            100 ps
+   ================  ===============  ===============  ===============
+   tt_027C_1v80      71.59 (749 s)    71.26 (246 s)    71.20 (193 s)
+   ss_100C_1v71_rhi  69.24 (729 s)    68.94 (229 s)    68.63 (181 s)
+   ================  ===============  ===============  ===============
+
+   The 50 ps steps of the bench already read 0.3 dB below 10 ps steps, on
+   the low side, so the figure's error is set by the step and not by its
+   printed digits. The bench now takes steps of up to 100 ps, which read
+   0.4 to 0.6 dB low, and 3 warm-up holds in place of 8, as the tone runs
+   of the agreement bench do. The sfdr bench and the agreement bench's
+   61/128 run are now the same record. A clk source with smooth tanh edges
+   in place of the pulse was tried as well, to take the breakpoints out of
+   every edge, and it saved nothing (197 s against 193 s at tt_027C_1v80).
+
 Forced-hold error at the default trtol
    The forced_hold bench read 0.0142 mV with steps of up to 100 ps, against
    0.0035 mV with its 10 ps steps, and with steps of up to 1 ns it read

@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import raw, spectrum, waves
 
-WARMUP  = 8
+WARMUP  = 3
 RECORD  = 128
 TONE    = 61
 

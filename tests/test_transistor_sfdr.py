@@ -61,7 +61,7 @@ def test_harness_loses_only_its_include():
 
 def test_stimulus_is_the_sfdr_bench_own():
     text = transistor_sfdr.stimulus()
-    assert "47.65625meg" in text and ".tran 50p 1363n" in text
+    assert "47.65625meg" in text and ".tran 100p 1313n" in text
     assert ".param" not in text.lower() and ".include" not in text.lower()
 
 
