@@ -316,8 +316,13 @@ def fit_ron(levels, resistances):
     return r0, r1, r2
 
 
-def fit_follower(hold, out, current, swing=SWING + 0.02, drop=0.01):
+def fit_follower(hold, out, current, swing=SWING + 0.02, drop=0.01, centre=0.0):
     """Follower polynomial and the current source's compression at the top.
+
+    The polynomial stays in x about VCM, but it is fitted over the swing
+    about centre, the held common mode less VCM. The hold nodes sit a
+    pedestal below the input's common mode, and a cubic fitted about VCM
+    misses how the follower's curvature changes over that shift.
 
     Compression is fitted only when the follower current falls by drop below
     its straight line over the lower half of the input range. The output
@@ -326,17 +331,17 @@ def fit_follower(hold, out, current, swing=SWING + 0.02, drop=0.01):
     """
     x = np.asarray(hold, float) - VCM
     out, current = np.asarray(out, float), np.asarray(current, float)
-    if len(x) < 20 or x.min() > -swing or x.max() < swing:
+    if len(x) < 20 or x.min() > centre - swing or x.max() < centre + swing:
         raise waves.MeasureError("the follower sweep does not cover the input swing")
     if np.any(np.diff(x) <= 0):
         raise waves.MeasureError("the follower sweep is not monotonic in its input")
     if np.median(current) < ngspice.FOLLOWER_FLOOR / 2:
         raise waves.MeasureError(f"the follower current {np.median(current):.3g} A shows a dead bias")
-    lower = (x <= 0) & (x >= -swing)
+    lower = (x <= centre) & (x >= centre - swing)
     slope, offset = np.polyfit(x[lower], current[lower], 1)
     shortfall = (offset + slope * x - current) / (offset + slope * x)
-    beyond = np.nonzero((x > 0) & (x <= swing) & (shortfall > drop))[0]
-    inside = np.abs(x) <= swing
+    beyond = np.nonzero((x > centre) & (x <= centre + swing) & (shortfall > drop))[0]
+    inside = np.abs(x - centre) <= swing
     xs, target = x[inside], out[inside]
     polynomial = [np.ones_like(xs), xs, xs ** 2, xs ** 3]
 
@@ -346,12 +351,12 @@ def fit_follower(hold, out, current, swing=SWING + 0.02, drop=0.01):
         return float(np.sum((np.column_stack(columns) @ solution - target) ** 2)), solution
 
     if beyond.size:
-        knees = xs[(xs >= 0) & (xs < x[beyond[0]])]
+        knees = xs[(xs >= centre) & (xs < x[beyond[0]])]
         knee = min(knees, key=lambda candidate: fit(candidate)[0])
         _, solution = fit(knee)
         compression = solution[4]
     else:
-        knee, compression = swing, 0.0
+        knee, compression = centre + swing, 0.0
         _, solution = fit(None)
     return {"follower_v": solution[0], "follower_gain": solution[1], "follower_2_per_v": solution[2],
             "follower_3_per_v2": solution[3], "compression_per_v": compression, "compression_knee_v": knee}
@@ -407,6 +412,17 @@ def sampling_points(plots):
     return {name: np.concatenate([points[name] for points in each]) for name in each[0]}
 
 
+def held_common_mode(points):
+    """Mean of both hold nodes at the end of hold, less VCM, over every sampling edge."""
+    sides = np.asarray(points["sides"])
+    if np.sum(sides > 0) != np.sum(sides < 0):
+        raise waves.MeasureError("the sampling points do not hold both sides of every edge")
+    centre = float(np.mean(points["errors"]))
+    if not abs(centre) < SWING / 5:
+        raise waves.MeasureError(f"the hold nodes sit {centre * 1e3:.1f} mV from the common mode")
+    return centre
+
+
 def period_mean(time, wave, start):
     instants = np.linspace(start, start + PERIOD, 201)
     return float(np.mean(waves.at(time, wave, instants)))
@@ -445,8 +461,6 @@ def simulate(folder, plots=None):
     ngspice.live_follower(values, "follower.sp")
     sweep = raw.read(folder / "follower.raw")
     hold = sweep["v(hold)"] if "v(hold)" in sweep.vectors else sweep["v-sweep"]
-    parameters = fit_follower(hold, sweep["v(outp)"], -sweep["i(vfol)"] / 2)
-    parameters["bias_test_a"] = values["i_test"]
 
     ngspice.run_deck(folder, "ron.sp", RON_DECK.format(header=header, netlist=netlist, body=ron_body()))
     plot = raw.read(folder / "ron.raw")
@@ -458,7 +472,11 @@ def simulate(folder, plots=None):
 
     if plots is None:
         plots = {name: transistor_sfdr.run(folder, name, WARMUP + PHASES[name], outputs=False) for name in FREQUENCY}
-    sampler = fit_sampler(sampling_points(plots), ron_fit[0])
+    points = sampling_points(plots)
+    sampler = fit_sampler(points, ron_fit[0])
+    centre = held_common_mode(points)
+    parameters = fit_follower(hold, sweep["v(outp)"], -sweep["i(vfol)"] / 2, centre=centre)
+    parameters["bias_test_a"] = values["i_test"]
 
     ngspice.run_deck(folder, "droop.sp", DROOP_DECK.format(top=top))
     (held_p, rate_p), (held_n, rate_n) = droop_rates(raw.read(folder / "droop.raw"))
@@ -468,7 +486,8 @@ def simulate(folder, plots=None):
     parameters.update(leak)
     notes = {"extracted_capacitors": capacitors, "sink_ron_1_ohm_per_v": ron_fit[1],
              "sink_ron_2_ohm_per_v2": ron_fit[2], "sampling_residual_uv": sampler["sampling_residual_v"] * 1e6,
-             "high_residual_uv": sampler["high_residual_v"] * 1e6, "low_residual_uv": sampler["low_residual_v"] * 1e6}
+             "high_residual_uv": sampler["high_residual_v"] * 1e6, "low_residual_uv": sampler["low_residual_v"] * 1e6,
+             "held_common_mode_mv": centre * 1e3}
     return parameters, notes
 
 

@@ -218,6 +218,33 @@ def test_follower_compression_is_found_above_its_knee():
     assert np.max(np.abs(model - out)[inside]) < 1e-4
 
 
+def test_follower_cubic_is_taken_about_the_held_common_mode():
+    # A quartic seen over a window centred at c adds 4 b4 c to the cubic.
+    # Both centres lie between sweep points, so each window is symmetric.
+    hold, out, current = follower_sweep()
+    x = hold - characterise.VCM
+    out = out + 0.5 * x ** 4
+    for centre in (0.0025, -0.0225):
+        found = characterise.fit_follower(hold, out, current, centre=centre)
+        assert found["follower_3_per_v2"] == pytest.approx(-0.01 + 4 * 0.5 * centre, rel=1e-6)
+
+
+def test_follower_window_past_the_sweep_fails():
+    hold, out, current = follower_sweep()
+    with pytest.raises(waves.MeasureError):
+        characterise.fit_follower(hold, out, current, centre=0.04)
+
+
+def test_held_common_mode_is_the_mean_error_of_both_sides():
+    points = sampler_points(TAU, TURNOFF, PEDESTAL)
+    centre = characterise.held_common_mode(points)
+    assert centre == pytest.approx(np.mean(points["errors"]))
+    assert -0.012 < centre < -0.008
+    one_sided = {name: values[points["sides"] > 0] for name, values in points.items()}
+    with pytest.raises(waves.MeasureError):
+        characterise.held_common_mode(one_sided)
+
+
 def test_follower_dead_bias_or_short_sweep_fails():
     hold, out, current = follower_sweep()
     with pytest.raises(waves.MeasureError):
