@@ -86,7 +86,7 @@ def test_high_tone_keeps_the_sfdr_bench_tone_and_is_cut_to_its_holds():
 def test_low_tone_is_13_of_128():
     text = transistor_sfdr.tone_stimulus("low", 25)
     assert f"{13 / 128 * 100:.5f}meg" in text
-    assert text.splitlines()[-1] == ".tran 500p 257.05n"
+    assert text.splitlines()[-1] == ".tran 100p 257.05n"
     assert text.count("0.25") == 2
 
 
