@@ -614,6 +614,126 @@ Agreement bench over its run time
    spread phases, as 10/21 is within 1/2688 of 61/128, and the same runs
    refitted with them read 64.58 dB.
 
+Model high at 13/128 after the redraw
+   On the redrawn core the agreement bench at revision a055142 read the
+   model at 80.66 dB against 74.52 dB on transistors at 13/128 at
+   ff_000C_1v89_rlo, an error of 6.14 dB, while the other four corners and
+   the 61/128 tone stayed within 1.6 dB. The followers were not the cause,
+   as the output's cubic against the hold node from the transistor records
+   was within 1 dB of the model's. The 13/128 tone run took steps of up to
+   500 ps, about four track time constants of the 24/0.15 switch at that
+   corner, and the integration error in track reached the held values. They
+   scattered by 31 uV rms about a smooth function of the tone's phase, and
+   the differential error carried 13 to 27 uV at the 5th, 7th and 9th
+   harmonics beside 62 uV at the 3rd. The 10 sampling edges at 13/128 lie
+   about a tenth of a cycle apart, so the 7th harmonic folded onto the 3rd
+   in the fit. A hand run of that deck with steps of up to 50 ps over the
+   first 64 holds put the hold node's 3rd harmonic at -85.1 dBc and the
+   5th to 7th at -96 dBc or lower, against -77.9 dBc at 500 ps. The 13/128 run
+   now takes 100 ps steps, as the 61/128 run does, and the follower is
+   fitted as the next entry gives. The table below gives the agreement
+   bench at revision bc7414e (``signoff sim`` at each corner, -j 1) in dB,
+   with the row's figure at revision a055142 for comparison.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 12 12 12 12 12 12
+
+      * - Corner
+        - 61/128 model
+        - 61/128 transistors
+        - 13/128 model
+        - 13/128 transistors
+        - Figure
+        - Before
+      * - tt_027C_1v80
+        - 70.79
+        - 71.21
+        - 75.78
+        - 75.61
+        - 0.42
+        - 0.29
+      * - ss_100C_1v71_rhi
+        - 68.76
+        - 68.63
+        - 75.43
+        - 75.33
+        - 0.13
+        - 0.28
+      * - ss_000C_1v71_rlo
+        - 66.53
+        - 65.11
+        - 73.73
+        - 73.14
+        - 1.42
+        - 1.42
+      * - ff_000C_1v89_rlo
+        - 71.80
+        - 71.95
+        - 74.51
+        - 75.50
+        - 0.98
+        - 6.14
+      * - ff_100C_1v89_rlo
+        - 64.81
+        - 64.90
+        - 64.88
+        - 64.97
+        - 0.09
+        - 1.56
+
+   The CPU of the agreement bench at tt_027C_1v80 went from 381.4 to
+   397.3 s and that of the model bench from 90.6 to 95.5 s (user and
+   system time, revisions a055142 and bc7414e, each beside one other run),
+   4.4 % for the two together. The model bench reads 70.79 dB there.
+
+   The 100 ps step is not converged at ff_000C_1v89_rlo. Over the same 64
+   holds it puts the hold node's 3rd harmonic at -79.2 dBc and the output's
+   at -75.3 dBc, against -85.1 and -79.9 dBc at 50 ps, so the transistor
+   figure at 13/128 at that corner depends on the step by about 4 dB.
+   50 ps steps would add about 120 s of CPU to each agreement run.
+
+Follower fitted about the input's common mode
+   The hold nodes sit a pedestal below 0.3 V, 16.2 mV at tt_027C_1v80 on
+   the redrawn core against 10.5 mV before. The follower cubic had been
+   fitted over 0.3 V plus and minus 0.27 V, and a cubic cannot follow the
+   change of curvature over that shift. From the records of the agreement
+   bench at revision a055142, the output's cubic against the hold node
+   was 6 to 20 % larger than the model's, and the model read 1.56 and
+   1.39 dB high at ff_100C_1v89_rlo, where the followers set the SFDR. The
+   DC sweep evaluated about the held common mode matched the records'
+   3rd harmonic within 0.3 dB at every corner. The follower is now fitted
+   over the same window centred on the held common mode (the mean of both
+   hold nodes at the sampling edges). With the sampler fit redone in Python
+   on those runs, the errors at ff_100C_1v89_rlo fell to 0.09 and 0.26 dB.
+
+Model 1.4 dB high at 61/128 at ss_000C_1v71_rlo
+   On the redrawn core the model reads 66.53 dB against 65.11 dB on
+   transistors at 61/128 at ss_000C_1v71_rlo (agreement bench at revisions
+   a055142 and bc7414e), where the old core agreed within 0.75 dB. The
+   followers add nothing there. The held values of the 61/128 run scatter
+   by 96 uV rms about a smooth function of the tone's phase at that corner,
+   against 31 to 46 uV at the others, and the fit takes 21 edges. Refitted
+   in Python on the 131 holds of the revision a055142 run, the error at
+   61/128 spread from -1.15 to +1.44 dB over five starting holds. From the
+   first hold, 42 edges at 61/128 and 59 at 13/128 gave 0.46 dB, and 128 at
+   both gave 0.00 dB. The error is inside the 3 dB of model_agreement, and
+   the edge count at 61/128 is unchanged.
+
+More sampling edges at 13/128 (not kept)
+   The fit was redone in Python on the tone runs of the agreement bench at
+   revision a055142, with the 13/128 edges taken from five starting holds
+   (0, 16, 32, 48 and 64 after the warm-up) and the follower fitted as
+   above. At ff_000C_1v89_rlo the error
+   at 13/128 spread from -2.40 to +5.74 dB with 10 edges, -1.79 to
+   +1.74 dB with 40, and -0.19 to +0.32 dB with 64, where the 64 phases are
+   evenly spread. Each added edge costs the model bench about 1.2 s of CPU,
+   so 64 edges would add about 63 s (13 % of both benches), and the model
+   would fit the 500 ps step's error. On the 100 ps runs at revision
+   bc7414e the same refit spread from -1.75 to +0.73 dB with 10 edges,
+   -1.21 to +0.88 dB with 30 and -0.45 to +0.41 dB with 40. The model
+   bench keeps 10 edges.
+
 1.10 th_sampler after the review of the built circuit
 -----------------------------------------------------
 

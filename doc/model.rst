@@ -113,15 +113,17 @@ with its wiring capacitance. It makes five runs.
 
 1. th_follower with th_bias, DC sweep of both hold nodes from 0 to 0.6 V,
    and the bias copy into 0.45 V. The follower polynomial is fitted over the
-   swing. When the follower current falls 1 % below its straight line, a
-   compression term is fitted above a knee.
+   swing about the held common mode, the mean of both hold nodes at the
+   sampling edges of runs 3 and 4, which lies a pedestal below 0.3 V. When
+   the follower current falls 1 % below its straight line, a compression
+   term is fitted above a knee.
 2. th_sampler alone with the on-resistance bench's staircase and 50 uA sink
    (the sampler sign-off's own stimulus) at a 20 ps step. Ron at the common
    mode sets the hold capacitance below.
 3. The whole circuit with the extracted core and the bench harness, driven
    with the sfdr bench's own tone (1.0 Vppd at 61/128 of the clock) at a
    100 ps step, for 3 warm-up holds and 21 sampling edges.
-4. The same with a 1.0 Vppd tone at 13/128 of the clock at a 500 ps step,
+4. The same with a 1.0 Vppd tone at 13/128 of the clock at a 100 ps step,
    for 3 warm-up holds and 10 sampling edges. Both counts put the edges at
    nearly evenly spread phases of their tone.
 5. The whole circuit in forced hold with each side held 0.5 V away from its
@@ -143,8 +145,11 @@ sampler keeps some memory of the previous period. A fit of the error to
 p(x) + s d(x) alone left the in-phase part of the track lag (tau squared
 times the tone's curvature) in the pedestal, where the model added it a
 second time. A fit at 61/128 alone folded the terms in r² into p1 and p3,
-and the model read 3.5 dB low at 13/128 (cunning_hold failures, section
-1.9).
+and the model read 3.5 dB low at 13/128. On the redrawn core a 13/128 run
+at 500 ps steps carried integration error into the held values and put the
+model 6.1 dB high at ff_000C_1v89_rlo, and a follower fitted about 0.3 V
+put its third harmonic up to 1.6 dB low at ff_100C_1v89_rlo (cunning_hold
+failures, section 1.9).
 
 5 Benches
 =========
@@ -199,22 +204,22 @@ model to the transistors. Outside it the model is not compared.
 =========
 
 The table below gives the agreement bench at the five corners, each from
-``signoff sim signoff/cunning_hold.toml agreement --corner CORNER`` at
-revision 804f112 with the extracted core. Every figure is in dB. Model
-figures come from the model with parameters characterised at the corner, and
-transistor figures from the whole circuit's output. The row's figure is the
-larger of the two errors.
+``signoff sim signoff/cunning_hold.toml agreement --corner CORNER -j 1`` at
+revision bc7414e with the redrawn extracted core. Every figure is in dB.
+Model figures come from the model with parameters characterised at the
+corner, and transistor figures from the whole circuit's output. The row's
+figure is the larger of the two errors.
 
 ================  =====  ===========  =====  =====  ===========  =====  ======
 Corner            61/128                     13/128                     Figure
 ----------------  -------------------------  -------------------------  ------
 \                 Model  Transistors  Error  Model  Transistors  Error
 ================  =====  ===========  =====  =====  ===========  =====  ======
-tt_027C_1v80      69.03  68.68        0.36   76.21  76.22        0.00   0.36
-ss_100C_1v71_rhi  65.83  66.36        0.54   75.24  74.64        0.60   0.60
-ss_000C_1v71_rlo  64.58  63.84        0.75   73.40  73.90        0.49   0.75
-ff_000C_1v89_rlo  70.89  69.99        0.90   78.23  77.78        0.44   0.90
-ff_100C_1v89_rlo  64.53  63.80        0.73   64.51  63.93        0.58   0.73
+tt_027C_1v80      70.79  71.21        0.42   75.78  75.61        0.16   0.42
+ss_100C_1v71_rhi  68.76  68.63        0.13   75.43  75.33        0.10   0.13
+ss_000C_1v71_rlo  66.53  65.11        1.42   73.73  73.14        0.58   1.42
+ff_000C_1v89_rlo  71.80  71.95        0.15   74.51  75.50        0.98   0.98
+ff_100C_1v89_rlo  64.81  64.90        0.09   64.88  64.97        0.09   0.09
 ================  =====  ===========  =====  =====  ===========  =====  ======
 
 The SFDR of the differential hold node on transistors is given in the table
@@ -223,20 +228,27 @@ below, from the same runs. It separates the sampler from the followers.
 ================  ======  ======
 Corner            61/128  13/128
 ================  ======  ======
-tt_027C_1v80      69.86   78.80
-ss_100C_1v71_rhi  67.69   77.83
-ss_000C_1v71_rlo  64.19   74.82
-ff_000C_1v89_rlo  71.61   79.77
-ff_100C_1v89_rlo  75.42   76.85
+tt_027C_1v80      72.98   78.67
+ss_100C_1v71_rhi  70.55   80.09
+ss_000C_1v71_rlo  65.57   73.85
+ff_000C_1v89_rlo  74.59   79.81
+ff_100C_1v89_rlo  87.80   88.91
 ================  ======  ======
+
+At ff_000C_1v89_rlo the transistor figure at 13/128 is not converged in the
+step. Over the first 64 holds, 50 ps steps put the output's third harmonic
+at -79.9 dBc against -75.3 dBc at the bench's 100 ps (cunning_hold
+failures, section 1.9).
 
 The table below gives the model bench, from ``signoff sim
 signoff/cunning_hold.toml model --corner CORNER`` at revisions 804f112
 (ss_100C_1v71_rhi, ff_100C_1v89_rlo), 062cf15 (tt_027C_1v80, by ``make
 model-params``) and 690f696 (ss_000C_1v71_rlo, ff_000C_1v89_rlo). The three
-revisions run the same code. The model's figure is held to 54 dB by
-model_sfdr, and the last four columns give the model's SFDR with that
-mechanism alone.
+revisions run the same code, on the core before the 24/0.15 switches. The
+model's figure is held to 54 dB by model_sfdr, and the last four columns
+give the model's SFDR with that mechanism alone. On the redrawn core at
+revision bc7414e the model bench reads 70.79 dB at tt_027C_1v80, and it was
+not run at the other corners.
 
 ================  ======  =====  ========  ========  ========
 Corner            Model   Ron    Turn-off  Pedestal  Follower

@@ -24,9 +24,9 @@ WARMUP = 3
 
 # Maximum steps. Against the sfdr bench's 50 ps, 100 ps moved the 61/128 SFDR
 # from 68.92 to 68.68 dB at tt_027C_1v80 in 70 % of the run time. The low tone
-# takes 100 ps as well. At 500 ps, several track time constants of the
-# redrawn switch, the trapezoidal steps rang in track and put a third
-# harmonic 7 dB above that of a 50 ps run on the hold node at ff_000C_1v89_rlo.
+# takes 100 ps as well. At 500 ps, about four track time constants of the
+# redrawn switch at ff_000C_1v89_rlo, the integration error in track put the
+# hold node's third harmonic 7 dB above that of a 50 ps run.
 STEP = {"high": "100p", "low": "100p"}
 
 LOW_STIMULUS = """\
