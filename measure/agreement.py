@@ -30,7 +30,8 @@ def measure():
     image = model_sfdr.compile_model(folder)
     figures, pairs = {}, []
     for tone, cycles in transistor_sfdr.TONES.items():
-        model, _ = model_sfdr.sfdr(image, parameters, folder, f"model_{tone}", generator, cycles)
+        model, _ = model_sfdr.sfdr(image, parameters, folder, f"model_{tone}", generator, cycles,
+                                   transistor_sfdr.RECORDS[tone])
         transistors = transistor_sfdr.figures(folder, tone, plots[tone])
         pairs.append((model, transistors["sfdr_db"]))
         figures.update({f"{tone}_error_db":               sfdr_error(model, transistors["sfdr_db"]),

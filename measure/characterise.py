@@ -14,15 +14,15 @@ SWING  = 0.25
 PERIOD = transistor_sfdr.PERIOD
 
 # the specification's tone and a low one, both 1.0 Vppd
-FREQUENCY = {tone: cycles / transistor_sfdr.RECORD / PERIOD for tone, cycles in transistor_sfdr.TONES.items()}
+FREQUENCY = {tone: cycles / transistor_sfdr.RECORDS[tone] / PERIOD for tone, cycles in transistor_sfdr.TONES.items()}
 
 # bench clock: falling edge of the source mid-way at 7.05 ns, then every period
 FIRST_FALL = transistor_sfdr.FIRST_FALL
 WARMUP     = transistor_sfdr.WARMUP
 
-# Sampling edges of each tone. 61/128 lies within 1/2688 of 10/21 and 13/128
-# within 1/640 of 1/10, so these counts fall at nearly evenly spread phases.
-PHASES     = {"high": 21, "low": 10}
+# Sampling edges of each tone. 61/128 lies within 1/2688 of 10/21 and 7/64
+# within 1/576 of 1/9, so these counts fall at nearly evenly spread phases.
+PHASES     = {"high": 21, "low": 9}
 
 # same order and names as the model's parameter table
 PARAMETERS = [

@@ -16,11 +16,11 @@ CLOCK_MHZ = 100.0
 SPECTRUM_SAMPLES = 4096
 SPECTRUM_CYCLES  = 1951
 
-# From the agreement bench's low tone (13/128) to its high one (61/128), the
+# From the agreement bench's low tone (7/64) to its high one (61/128), the
 # range over which the model is held to the transistors. The end points repeat
-# 128 phases four times, and the odd counts between them take 512.
+# 64 and 128 phases, and the odd counts between them take 512.
 SWEEP_SAMPLES = 512
-SWEEP_CYCLES  = [52, 61, 81, 101, 121, 141, 161, 181, 201, 221, 244]
+SWEEP_CYCLES  = [56, 61, 81, 101, 121, 141, 161, 181, 201, 221, 244]
 
 
 def spectrum_record(image, parameters, folder):
@@ -93,7 +93,7 @@ def main():
         plot_spectrum(samples, sfdr, arguments.plot, f"{SPECTRUM_SAMPLES}-point spectrum, {title}")
         return {"sfdr_db": sfdr}
     frequencies, values = frequency_sweep(image, arguments.params, folder)
-    plot_sweep(frequencies, values, arguments.plot, f"SFDR from 13/128 to 61/128 of the clock, 1.0 Vppd, {title}")
+    plot_sweep(frequencies, values, arguments.plot, f"SFDR from 7/64 to 61/128 of the clock, 1.0 Vppd, {title}")
     for frequency, value in zip(frequencies, values):
         print(f"{frequency:8.3f} MHz  {value:6.2f} dB")
     return {"lowest_sfdr_db": values.min()}

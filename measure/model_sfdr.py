@@ -79,11 +79,11 @@ def linearised(parameters, keep=()):
     return variant
 
 
-def sfdr(image, parameters, folder, name, generator, cycles=CYCLES):
-    """SFDR in dB of the model with these parameters on a 128-sample record, the specification's by default."""
+def sfdr(image, parameters, folder, name, generator, cycles=CYCLES, samples=SAMPLES):
+    """SFDR in dB of the model with these parameters on a coherent record, the specification's by default."""
     path = pathlib.Path(folder) / f"{name}.params"
     characterise.write_parameters(path, parameters, generator)
-    samples = run_record(image, path, folder, name, cycles)
+    samples = run_record(image, path, folder, name, cycles, samples)
     return spectrum.sfdr_db(samples, cycles), samples
 
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# transistor_sfdr.py    whole-circuit tone runs at 61/128 and 13/128
+# transistor_sfdr.py    whole-circuit tone runs at 61/128 and 7/64
 # ------------------------------------------------------------------------
 
 import pathlib
@@ -11,9 +11,13 @@ from measure import ngspice, raw, sfdr, spectrum, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# tone bins of the 128-sample record
+# tone bins and record lengths
+# The low tone takes a 64-sample record, which halves its run. Its third
+# harmonic lands in bin 21 and its fifth in bin 29, apart from every other
+# low-order product.
+TONES   = {"high": sfdr.TONE, "low": 7}
+RECORDS = {"high": sfdr.RECORD, "low": 64}
 RECORD  = sfdr.RECORD
-TONES   = {"high": sfdr.TONE, "low": 13}
 PERIOD  = 10e-9
 FIRST_FALL = 7.05e-9
 
@@ -30,9 +34,9 @@ WARMUP = 3
 STEP = {"high": "100p", "low": "100p"}
 
 LOW_STIMULUS = """\
-* 13/128 of the clock, 1.0 Vppd
-vinp    sourcep   0  sin(0.3  0.25 10.15625meg)
-vinn    sourcen   0  sin(0.3 -0.25 10.15625meg)
+* 7/64 of the clock, 1.0 Vppd
+vinp    sourcep   0  sin(0.3  0.25 10.9375meg)
+vinn    sourcen   0  sin(0.3 -0.25 10.9375meg)
 vtrack  track_on  0  0
 vhold   hold_on   0  0
 .tran {step} {stop}n"""
@@ -86,10 +90,11 @@ def tone_stimulus(tone, holds):
     return "\n".join(text.splitlines()[:-1] + [f".tran {STEP[tone]} {stop_ns(holds)}n"])
 
 
-def run(folder, tone, holds=WARMUP + RECORD, outputs=True):
+def run(folder, tone, holds=None, outputs=True):
     """One tone through the whole circuit; returns its plot."""
     if tone not in TONES:
         raise waves.MeasureError(f"no tone named {tone}")
+    holds = WARMUP + RECORDS[tone] if holds is None else holds
     name = f"tone_{tone}"
     vectors = VECTORS + (" " + OUTPUTS if outputs else "")
     text = DECK.format(tone=TONES[tone], header=ngspice.environment("SIGNOFF_HEADER"),
@@ -100,22 +105,22 @@ def run(folder, tone, holds=WARMUP + RECORD, outputs=True):
     return raw.read(folder / f"{name}.raw")
 
 
-def held_records(plot, warmup=WARMUP):
+def held_records(plot, warmup=WARMUP, record=RECORD):
     """Coherent records of the differential output and hold node at the end of each hold."""
     vdd = waves.supply(plot)
     records = {}
     for name, signal in (("out", plot["v(outp)"] - plot["v(outn)"]),
                          ("hold", plot["v(xdut.hold_p)"] - plot["v(xdut.hold_n)"])):
         _, held = waves.held_samples(plot["time"], plot["v(clk)"], vdd, signal)
-        if len(held) < warmup + RECORD:
-            raise waves.MeasureError(f"{len(held)} hold phases, short of {warmup + RECORD}")
-        records[name] = held[warmup:warmup + RECORD]
+        if len(held) < warmup + record:
+            raise waves.MeasureError(f"{len(held)} hold phases, short of {warmup + record}")
+        records[name] = held[warmup:warmup + record]
     return records
 
 
 def figures(folder, tone, plot):
     """SFDR of the output and the hold node, and the output's worst spur bin."""
-    records = held_records(plot)
+    records = held_records(plot, record=RECORDS[tone])
     cycles = TONES[tone]
     np.savetxt(folder / f"transistor_{tone}_record.txt", np.column_stack([records["out"], records["hold"]]))
     return {"sfdr_db":      spectrum.sfdr_db(records["out"], cycles),

@@ -83,9 +83,10 @@ def test_high_tone_keeps_the_sfdr_bench_tone_and_is_cut_to_its_holds():
     assert text.splitlines()[-1] == ".tran 100p 1317.05n"
 
 
-def test_low_tone_is_13_of_128():
+def test_low_tone_is_7_of_64_on_a_64_sample_record():
+    assert transistor_sfdr.RECORDS["low"] == 64 and transistor_sfdr.TONES["low"] == 7
     text = transistor_sfdr.tone_stimulus("low", 25)
-    assert f"{13 / 128 * 100:.5f}meg" in text
+    assert f"{7 / 64 * 100:.4f}meg" in text
     assert text.splitlines()[-1] == ".tran 100p 257.05n"
     assert text.count("0.25") == 2
 
@@ -100,3 +101,10 @@ def test_runs_hold_their_samples():
 def test_unknown_tone_fails(tmp_path):
     with pytest.raises(waves.MeasureError):
         transistor_sfdr.run(tmp_path, "middle")
+
+
+def test_low_record_is_cut_to_64_samples():
+    records = transistor_sfdr.held_records(plot(periods=transistor_sfdr.WARMUP + 64 + 1), record=64)
+    assert len(records["out"]) == 64
+    with pytest.raises(waves.MeasureError):
+        transistor_sfdr.held_records(plot(periods=transistor_sfdr.WARMUP + 60), record=64)
