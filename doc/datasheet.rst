@@ -379,7 +379,7 @@ hold, whole circuit with the extracted core at tt_027C_1v80 (``make sim``).
 .. image:: model_sfdr_frequency.png
    :width: 600
 
-SFDR against input frequency from 10.2 to 47.7 MHz (13/128 to 61/128 of the
+SFDR against input frequency from 10.9 to 47.7 MHz (7/64 to 61/128 of the
 clock), from the real-number model on the typical parameters (``make
 model-plots``). The model is characterised at both ends of that range, and
 the agreement bench holds it to the transistors there (cunning_hold

@@ -270,11 +270,13 @@ came of it.
        the square of the hold node's slope was folded into the pedestal
        polynomial, where it does not fall with frequency.
      - medium
-     - The sampler is characterised at 61/128 and 13/128 together, with a
-       turn-off term and two pedestal terms in the square of the slope,
-       and the model carries them. The agreement bench runs both tones and
-       takes the larger difference as its figure. The published SFDR curve
-       spans 13/128 to 61/128 only, where agreement is shown.
+     - The sampler is characterised at 61/128 and at a low tone together,
+       with a turn-off term and two pedestal terms in the square of the
+       slope, and the model carries them. The low tone is 7/64 of the clock
+       on a 64-sample record, which halves its run against 13/128 on 128
+       samples. The agreement bench runs both tones and takes the larger
+       difference as its figure. The published SFDR curve spans 7/64 to
+       61/128 only, where agreement is shown.
      - ``model_agreement`` row at every corner, at most 3 dB, the larger
        of the two tones' differences (``measure/agreement.py``);
        ``make model-plots`` for the curve.

@@ -827,6 +827,19 @@ SFDR at 100 ps steps on the redrawn core
    in place of the pulse was tried as well, to take the breakpoints out of
    every edge, and it saved nothing (197 s against 193 s at tt_027C_1v80).
 
+Agreement bench's low tone on 128 samples
+   After the sfdr cut above, the agreement bench was still the longest in
+   CI: its 13/128 run took as long as its 61/128 one (about 150 s each at
+   tt_027C_1v80) once its step was brought to 100 ps (section 1.9). The low
+   tone is now 7/64 of the clock on a 64-sample record, with 9 sampling
+   edges for the characterisation in place of 10, which halves that run.
+   ``signoff sim signoff/cunning_hold.toml agreement`` at the five corners,
+   five runs at once on the changes committed as 8777fb0, took 304 s a run
+   from first file to last, where the 13/128 bench had taken 397 s of CPU
+   at tt_027C_1v80 (revision bc7414e). The row's figure is 1.42 dB at
+   ss_000C_1v71_rlo as before, where the 61/128 tone sets it, and the low
+   tone's error is 0.26 to 1.36 dB, the largest at ff_000C_1v89_rlo.
+
 Forced-hold error at the default trtol
    The forced_hold bench read 0.0142 mV with steps of up to 100 ps, against
    0.0035 mV with its 10 ps steps, and with steps of up to 1 ns it read

@@ -123,8 +123,8 @@ with its wiring capacitance. It makes five runs.
 3. The whole circuit with the extracted core and the bench harness, driven
    with the sfdr bench's own tone (1.0 Vppd at 61/128 of the clock) at a
    100 ps step, for 3 warm-up holds and 21 sampling edges.
-4. The same with a 1.0 Vppd tone at 13/128 of the clock at a 100 ps step,
-   for 3 warm-up holds and 10 sampling edges. Both counts put the edges at
+4. The same with a 1.0 Vppd tone at 7/64 of the clock at a 100 ps step,
+   for 3 warm-up holds and 9 sampling edges. Both counts put the edges at
    nearly evenly spread phases of their tone.
 5. The whole circuit in forced hold with each side held 0.5 V away from its
    input, for the leakage of each side over 50 ns.
@@ -136,7 +136,7 @@ instant, the pedestal and the terms in r² are then fitted to both tones at
 once through the model's own track equation, so that the model gives the
 measured error at every edge. The input keeps moving during hold and couples
 into the hold node by an amount linear in level and slope that differs
-between the tones, so the 13/128 points get linear terms of their own, and
+between the tones, so the 7/64 points get linear terms of their own, and
 the model keeps the linear terms of 61/128.
 
 A tone that jumps to a new phase each period, or a ramp, gave a delay term up
@@ -145,7 +145,8 @@ sampler keeps some memory of the previous period. A fit of the error to
 p(x) + s d(x) alone left the in-phase part of the track lag (tau squared
 times the tone's curvature) in the pedestal, where the model added it a
 second time. A fit at 61/128 alone folded the terms in r² into p1 and p3,
-and the model read 3.5 dB low at 13/128. On the redrawn core a 13/128 run
+and the model read 3.5 dB low at 13/128 of the clock, the low tone first
+used. On the redrawn core a 13/128 run
 at 500 ps steps carried integration error into the held values and put the
 model 6.1 dB high at ff_000C_1v89_rlo, and a follower fitted about 0.3 V
 put its third harmonic up to 1.6 dB low at ff_100C_1v89_rlo (cunning_hold
@@ -162,19 +163,19 @@ other mechanism's nonlinear terms set to zero in the parameters. The terms
 in r² count with the turn-off instant and the pedestal. The mechanism figures
 are printed and gate nothing.
 
-The agreement bench runs the whole circuit on a 128-sample record at each
-tone, 61/128 with the sfdr bench's sources and 13/128 with its own, after 3
-warm-up holds and with the steps of section 4. The first holds of each
+The agreement bench runs the whole circuit after 3 warm-up holds with the
+steps of section 4, on a 128-sample record at 61/128 with the sfdr bench's
+own sources and analysis, and on a 64-sample record at 7/64 with its own.
+The shorter low record halves that run, and its third harmonic (bin 21)
+lies apart from every other low-order product. The first holds of each
 record are those of the characterisation's tone runs, so the bench
 characterises from its own records and gives the same parameters as the
 model bench. It then runs the model on both tones and prints the magnitude
 of each difference, and the larger of the two as sfdr_error_db, which the
 row model_agreement holds to 3 dB. It also prints all four SFDRs and the
 SFDR of the differential hold node on transistors, which separates the
-sampler from the followers. Its 61/128 record differs from the sfdr bench's
-own in its step (100 ps against 50 ps) and its warm-up, which moved the
-transistor figure from 68.92 to 68.68 dB at tt_027C_1v80 (cunning_hold
-failures, section 1.9).
+sampler from the followers. Its 61/128 record is the sfdr bench's own run,
+so the two benches print the same transistor figure.
 
 The figures of the agreement bench are given in the table below.
 
@@ -183,11 +184,11 @@ Figure                      Meaning
 ==========================  ==================================================
 sfdr_error_db               larger of the two errors, judged by model_agreement
 high_error_db               model against transistors at 61/128, magnitude
-low_error_db                the same at 13/128
+low_error_db                the same at 7/64
 high_model_sfdr_db          model at 61/128
-low_model_sfdr_db           model at 13/128
+low_model_sfdr_db           model at 7/64
 high_transistor_sfdr_db     whole circuit at 61/128, output
-low_transistor_sfdr_db      whole circuit at 13/128, output
+low_transistor_sfdr_db      whole circuit at 7/64, output
 \*_transistor_hold_sfdr_db  whole circuit, differential hold node
 \*_transistor_spur_bin      bin of the largest spur at the output
 ==========================  ==================================================
@@ -196,7 +197,7 @@ low_transistor_sfdr_db      whole circuit at 13/128, output
 bench at tt_027C_1v80. ``make model-plots`` runs a 4096-point spectrum and
 SFDR against input frequency on those parameters, and writes
 ``doc/model_spectrum.png`` and ``doc/model_sfdr_frequency.png``. The
-frequency sweep runs from 13/128 to 61/128 of the clock (10.2 to 47.7 MHz),
+frequency sweep runs from 7/64 to 61/128 of the clock (10.9 to 47.7 MHz),
 the range between the two tones at which the agreement bench holds the
 model to the transistors. Outside it the model is not compared.
 

@@ -137,7 +137,7 @@ The commands are these.
 | `make logic-bench` | the controller's self-checking bench around the model, and its reset test |
 | `make flow-bench` | th_ctrl through the OpenROAD flow at the slow and fast corners, DRC and LVS |
 | `make model-params` | `model/params_typical.txt` by characterisation at tt_027C_1v80 |
-| `make model-plots` | the model's 4096-point spectrum and its SFDR from 10.2 to 47.7 MHz (13/128 to 61/128 of the clock, where the agreement bench compares it), `doc/model_spectrum.png` and `doc/model_sfdr_frequency.png` |
+| `make model-plots` | the model's 4096-point spectrum and its SFDR from 10.9 to 47.7 MHz (7/64 to 61/128 of the clock, where the agreement bench compares it), `doc/model_spectrum.png` and `doc/model_sfdr_frequency.png` |
 | `make test` | pytest, the layout, the controller image, then `signoff run` on every configuration in `signoff/`, then the pending list; at its end `runs/ledger.py` prints the CPU minutes of the whole target and the run time of each bench |
 | `make crossings` | outside CI: every transistor row's bench at the five crossings of `runs/crossings.toml`, and stress at ss_000C_1v89_rhi, in `build/crossings` and `build/crossings_stress` |
 | `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
