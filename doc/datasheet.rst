@@ -91,7 +91,7 @@ ff_100C_1v89_rlo.
 
 The table below gives every row of the specification and of the project,
 from ``signoff run signoff/cunning_hold.toml`` in ``.ci/run`` on a clean
-clone at revision c3672d7 with an empty HOME, which ended in SIGNOFF PASS,
+clone at revision 4f7e0ca with an empty HOME, which ended in SIGNOFF PASS,
 with the switch_ron row of ``signoff/th_sampler.toml`` from the same run at
 the end. Each figure is the worst over the row's corners and conditions,
 and the margin is its distance from the limit. The basis column says what
@@ -104,62 +104,68 @@ are the project's own.
 =====================  ======================  ==========  ==================================  ========  ========================
 Row                    Limit                   Worst       Where                               Margin    Basis
 =====================  ======================  ==========  ==================================  ========  ========================
-function_typical       0.90 to 1.05            0.9575      tt_027C_1v80                        0.0575    core extracted
-function               0.90 to 1.05            0.9563      ff_100C_1v89_rlo                    0.0563    core extracted
-sfdr                   at least 54 dB          63.81 dB    ss_000C_1v71_rlo                    9.81 dB   core extracted
-sfdr_stretch           at least 60 dB          63.81 dB    ss_000C_1v71_rlo                    3.81 dB   core extracted, stretch
-settling               at most 4 ns            3.502 ns    ss_100C_1v71_rhi                    0.498 ns  core extracted
-feedthrough            at most -50 dB          -50.81 dB   ss_000C_1v71_rlo                    0.81 dB   core extracted, stretch
-droop                  at most 4 mV            0.136 mV    ff_100C_1v89_rlo                    3.86 mV   core extracted, th_ctrl
-offset                 -8 to 8 mV              3.321 mV    tt_027C_1v80, 3 sigma, 30 samples   4.68 mV   core extracted
+function_typical       0.90 to 1.05            0.9607      tt_027C_1v80                        0.0607    core extracted
+function               0.90 to 1.05            0.9597      ff_100C_1v89_rlo                    0.0597    core extracted
+sfdr                   at least 54 dB          64.90 dB    ff_100C_1v89_rlo                    10.90 dB  core extracted
+sfdr_stretch           at least 60 dB          64.90 dB    ff_100C_1v89_rlo                    4.90 dB   core extracted, stretch
+settling               at most 4 ns            3.068 ns    ss_100C_1v71_rhi                    0.932 ns  core extracted
+feedthrough            at most -50 dB          -89.37 dB   ss_000C_1v71_rlo                    39.37 dB  core extracted, stretch
+droop                  at most 4 mV            0.286 mV    ff_100C_1v89_rlo                    3.71 mV   core extracted, th_ctrl
+offset                 -8 to 8 mV              -2.711 mV   tt_027C_1v80, 3 sigma, 30 samples   5.29 mV   core extracted
 gm_spread              0.80 to 1.20            1.172       ss_000C_1v71_rlo                    0.028     th_bias, th_follower
 bias_stability         at most -2 dB           -5.46 dB    ff_100C_1v89_rlo                    3.46 dB   th_bias, th_follower
 startup                at most 2 us            0.0007 us   ss_000C_1v71_rlo, 1 us ramp         2.00 us   th_bias, th_follower
-power                  at most 3.2 mW          1.487 mW    tt_027C_1v80                        1.71 mW   core extracted
-model_agreement        at most 3 dB            1.145 dB    ff_000C_1v89_rlo                    1.86 dB   model against core extracted
+power                  at most 3.2 mW          1.479 mW    tt_027C_1v80                        1.72 mW   core extracted
+model_agreement        at most 3 dB            1.42 dB     ss_000C_1v71_rlo                    1.58 dB   model against core extracted
 logic_bench            0 failures              0           no corner                           0         RTL and model
 logic_reset            0 unknown outputs       0           no corner                           0         RTL
 flow_setup             at least 0 ns           10.09 ns    slow corner, 5 % derate             10.09 ns  routed th_ctrl
 flow_hold              at least 0 ns           0.182 ns    fast corner, 5 % derate             0.182 ns  routed th_ctrl
 flow_violations        0                       0           both corners                        0         routed th_ctrl
-device_stress          at most 1.95 V          1.918 V     ff_000C_1v89_rlo                    32 mV     core extracted
-device_stress_boost    at most 1.95 V          1.928 V     ss_100C_1v71_rhi, 0 C, 1.89 V       22 mV     core extracted
-junction_forward       at most 0.3 V           0.2765 V    ss_000C_1v71_rlo                    24 mV     core extracted
+device_stress          at most 1.95 V          1.925 V     ff_000C_1v89_rlo                    25 mV     core extracted
+device_stress_boost    at most 1.95 V          1.929 V     ss_100C_1v71_rhi, 0 C, 1.89 V       21 mV     core extracted
+junction_forward       at most 0.3 V           0.2068 V    ss_000C_1v71_rlo                    93 mV     core extracted
+feedthrough_cancelled  at most -66 dB          -89.37 dB   ss_000C_1v71_rlo                    23.37 dB  core extracted
 testmux_ron            at most 2000 ohm        817.3 ohm   ss_000C_1v71_rlo                    1183 ohm  th_testmux
-forced_hold_error      at most 1 mV            0.0058 mV   ff_000C_1v89_rlo                    0.994 mV  core extracted
-testmode_hold          at most 2 mV            0.293 mV    tt_027C_1v80, clk low               1.71 mV   core extracted, th_ctrl
+forced_hold_error      at most 1 mV            0.0136 mV   tt_027C_1v80                        0.986 mV  core extracted
+testmode_hold          at most 2 mV            0.388 mV    tt_027C_1v80, clk low               1.61 mV   core extracted, th_ctrl
 testmode_bias          at most 2 %             1.455 %     ss_000C_1v71_rlo, clk high          0.55 %    core extracted, th_ctrl
 testmode_stopped_clk   0 strobe rises          0           tt_027C_1v80 and ss_000C_1v71_rlo   0         core extracted, th_ctrl
 flow_netlist           0 failures              0           no corner                           0         routed netlist and model
 flow_lvs               0 mismatches            0           no corner                           0         routed th_ctrl
 noise_poly             0.95 to 1.05            0.9941      ss_100C_1v71_rhi                    0.044     .noise estimate
-noise_held             at most 282 uV          218.7 uV    ss_100C_1v71_rhi                    63 uV     .noise estimate
-model_sfdr             at least 54 dB          63.98 dB    ss_000C_1v71_rlo                    9.98 dB   model
-switch_ron             at most 180 ohm         173.6 ohm   ss_000C_1v71_rlo                    6.4 ohm   th_sampler extracted
+noise_held             at most 282 uV          215.3 uV    ss_100C_1v71_rhi                    67 uV     .noise estimate
+model_sfdr             at least 54 dB          64.81 dB    ff_100C_1v89_rlo                    10.81 dB  model
+switch_ron             at most 180 ohm         137.8 ohm   ss_000C_1v71_rlo                    42.2 ohm  th_sampler extracted
 =====================  ======================  ==========  ==================================  ========  ========================
 
 SFDR at each corner is given in the table below, on transistors with the
 core extracted and from the model with its parameters characterised at the
 same corner, from the sfdr, agreement and model benches of the same run.
+The sfdr bench and the agreement bench's 61/128 tone are the same record.
 The largest spur is the third harmonic (bin 55) at every corner.
 
-================  =============  =============  ==========  ==============
-Corner            sfdr bench     agreement      model       hold node
-================  =============  =============  ==========  ==============
-tt_027C_1v80      68.92 dB       68.92 dB       68.66 dB    70.05 dB
-ss_100C_1v71_rhi  67.53 dB       67.53 dB       67.48 dB    68.94 dB
-ss_000C_1v71_rlo  63.81 dB       63.81 dB       63.98 dB    64.16 dB
-ff_000C_1v89_rlo  70.05 dB       70.05 dB       71.19 dB    71.60 dB
-ff_100C_1v89_rlo  64.21 dB       64.21 dB       64.74 dB    77.10 dB
-================  =============  =============  ==========  ==============
+================  =============  ==========  ==============  ==============
+Corner            sfdr bench     model       hold node       7/64, T / M
+================  =============  ==========  ==============  ==============
+tt_027C_1v80      71.21 dB       70.80 dB    72.99 dB        75.65 / 75.24
+ss_100C_1v71_rhi  68.63 dB       68.76 dB    70.55 dB        75.13 / 75.69
+ss_000C_1v71_rlo  65.11 dB       66.53 dB    65.57 dB        72.49 / 72.05
+ff_000C_1v89_rlo  71.95 dB       71.81 dB    74.59 dB        75.93 / 74.57
+ff_100C_1v89_rlo  64.90 dB       64.81 dB    87.80 dB        65.11 / 64.85
+================  =============  ==========  ==============  ==============
 
 The hold-node column is the SFDR of the differential hold node in the
 agreement bench. It shows that the sampler sets the spur at four corners and
-the followers' third-order term at ff_100C_1v89_rlo.
+the followers' third-order term at ff_100C_1v89_rlo. The last column gives
+the agreement bench's low tone, 7/64 of the clock on 64 samples, in dB on
+transistors (T) and from the model (M). The sfdr bench takes steps of up to
+100 ps, which read 0.4 to 0.6 dB below 10 ps steps (cunning_hold failures,
+section 1.11).
 
-Power at tt_027C_1v80 is 1.487 mW with the full-scale tone, within the
+Power at tt_027C_1v80 is 1.479 mW with the full-scale tone, within the
 architecture's 2.0 mW plan. The switch on-resistance of the extracted core
-is 128.7, 172.6, 173.6, 103.7 and 126.3 ohm at tt_027C_1v80,
+is 82.7, 114.8, 137.8, 63.9 and 77.8 ohm at tt_027C_1v80,
 ss_100C_1v71_rhi, ss_000C_1v71_rlo, ff_000C_1v89_rlo and ff_100C_1v89_rlo.
 
 5 Operating modes
@@ -239,26 +245,28 @@ strobe rises                           A + (wait + 1) x 16
 
 With wait = 0 and tck at 50 MHz, the testmode bench of section 4 gives the
 times in the table below, from the update edge, at tt_027C_1v80 and
-ss_000C_1v71_rlo alike within 1 ns.
+ss_000C_1v71_rlo alike within 2 ns.
 
 =====================  ============  ============
 Frame                  hold_on       strobe
 =====================  ============  ============
 bias measure           not raised    321 ns
-continuous track       not raised    381 ns
-forced hold            320 ns        701 ns
+continuous track       not raised    382 ns
+forced hold            320 ns        702 ns
 =====================  ============  ============
 
 Wait = 0 is enough for the test pins. With 20 pF on test_p and test_n
 starting from 0 V, the forced-hold reading at the rise of strobe is within
-0.29 mV of the normal-mode held output at both corners and both clk phases
-(row testmode_hold). It is 14.7 to 16.0 mV below the input itself, which is
+0.39 mV of the normal-mode held output at both corners and both clk phases
+(row testmode_hold). It is 14.4 to 15.7 mV below the input itself, which is
 the follower gain of about 0.96.
 
 The first sample after continuous track ends is taken with the switch gates
-falling from vdd and not from their bootstrapped level, and it is 7.14 to
-7.22 mV off the settled value of the same input (testmode bench, continuous
-track, both corners and both clk phases). The next sample is settled. The
+falling from vdd and not from their bootstrapped level, and it is 8.97 to
+9.19 mV off the settled value of the same input (testmode bench, continuous
+track, both corners and both clk phases). The wider switches of the redrawn
+core inject more charge than the first drawing's, which gave 7.14 to
+7.22 mV. The next sample is settled. The
 converter must discard that first sample. A tester that waits for strobe
 never reads it, because strobe rises at least 16 tck cycles, 32 clk periods
 at 50 MHz, after the acknowledge of normal mode.
@@ -293,16 +301,16 @@ leaves out the follower gain of about 0.96, so it overstates slightly.
 ===========================  ==============  ===================
 Figure (uV rms)              tt_027C_1v80    ss_100C_1v71_rhi
 ===========================  ==============  ===================
-hold node, each side         61.2            65.3
-hold node, differential      86.9            92.7
-follower, each side          172.8           191.5
-follower, differential       180.0           198.0
-held output, each side       183.3           202.3
-held output, differential    199.9           218.7
+hold node, each side         59.8            63.7
+hold node, differential      84.8            90.4
+follower, each side          171.7           190.2
+follower, differential       177.9           195.4
+held output, each side       181.9           200.6
+held output, differential    197.1           215.3
 ===========================  ==============  ===================
 
 The follower dominates, as the architecture expected. The noise of the bias
-chain, 28 uV on each side from the reference resistor alone at
+chain, 28.5 uV on each side from the reference resistor alone at
 tt_027C_1v80, is common to both sides and cancels in the differential
 output, so the differential follower figure is well under 1.41 times one
 side's. The held differential estimate stays under 282 uV, the
@@ -315,7 +323,10 @@ corners. This is the project's own row noise_held.
 Each block's benches were also run outside CI at the crossings of the
 operating ranges, and the offset and SFDR under mismatch, by ``make
 crossings`` (revision 99be48d) and ``make mismatch`` (revision 91e5753, the
-same circuits) on the extracted core. Their full tables are in cunning_hold
+same circuits) on the extracted core as it was first drawn, before the
+dummy switches, the per-side bottom-plate filters and the 24/0.15 switches.
+They were not run again on the redrawn core, and ``signoff/pending`` lists
+them. Their full tables are in cunning_hold
 crossings and mismatch, sections 1 and 2. Every row is met at all five
 crossings (ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi,
 sf_027C_1v80, fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi.
@@ -346,8 +357,11 @@ capacitors and the two hold capacitors, each split into four unit MIMs
 interleaved between the sides, and mirrored about the centre line. It is
 built by ``layout/th_sampler.tcl`` from the kit's Magic device generators,
 and passes Magic and KLayout DRC and Netgen LVS in the sign-off run of
-section 4 (``signoff/th_sampler.toml``). Its extraction, capacitance only,
-adds 500 fF of wiring and 3.0 fF from each input to its hold node. The
+section 4 (``signoff/th_sampler.toml``). A cross-coupled dummy switch on
+each side, drawn like the real switch with its gate at vss, joins each input
+to the other side's hold node. Its extraction, capacitance only, adds 561 fF
+of wiring (th_sampler.wiring_fF of the same run), and each input couples
+4.5 fF to each hold node alike, so the feedthrough cancels. The
 other analog blocks are not drawn yet. th_ctrl is placed and routed by the
 kit's stock OpenROAD flow on sky130_fd_sc_hd. The areas are given in the
 table below.
@@ -355,7 +369,7 @@ table below.
 ===============  =====================  ===========================================
 Block            Area                   Source
 ===============  =====================  ===========================================
-th_sampler core  143.06 x 68.48 um      9797 um2, th_sampler.area_um2 of signoff
+th_sampler core  164.46 x 69.00 um      11348 um2, th_sampler.area_um2 of signoff
 th_ctrl          2270 um2               38 flip-flops, 29 % placement utilisation
 ===============  =====================  ===========================================
 
@@ -404,14 +418,20 @@ settle-png``).
 The items below are not met, not run, or run in a reduced form. Each is
 also kept in ``signoff/pending`` or in the document named.
 
-* The stress rows are met, but with 22 mV of margin (1.928 V against
+* The stress rows are met, but with 21 mV of margin (1.929 V against
   1.95 V at ss_100C_1v71_rhi, 0 C and 1.89 V, on the extracted core), where
-  the review of the first circuit asked for 30 mV. Four attempts are recorded
+  the review of the first circuit asked for 30 mV. The attempts are recorded
   in cunning_hold failures, section 2.4, and the target stays in
   ``signoff/pending``.
-* Hold-mode feedthrough, a stretch goal, is met by less than 1 dB on the
-  extracted core, which couples 3.0 fF from each input to its hold node.
-  Cross-coupled dummy capacitance is not drawn.
+* SFDR is 64.90 dB at ff_100C_1v89_rlo and 65.11 dB at ss_000C_1v71_rlo,
+  where the project aims at 66 dB on the extracted core. Three attempts are
+  recorded in cunning_hold failures, section 2.6, and the aim stays in
+  ``signoff/pending``.
+* CI used 110.5 CPU minutes on eight cores (section 4's run), where 100 are
+  allowed, and the item stays in ``signoff/pending``.
+* The agreement bench's low tone on transistors at ff_000C_1v89_rlo is not
+  shown converged in its 100 ps step. At 13/128, 50 ps steps put the third
+  harmonic 4.6 dB lower, and the 7/64 record was not run at 50 ps.
 * The spur of each mechanism alone is printed by the model bench and not
   held to the architecture's allowances. The track-phase Ron variation alone
   exceeds its allowance at ss_000C_1v71_rlo, and the pedestal term at four
@@ -427,4 +447,5 @@ also kept in ``signoff/pending`` or in the document named.
   ideally, and is checked against the transistors on SFDR alone (row
   model_agreement).
 * The crossings and the mismatch runs are made outside CI by ``make
-  crossings`` and ``make mismatch``.
+  crossings`` and ``make mismatch``, and those of section 7 were made on the
+  core before its redraw. They were not run again.

@@ -278,8 +278,9 @@ came of it.
        difference as its figure. The published SFDR curve spans 7/64 to
        61/128 only, where agreement is shown.
      - ``model_agreement`` row at every corner, at most 3 dB, the larger
-       of the two tones' differences (``measure/agreement.py``);
-       ``make model-plots`` for the curve.
+       of the two tones' differences (``measure/agreement.py``), 1.42 dB at
+       worst in the CI run at revision 4f7e0ca; ``make model-plots`` for
+       the curve.
    * - R4.2
      - In the extracted core inp couples 2.994 fF to hold_p and inn
        2.993 fF to hold_n, inside the switch's own alternating strips and
@@ -289,7 +290,8 @@ came of it.
      - A cross-coupled dummy switch a side (xdsp from inp to hold_n, xdsn
        from inn to hold_p), gate at vss, drawn by the same procedure as the
        real switch. Each input now couples 4.5 fF to both hold nodes alike,
-       and the feedthrough is -89.4 to -91.4 dB at the five corners.
+       and the feedthrough is -89.4 to -91.4 dB at the five corners (CI run
+       at revision 4f7e0ca).
      - ``feedthrough_cancelled`` row at every corner, at most -66 dB
        (``benches/feedthrough.sp``), beside ``feedthrough``.
    * - R4.3
@@ -302,8 +304,11 @@ came of it.
      - A slow phib filter a side (about 40 kohm) above its bottom-plate
        pull-down, the bottom-plate devices beside the switch with the boost
        capacitor between them and the top-plate devices, a 1/0.15 top-plate
-       keeper and 24/0.15 switches. SFDR is 65.03 dB at ss_000C_1v71_rlo and
-       64.81 dB at ff_100C_1v89_rlo, so the 66 dB aim stays open in
+       keeper and 24/0.15 switches. In the CI run at revision 4f7e0ca SFDR
+       is 65.11 dB at ss_000C_1v71_rlo and 64.90 dB at ff_100C_1v89_rlo,
+       where the followers set the spur, settling 3.07 ns at
+       ss_100C_1v71_rhi, device_stress_boost 1.929 V and junction_forward
+       0.207 V. The 66 dB aim stays open in
        ``signoff/pending`` with its attempts in the failure notes. The
        boost capacitor keeps its size: larger lowered the SFDR and smaller
        missed the on-resistance row.

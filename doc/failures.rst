@@ -840,6 +840,30 @@ Agreement bench's low tone on 128 samples
    ss_000C_1v71_rlo as before, where the 61/128 tone sets it, and the low
    tone's error is 0.26 to 1.36 dB, the largest at ff_000C_1v89_rlo.
 
+CI over its CPU budget after the cuts
+   CI is allowed 100 CPU minutes. The clean-clone runs of ``.ci/run`` with
+   an empty HOME on eight cores gave the figures below, each the CPU time
+   that ``runs/ledger.py`` prints for ``make test``.
+
+   ========  ==========================================  ===========
+   Revision  Change                                      CPU (min)
+   ========  ==========================================  ===========
+   a055142   bench cuts above, redrawn core, two tones   107.4
+   4f7e0ca   sfdr at 100 ps, low tone at 7/64 on 64      110.5
+   ========  ==========================================  ===========
+
+   The second run cut about 4 minutes from the sfdr bench and 3 from the
+   agreement bench's low tone, but benches left unchanged between the two
+   runs took 5 to 30 % longer in the second (stress 7.84 against
+   10.19 minutes), so the figure moves by several minutes from run to run
+   on this machine, where eight runs share the cores. The budget is not
+   met, and it stays open in ``signoff/pending``. The longest benches are
+   the agreement (28.6 minutes), testmode (20.0), sfdr (14.9), stress
+   (10.2) and the model bench with its planted fault (15.2). The sfdr bench
+   and the agreement bench's 61/128 run are the same simulation, and the
+   model bench repeats the agreement bench's characterisation, but signoff
+   shares no results between benches.
+
 Forced-hold error at the default trtol
    The forced_hold bench read 0.0142 mV with steps of up to 100 ps, against
    0.0035 mV with its 10 ps steps, and with steps of up to 1 ns it read
@@ -1254,7 +1278,9 @@ ff_100C_1v89_rlo the followers' third-order term sets the spur, as the
 hold-node column of cunning_hold 100 MS/s differential track-and-hold,
 section 4, shows, so the sampler alone cannot lift that corner to the aim.
 The aim is missed after three attempts, and it stays open in
-``signoff/pending``. Hand runs of the sfdr deck at the same corner separate
+``signoff/pending``. In the clean-clone CI run at revision 4f7e0ca, whose
+sfdr bench takes steps of up to 100 ps (section 1.11), the same design gives
+65.11 dB at ss_000C_1v71_rlo and 64.90 dB at ff_100C_1v89_rlo. Hand runs of the sfdr deck at the same corner separate
 the causes. On 55dea2e, taking out every extracted capacitor of gp, gn, tp,
 tn, bp and bn gave 76.99 dB, taking out only those of gp, gn, tp and tn to
 nets that do not follow the input gave 72.50 dB, and taking out only their

@@ -204,76 +204,71 @@ model to the transistors. Outside it the model is not compared.
 6 Results
 =========
 
-The table below gives the agreement bench at the five corners, each from
-``signoff sim signoff/cunning_hold.toml agreement --corner CORNER -j 1`` at
-revision bc7414e with the redrawn extracted core. Every figure is in dB.
+The table below gives the agreement bench at the five corners, from
+``signoff run signoff/cunning_hold.toml`` in ``.ci/run`` on a clean clone at
+revision 4f7e0ca with the redrawn extracted core. Every figure is in dB.
 Model figures come from the model with parameters characterised at the
 corner, and transistor figures from the whole circuit's output. The row's
 figure is the larger of the two errors.
 
 ================  =====  ===========  =====  =====  ===========  =====  ======
-Corner            61/128                     13/128                     Figure
+Corner            61/128                     7/64                       Figure
 ----------------  -------------------------  -------------------------  ------
 \                 Model  Transistors  Error  Model  Transistors  Error
 ================  =====  ===========  =====  =====  ===========  =====  ======
-tt_027C_1v80      70.79  71.21        0.42   75.78  75.61        0.16   0.42
-ss_100C_1v71_rhi  68.76  68.63        0.13   75.43  75.33        0.10   0.13
-ss_000C_1v71_rlo  66.53  65.11        1.42   73.73  73.14        0.58   1.42
-ff_000C_1v89_rlo  71.80  71.95        0.15   74.51  75.50        0.98   0.98
-ff_100C_1v89_rlo  64.81  64.90        0.09   64.88  64.97        0.09   0.09
+tt_027C_1v80      70.80  71.21        0.41   75.24  75.65        0.42   0.42
+ss_100C_1v71_rhi  68.76  68.63        0.13   75.69  75.13        0.56   0.56
+ss_000C_1v71_rlo  66.53  65.11        1.42   72.05  72.49        0.44   1.42
+ff_000C_1v89_rlo  71.81  71.95        0.14   74.57  75.93        1.36   1.36
+ff_100C_1v89_rlo  64.81  64.90        0.09   64.85  65.11        0.26   0.26
 ================  =====  ===========  =====  =====  ===========  =====  ======
 
 The SFDR of the differential hold node on transistors is given in the table
 below, from the same runs. It separates the sampler from the followers.
 
 ================  ======  ======
-Corner            61/128  13/128
+Corner            61/128  7/64
 ================  ======  ======
-tt_027C_1v80      72.98   78.67
-ss_100C_1v71_rhi  70.55   80.09
-ss_000C_1v71_rlo  65.57   73.85
-ff_000C_1v89_rlo  74.59   79.81
-ff_100C_1v89_rlo  87.80   88.91
+tt_027C_1v80      72.99   78.88
+ss_100C_1v71_rhi  70.55   79.76
+ss_000C_1v71_rlo  65.57   73.15
+ff_000C_1v89_rlo  74.59   80.49
+ff_100C_1v89_rlo  87.80   92.73
 ================  ======  ======
 
-At ff_000C_1v89_rlo the transistor figure at 13/128 is not converged in the
-step. Over the first 64 holds, 50 ps steps put the output's third harmonic
-at -79.9 dBc against -75.3 dBc at the bench's 100 ps (cunning_hold
-failures, section 1.9).
+At ff_000C_1v89_rlo the low-tone transistor figure is not shown converged
+in the step. At 13/128 over the first 64 holds, 50 ps steps put the output's
+third harmonic at -79.9 dBc against -75.3 dBc at 100 ps (cunning_hold
+failures, section 1.9). The 7/64 record was not run at 50 ps.
 
-The table below gives the model bench, from ``signoff sim
-signoff/cunning_hold.toml model --corner CORNER`` at revisions 804f112
-(ss_100C_1v71_rhi, ff_100C_1v89_rlo), 062cf15 (tt_027C_1v80, by ``make
-model-params``) and 690f696 (ss_000C_1v71_rlo, ff_000C_1v89_rlo). The three
-revisions run the same code, on the core before the 24/0.15 switches. The
-model's figure is held to 54 dB by model_sfdr, and the last four columns
-give the model's SFDR with that mechanism alone. On the redrawn core at
-revision bc7414e the model bench reads 70.79 dB at tt_027C_1v80, and it was
-not run at the other corners.
+The table below gives the model bench from the same run. The model's figure
+is held to 54 dB by model_sfdr, and the last four columns give the model's
+SFDR with that mechanism alone.
 
 ================  ======  =====  ========  ========  ========
 Corner            Model   Ron    Turn-off  Pedestal  Follower
 ================  ======  =====  ========  ========  ========
-tt_027C_1v80      69.03   72.95  80.74     74.67     85.45
-ss_100C_1v71_rhi  65.83   70.99  74.44     73.23     81.83
-ss_000C_1v71_rlo  64.58   65.32  82.73     74.23     89.97
-ff_000C_1v89_rlo  70.89   76.24  81.06     76.98     83.50
-ff_100C_1v89_rlo  64.53   72.06  77.25     76.63     67.13
+tt_027C_1v80      70.80   78.50  78.85     75.89     84.64
+ss_100C_1v71_rhi  68.76   75.20  77.28     75.83     81.18
+ss_000C_1v71_rlo  66.53   66.39  86.17     68.97     89.97
+ff_000C_1v89_rlo  71.81   83.31  81.77     74.63     82.61
+ff_100C_1v89_rlo  64.81   77.08  80.08     85.94     65.33
 ================  ======  =====  ========  ========  ========
 
-The track-phase Ron variation dominates at every corner but ff_100C_1v89_rlo,
-where the followers' third-order term does. Current-source compression is
-not found at any corner (the follower current stays within 1 % of its
-straight line up to 0.57 V in), so it is printed at the numerical floor of
-the model.
+The pedestal dominates at tt_027C_1v80, ss_100C_1v71_rhi and
+ff_000C_1v89_rlo, the track-phase Ron variation at ss_000C_1v71_rlo, and
+the followers' third-order term at ff_100C_1v89_rlo. Current-source
+compression is not found at any corner (the follower current stays within
+1 % of its straight line up to 0.57 V in), so it is printed at the numerical
+floor of the model.
 
 The 4096-point spectrum on the typical parameters is shown below.
 
 .. image:: model_spectrum.png
 
-SFDR against input frequency on the typical parameters, from 13/128 to
-61/128 of the clock, is shown below. At its ends it reads 76.21 and
-69.03 dB, where the agreement bench gives 76.22 and 68.68 dB on transistors
-at tt_027C_1v80.
+SFDR against input frequency on the typical parameters, from 7/64 to
+61/128 of the clock, is shown below (``make model-plots`` at revision
+4f7e0ca). At its ends it reads 75.24 and 70.80 dB, where the agreement bench
+gives 75.65 and 71.21 dB on transistors at tt_027C_1v80.
 
 .. image:: model_sfdr_frequency.png

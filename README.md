@@ -23,66 +23,104 @@ outputs and a copy of the bias current to tester pins.
 ## 1 Results
 
 The table below is condensed from `spec/table.md` of `signoff run
-signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision c3672d7,
-2026-12-25, with an empty HOME. It ended in SIGNOFF PASS, as did
+signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision 4f7e0ca,
+2026-12-26, with an empty HOME. It ended in SIGNOFF PASS, as did
 `signoff/th_sampler.toml`, whose one row is added at the end. Every
 whole-circuit bench simulates the drawn th_sampler core extracted from its
 layout (capacitance only) with the other four analog blocks from their
 schematics; signoff labels such a run "on the schematic", because four of its
 blocks are. The Simulated column says what each bench holds. The rows from
-device_stress on are the project's own. The crossings and the mismatch runs,
-made outside CI, are given in cunning_hold crossings and mismatch
-(`make corners-doc`), and the datasheet (`doc/datasheet.rst`) gives the
-figures per corner.
+device_stress on are the project's own. The datasheet (`doc/datasheet.rst`)
+gives the figures per corner. The crossings and the mismatch runs, made
+outside CI, are given in cunning_hold crossings and mismatch
+(`make corners-doc`); they were made on the core before its redraw and were
+not run again, which `signoff/pending` lists.
 
 | Row | Limit | Worst | Unit | Where | Simulated | Status |
-|---|---|---|---|---|---|---|
-| function_typical | 0.9 to 1.05 | 0.9575 |  | tt_027C_1v80 | whole circuit, core extracted | met |
-| function | 0.9 to 1.05 | 0.9563 |  | ff_100C_1v89_rlo | whole circuit, core extracted | met |
-| sfdr | at least 54 | 63.81 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met |
-| sfdr_stretch | at least 60 | 63.81 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
-| settling | at most 4 | 3.502 | ns | ss_100C_1v71_rhi | whole circuit, core extracted | met |
-| feedthrough | at most -50 | -50.81 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
-| droop | at most 4 | 0.1358 | mV | ff_100C_1v89_rlo | whole circuit, core extracted, th_ctrl | met |
-| offset | -8 to 8 | 3.321 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
-| gm_spread | 0.8 to 1.2 | 1.172 |  | ss_000C_1v71_rlo | th_bias, th_follower | met |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_typical | 0.9 to 1.05 | 0.96068 |  | tt_027C_1v80 | whole circuit, core extracted | met |
+| function | 0.9 to 1.05 | 0.95973 |  | ff_100C_1v89_rlo | whole circuit, core extracted | met |
+| sfdr | at least 54 | 64.9 | dB | ff_100C_1v89_rlo | whole circuit, core extracted | met |
+| sfdr_stretch | at least 60 | 64.9 | dB | ff_100C_1v89_rlo | whole circuit, core extracted | met (stretch) |
+| settling | at most 4 | 3.0683 | ns | ss_100C_1v71_rhi | whole circuit, core extracted | met |
+| feedthrough | at most -50 | -89.371 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
+| droop | at most 4 | 0.28553 | mV | ff_100C_1v89_rlo | whole circuit, core extracted, th_ctrl | met |
+| offset | -8 to 8 | -2.7105 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
+| gm_spread | 0.8 to 1.2 | 1.1717 |  | ss_000C_1v71_rlo | th_bias, th_follower | met |
 | bias_stability | at most -2 | -5.46 | dB | ff_100C_1v89_rlo | th_bias, th_follower | met |
-| startup | at most 2 | 0.0007 | us | ss_000C_1v71_rlo ramp_us=1 | th_bias, th_follower | met |
-| power | at most 3.2 | 1.487 | mW | tt_027C_1v80 | whole circuit, core extracted | met |
-| model_agreement | at most 3 | 1.145 | dB | ff_000C_1v89_rlo | model against whole circuit | met |
+| startup | at most 2 | 0.00074649 | us | ss_000C_1v71_rlo ramp_us=1 | th_bias, th_follower | met |
+| power | at most 3.2 | 1.4788 | mW | tt_027C_1v80 | whole circuit, core extracted | met |
+| model_agreement | at most 3 | 1.4216 | dB | ss_000C_1v71_rlo | model against whole circuit | met |
 | logic_bench | at most 0 | 0 |  | no corner | th_ctrl RTL with the model | met |
 | logic_reset | at most 0 | 0 |  | no corner | th_ctrl RTL | met |
 | flow_setup | at least 0 | 10.09 | ns | slow corner, 5 % derate | routed th_ctrl | met |
 | flow_hold | at least 0 | 0.1822 | ns | fast corner, 5 % derate | routed th_ctrl | met |
 | flow_violations | at most 0 | 0 |  | both corners | routed th_ctrl | met |
-| device_stress | at most 1.95 | 1.918 | V | ff_000C_1v89_rlo | whole circuit, core extracted | met |
-| device_stress_boost | at most 1.95 | 1.928 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
-| junction_forward | at most 0.3 | 0.2765 | V | ss_000C_1v71_rlo | whole circuit, core extracted | met |
-| testmux_ron | at most 2000 | 817.3 | ohm | ss_000C_1v71_rlo | th_testmux | met |
-| forced_hold_error | at most 1 | 0.0058 | mV | ff_000C_1v89_rlo | whole circuit, core extracted | met |
-| testmode_hold | at most 2 | 0.2933 | mV | tt_027C_1v80 mode=2 update_clk=0 | whole circuit, core extracted, th_ctrl | met |
-| testmode_bias | at most 2 | 1.455 | % | ss_000C_1v71_rlo mode=3 update_clk=1 | whole circuit, core extracted, th_ctrl | met |
+| device_stress | at most 1.95 | 1.9245 | V | ff_000C_1v89_rlo | whole circuit, core extracted | met |
+| device_stress_boost | at most 1.95 | 1.9289 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
+| junction_forward | at most 0.3 | 0.20677 | V | ss_000C_1v71_rlo | whole circuit, core extracted | met |
+| feedthrough_cancelled | at most -66 | -89.371 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met |
+| testmux_ron | at most 2000 | 817.33 | ohm | ss_000C_1v71_rlo | th_testmux | met |
+| forced_hold_error | at most 1 | 0.01363 | mV | tt_027C_1v80 | whole circuit, core extracted | met |
+| testmode_hold | at most 2 | 0.38754 | mV | tt_027C_1v80 mode=2 update_clk=0 | whole circuit, core extracted, th_ctrl | met |
+| testmode_bias | at most 2 | 1.4548 | % | ss_000C_1v71_rlo mode=3 update_clk=1 | whole circuit, core extracted, th_ctrl | met |
 | testmode_stopped_clk | at most 0 | 0 |  | tt_027C_1v80 and ss_000C_1v71_rlo | whole circuit, core extracted, th_ctrl | met |
 | flow_netlist | at most 0 | 0 |  | no corner | routed th_ctrl netlist with the model | met |
 | flow_lvs | at most 0 | 0 |  | no corner | routed th_ctrl | met |
 | noise_poly | 0.95 to 1.05 | 0.9941 |  | ss_100C_1v71_rhi | .noise estimate | met |
-| noise_held | at most 282 | 218.7 | uV | ss_100C_1v71_rhi | .noise estimate, core extracted | met |
-| model_sfdr | at least 54 | 63.98 | dB | ss_000C_1v71_rlo | model | met |
-| switch_ron (th_sampler sign-off) | at most 180 | 173.6 | ohm | ss_000C_1v71_rlo | th_sampler, extracted | met |
+| noise_held | at most 282 | 215.31 | uV | ss_100C_1v71_rhi | .noise estimate, core extracted | met |
+| model_sfdr | at least 54 | 64.81 | dB | ff_100C_1v89_rlo | model | met |
+| switch_ron (th_sampler sign-off) | at most 180 | 137.83 | ohm | ss_000C_1v71_rlo | th_sampler, extracted | met |
 
-Two figures are close to their limits. feedthrough, a stretch goal, is
--50.8 dB against -50 dB: the extracted core couples 3.0 fF from each input to
-its hold node, where the schematic gave -93 dB (th_sampler drawn core,
-section 5). The stress rows leave 22 mV under 1.95 V, where the review of
-the first circuit asked for 30 mV; that target stays open in
-`signoff/pending` with its attempts in cunning_hold failures, section 2.4.
+The redrawn core has a cross-coupled dummy switch on each side, so each input
+couples alike to both hold nodes and the feedthrough is -89.4 dB at worst,
+where the first drawing gave -50.8 dB (th_sampler drawn core, section 4).
+Three figures stay open in `signoff/pending` while their rows are met. The
+stress rows leave 21 mV under 1.95 V, where the review of the first circuit
+asked for 30 mV. SFDR is 64.9 dB at ff_100C_1v89_rlo and 65.1 dB at
+ss_000C_1v71_rlo, where the project aims at 66 dB on the extracted core. And
+CI takes more than the 100 CPU minutes it is allowed, as section 1.1 gives.
 
-The CI run took 73 minutes of wall time on this 8-core machine while the
-crossing and mismatch runs shared it, with 272.8 minutes of user and 2.5 of
-system CPU. Its simulations add up to about 180 core-minutes when the
-machine is not shared (the earlier whole-circuit benches took 84, and the
-controller, model, agreement, testmode and noise benches about 95 in their
-own runs), so a 2-core machine needs about 95 minutes.
+### 1.1 CPU ledger
+
+The table below is the ledger that `make test` prints at its end
+(`runs/ledger.py`), from the same CI run. Each figure is the time of a bench's
+run folders from first file to last, summed over its corners, conditions and
+samples, with the runs of a planted fault counted apart. Every ngspice run has
+one thread, and signoff ran eight at once on the eight cores, so each figure
+is close to that bench's CPU time on this machine.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| agreement | 5 | 28.64 |
+| testmode | 12 | 19.99 |
+| sfdr | 5 | 14.89 |
+| stress | 7 | 10.19 |
+| model, under the planted fault th_sampler_boost_width | 5 | 7.90 |
+| model | 5 | 7.34 |
+| forced_hold | 5 | 5.20 |
+| offset | 30 | 4.36 |
+| flow | 1 | 2.24 |
+| function | 5 | 2.02 |
+| droop | 1 | 1.94 |
+| feedthrough | 5 | 1.55 |
+| settle | 5 | 1.16 |
+| ron (th_sampler) | 5 | 0.43 |
+| gm | 5 | 0.35 |
+| logic, and under each of its two planted faults | 3 | 0.96 |
+| power | 1 | 0.21 |
+| startup, and under its planted fault | 20 | 0.19 |
+| noise, bias_loop, testmux, the layout fault | 13 | 0.14 |
+| all runs | 138 | 109.71 |
+
+`make test` as a whole used 110.5 CPU minutes (109.1 user, 1.4 system), and
+the whole `.ci/run` took 19 min 22 s of wall time. An earlier clean-clone run
+at a055142, before the sfdr step and the agreement bench's low tone were cut,
+took 107.4 CPU minutes: the same unchanged benches ran 5 to 30 % slower in
+the later run, so the figure moves by that much from run to run on this
+machine. Either is over the 100 CPU minutes that CI is allowed, and the item
+stays open in `signoff/pending`. The cuts made and tried, with the figure each
+moved, are in cunning_hold failures, section 1.11. CPU_2CORE_PLACEHOLDER
 
 The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
@@ -95,7 +133,7 @@ The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 
 | Block | File | Contents |
 |---|---|---|
-| th_sampler | `circuits/th_sampler.spice` | both bootstrapped nfet_01v8 switches, boost capacitors, 1 pF cap_mim_m3_1 hold capacitors in four units each; drawn by `layout/th_sampler.tcl` (`doc/th_sampler_layout.rst`) |
+| th_sampler | `circuits/th_sampler.spice` | both bootstrapped nfet_01v8 switches with a cross-coupled dummy switch each, boost capacitors, a slow bottom-plate filter a side, 1 pF cap_mim_m3_1 hold capacitors in four units each; drawn by `layout/th_sampler.tcl` (`doc/th_sampler_layout.rst`) |
 | th_follower | `circuits/th_follower.spice` | two pfet_01v8_lvt followers with wide-swing cascode current sources |
 | th_bias | `circuits/th_bias.spice` | constant-gm reference (K = 4, res_high_po), start-up, cascode bias, test-current leg |
 | th_clock | `circuits/th_clock.spice` | clock buffers, two-flop synchronisers, falling-edge mode register, switch drivers, in sky130_fd_sc_hd cells |
@@ -104,7 +142,7 @@ The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 | th_ctrl | `rtl/th_ctrl.sv` | serial test-mode controller in SystemVerilog, placed and routed by `flow/run.sh` on sky130_fd_sc_hd (`doc/th_ctrl.rst`) |
 | model | `model/cunning_hold_model.sv` | real-number model of the whole track-and-hold, its parameters characterised per corner by `measure/characterise.py` (`doc/model.rst`) |
 
-The drawn th_sampler core is 143.06 um by 68.48 um, 9797 um2 (the figure
+The drawn th_sampler core is 164.46 um by 69.00 um, 11348 um2 (the figure
 th_sampler.area_um2 of `signoff run signoff/th_sampler.toml` in the run
 above). Its picture below is written by `make layout-png`.
 
@@ -121,9 +159,12 @@ The project needs `signoff`, the sign-off command installed on the machine
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not yet met
 and parts not yet built are listed in `signoff/pending`, and a run with open
 items ends in `SIGNOFF OPEN`. Both configurations end in `SIGNOFF PASS` in
-the run of section 1. The pending list still holds one item of the project's
-own, the 30 mV stress margin that the review of the first circuit asked for,
-which signoff does not judge.
+the run of section 1. The pending list holds only items of the project's
+own, which signoff does not judge: the 30 mV stress margin that the review of
+the first circuit asked for, the 66 dB SFDR aim, the CPU budget of CI, the
+crossings and mismatch runs not yet made on the redrawn core, the low tone of
+the agreement bench not yet shown converged in its step, and the interleaved
+pair, which is not built.
 
 The commands are these.
 
@@ -145,7 +186,8 @@ The commands are these.
 
 `make crossings` took about 30 minutes on eight cores for the run in
 `doc/corners.rst`, and `make mismatch` took about 80 minutes on a machine
-shared with other runs; `JOBS` sets how many benches run at once.
+shared with other runs, both with the benches as they were before the cuts
+of section 1.1; `JOBS` sets how many benches run at once.
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib), checks
 that the simulators, logic and layout tools and the OpenROAD flow are on the
