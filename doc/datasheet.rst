@@ -322,31 +322,28 @@ corners. This is the project's own row noise_held.
 
 Each block's benches were also run outside CI at the crossings of the
 operating ranges, and the offset and SFDR under mismatch, by ``make
-crossings`` (revision 99be48d) and ``make mismatch`` (revision 91e5753, the
-same circuits) on the extracted core as it was first drawn, before the
-dummy switches, the per-side bottom-plate filters and the 24/0.15 switches.
-They were not run again on the redrawn core, and ``signoff/pending`` lists
-them. Their full tables are in cunning_hold
-crossings and mismatch, sections 1 and 2. Every row is met at all five
-crossings (ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi,
-sf_027C_1v80, fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi.
-The figures with the least margin there are given in the table below.
+crossings`` and ``make mismatch`` at revision d660048 on the redrawn
+extracted core. Their full tables are in cunning_hold crossings and
+mismatch, sections 1 and 2. Every row is met at all five crossings
+(ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi, sf_027C_1v80,
+fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi. The figures with
+the least margin there are given in the table below.
 
 =====================  ==============  ===============  =====================
 Row                    Limit           Worst            Crossing
 =====================  ==============  ===============  =====================
-sfdr                   at least 54 dB  62.46 dB         ff_100C_1v71_rlo
-settling               at most 4 ns    3.304 ns         ss_000C_1v71_rhi
+sfdr                   at least 54 dB  63.83 dB         ff_100C_1v71_rlo
+settling               at most 4 ns    2.982 ns         ss_000C_1v71_rhi
 gm_spread              0.8 to 1.2      0.8534           ff_100C_1v89_rhi
-device_stress_boost    at most 1.95 V  1.928 V          ss_000C_1v71_rhi
-junction_forward       at most 0.3 V   0.2516 V         ss_000C_1v71_rhi
-feedthrough            at most -50 dB  -51.10 dB        ff_100C_1v71_rlo
+device_stress_boost    at most 1.95 V  1.929 V          ss_000C_1v71_rhi
+junction_forward       at most 0.3 V   0.1671 V         ss_000C_1v71_rhi
+feedthrough            at most -50 dB  -89.59 dB        ff_100C_1v71_rlo
 =====================  ==============  ===============  =====================
 
 Over 300 mismatch samples at tt_027C_1v80 the differential offset, pedestal
-included, has a mean of 0.119 mV and a sigma of 1.070 mV, so mean plus and
-minus 3 sigma lies between -3.09 and +3.33 mV against the specification's
-8 mV. Over 20 mismatch samples the lowest SFDR is 68.00 dB, with its largest
+included, has a mean of -0.016 mV and a sigma of 1.078 mV, so mean plus and
+minus 3 sigma lies between -3.25 and +3.22 mV against the specification's
+8 mV. Over 20 mismatch samples the lowest SFDR is 70.71 dB, with its largest
 spur in bin 55, the third harmonic.
 
 8 Layout
@@ -447,5 +444,4 @@ also kept in ``signoff/pending`` or in the document named.
   ideally, and is checked against the transistors on SFDR alone (row
   model_agreement).
 * The crossings and the mismatch runs are made outside CI by ``make
-  crossings`` and ``make mismatch``, and those of section 7 were made on the
-  core before its redraw. They were not run again.
+  crossings`` and ``make mismatch``.

@@ -32,9 +32,10 @@ schematics; signoff labels such a run "on the schematic", because four of its
 blocks are. The Simulated column says what each bench holds. The rows from
 device_stress on are the project's own. The datasheet (`doc/datasheet.rst`)
 gives the figures per corner. The crossings and the mismatch runs, made
-outside CI, are given in cunning_hold crossings and mismatch
-(`make corners-doc`); they were made on the core before its redraw and were
-not run again, which `signoff/pending` lists.
+outside CI at revision d660048 on the redrawn core, are given in cunning_hold
+crossings and mismatch (`make corners-doc`). Every row is met at the five
+crossings, and over 300 mismatch samples the offset lies between -3.25 and
++3.22 mV as mean plus and minus 3 sigma.
 
 | Row | Limit | Worst | Unit | Where | Simulated | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -162,9 +163,8 @@ items ends in `SIGNOFF OPEN`. Both configurations end in `SIGNOFF PASS` in
 the run of section 1. The pending list holds only items of the project's
 own, which signoff does not judge: the 30 mV stress margin that the review of
 the first circuit asked for, the 66 dB SFDR aim, the CPU budget of CI, the
-crossings and mismatch runs not yet made on the redrawn core, the low tone of
-the agreement bench not yet shown converged in its step, and the interleaved
-pair, which is not built.
+low tone of the agreement bench not yet shown converged in its step, and the
+interleaved pair, which is not built.
 
 The commands are these.
 
@@ -184,10 +184,10 @@ The commands are these.
 | `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
 | `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
 
-`make crossings` took about 30 minutes on eight cores for the run in
-`doc/corners.rst`, and `make mismatch` took about 80 minutes on a machine
-shared with other runs, both with the benches as they were before the cuts
-of section 1.1; `JOBS` sets how many benches run at once.
+`make crossings` took 17 minutes and `make mismatch` 23 minutes for the runs
+in `doc/corners.rst`, each with five benches at once on five cores of a
+machine that was running CI on two others; `JOBS` sets how many benches run
+at once.
 
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib), checks
 that the simulators, logic and layout tools and the OpenROAD flow are on the
