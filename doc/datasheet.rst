@@ -424,8 +424,9 @@ also kept in ``signoff/pending`` or in the document named.
   where the project aims at 66 dB on the extracted core. Three attempts are
   recorded in cunning_hold failures, section 2.6, and the aim stays in
   ``signoff/pending``.
-* CI used 110.5 CPU minutes on eight cores (section 4's run), where 100 are
-  allowed, and the item stays in ``signoff/pending``.
+* CI used 110.5 CPU minutes on eight cores (section 4's run) and 102.4 when
+  held to two cores, where 100 are allowed, and the item stays in
+  ``signoff/pending``. On two cores it took 56 minutes of wall time.
 * The agreement bench's low tone on transistors at ff_000C_1v89_rlo is not
   shown converged in its 100 ps step. At 13/128, 50 ps steps put the third
   harmonic 4.6 dB lower, and the 7/64 record was not run at 50 ps.

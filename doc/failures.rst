@@ -850,7 +850,10 @@ CI over its CPU budget after the cuts
    ========  ==========================================  ===========
    a055142   bench cuts above, redrawn core, two tones   107.4
    4f7e0ca   sfdr at 100 ps, low tone at 7/64 on 64      110.5
+   c67c82e   as 4f7e0ca, held to two cores (taskset)     102.4
    ========  ==========================================  ===========
+
+   The run held to two cores took 56 minutes of wall time.
 
    The second run cut about 4 minutes from the sfdr bench and 3 from the
    agreement bench's low tone, but benches left unchanged between the two
