@@ -12,7 +12,7 @@ vhold   hold_on   0  0
 * 3 warm-up holds, as th_clock's start state is flushed by three falling
 * edges, and 128 held samples
 * Steps of up to 100 ps read 0.4 to 0.6 dB below 10 ps steps, on the low
-* side, in a quarter of the run time.
+* side, in about 80 % of the run time of 50 ps steps.
 .tran 100p 1313n
 .control
 save v(vdd) v(clk) v(outp) v(outn)

@@ -616,10 +616,11 @@ foreach row_sign {1 -1} near_side {n p} far_side {p n} {
             [expr {max($far_high, $far_edge) + 0.5}] [expr {$y + 0.3}]
 }
 
-foreach side {p n} sign {-1 1} {
-    lassign [dict get $drops hold_$side] x y
-    set edge [expr {$sign * $hold_edge}]
-    if {$side eq "p"} {
+# drop from a switch output onto its hold node's upper bus: m4 to the far
+# bus for hold_p, m3 to the near one for hold_n
+proc bus_drop {net x y} {
+    global far_y near_y stubs
+    if {$net eq "hold_p"} {
         via via3 $x $y
         rect m4 [expr {$x - 0.5}] [expr {$far_y - 0.3}] [expr {$x + 0.5}] $y
         lappend stubs [list hold_p $x [expr {$far_y - 0.3}] $y]
@@ -628,6 +629,12 @@ foreach side {p n} sign {-1 1} {
         lappend stubs [list hold_n $x [expr {$near_y - 0.3}] $y]
     }
     via via2 $x $y
+}
+
+foreach side {p n} sign {-1 1} {
+    lassign [dict get $drops hold_$side] x y
+    set edge [expr {$sign * $hold_edge}]
+    bus_drop hold_$side $x $y
     rect m4 [expr {$edge - 0.5}] [expr {-$far_y - 0.3}] [expr {$edge + 0.5}] [expr {$far_y + 0.3}]
 }
 
@@ -638,15 +645,7 @@ foreach entry $cross_drops {
     if {abs($x) > $hold_pitch_x / 2.0 - 1.5} {
         error "the dummy switch output at $x lies beyond the upper buses"
     }
-    if {$net eq "hold_p"} {
-        via via3 $x $y
-        rect m4 [expr {$x - 0.5}] [expr {$far_y - 0.3}] [expr {$x + 0.5}] $y
-        lappend stubs [list hold_p $x [expr {$far_y - 0.3}] $y]
-    } else {
-        rect m3 [expr {$x - 0.3}] [expr {$near_y - 0.3}] [expr {$x + 0.3}] $y
-        lappend stubs [list hold_n $x [expr {$near_y - 0.3}] $y]
-    }
-    via via2 $x $y
+    bus_drop $net $x $y
 }
 
 # vss from the rail to the bottom plate between the rows, on m2 under the buses

@@ -26,9 +26,8 @@ FIRST_FALL = 7.05e-9
 # those after 4 at tt_027C_1v80.
 WARMUP = 3
 
-# Maximum steps. Against the sfdr bench's 50 ps, 100 ps moved the 61/128 SFDR
-# from 68.92 to 68.68 dB at tt_027C_1v80 in 70 % of the run time. The low tone
-# takes 100 ps as well. At 500 ps, about four track time constants of the
+# Maximum steps. The high tone takes the sfdr bench's own 100 ps, and the
+# low tone the same. At 500 ps, about four track time constants of the
 # redrawn switch at ff_000C_1v89_rlo, the integration error in track put the
 # hold node's third harmonic 7 dB above that of a 50 ps run.
 STEP = {"high": "100p", "low": "100p"}
@@ -42,7 +41,7 @@ vhold   hold_on   0  0
 .tran {step} {stop}n"""
 
 DECK = """\
-whole-circuit tone at {tone}/128 of the clock, 1.0 Vppd
+whole-circuit tone at {tone}/{record} of the clock, 1.0 Vppd
 .include {header}
 .include {netlist}
 .include {root}/circuits/cunning_hold.spice
@@ -97,7 +96,7 @@ def run(folder, tone, holds=None, outputs=True):
     holds = WARMUP + RECORDS[tone] if holds is None else holds
     name = f"tone_{tone}"
     vectors = VECTORS + (" " + OUTPUTS if outputs else "")
-    text = DECK.format(tone=TONES[tone], header=ngspice.environment("SIGNOFF_HEADER"),
+    text = DECK.format(tone=TONES[tone], record=RECORDS[tone], header=ngspice.environment("SIGNOFF_HEADER"),
                        netlist=ngspice.environment("SIGNOFF_NETLIST"), root=ROOT,
                        harness=ngspice.bench_harness(), stimulus=tone_stimulus(tone, holds),
                        vectors=vectors, name=name)

@@ -85,34 +85,38 @@ CI takes more than the 100 CPU minutes it is allowed, as section 1.1 gives.
 ### 1.1 CPU ledger
 
 The table below is the ledger that `make test` prints at its end
-(`runs/ledger.py`), from the same CI run. Each figure is the time of a bench's
-run folders from first file to last, summed over its corners, conditions and
+(`runs/ledger.py`), from the same CI run on eight cores and from the last CI
+run, at c67c82e with the same benches, held to two cores (see below). Each
+figure is the time of a bench's run folders from first file to last, summed
+over its corners, conditions and
 samples, with the runs of a planted fault counted apart. Every ngspice run has
-one thread, and signoff ran eight at once on the eight cores, so each figure
-is close to that bench's CPU time on this machine.
+one thread, and signoff ran as many at once as it had cores, so each figure
+is close to that bench's CPU time. The model bench under its planted fault
+read 12.88 minutes on two cores against 7.90 on eight, and the cause of that
+difference was not looked into.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| agreement | 5 | 28.64 |
-| testmode | 12 | 19.99 |
-| sfdr | 5 | 14.89 |
-| stress | 7 | 10.19 |
-| model, under the planted fault th_sampler_boost_width | 5 | 7.90 |
-| model | 5 | 7.34 |
-| forced_hold | 5 | 5.20 |
-| offset | 30 | 4.36 |
-| flow | 1 | 2.24 |
-| function | 5 | 2.02 |
-| droop | 1 | 1.94 |
-| feedthrough | 5 | 1.55 |
-| settle | 5 | 1.16 |
-| ron (th_sampler) | 5 | 0.43 |
-| gm | 5 | 0.35 |
-| logic, and under each of its two planted faults | 3 | 0.96 |
-| power | 1 | 0.21 |
-| startup, and under its planted fault | 20 | 0.19 |
-| noise, bias_loop, testmux, the layout fault | 13 | 0.14 |
-| all runs | 138 | 109.71 |
+| Bench | Runs | Minutes, 8 cores | Minutes, 2 cores |
+|---|---|---|---|
+| agreement | 5 | 28.64 | 23.67 |
+| testmode | 12 | 19.99 | 18.88 |
+| sfdr | 5 | 14.89 | 16.46 |
+| stress | 7 | 10.19 | 8.13 |
+| model, under the planted fault th_sampler_boost_width | 5 | 7.90 | 12.88 |
+| model | 5 | 7.34 | 7.52 |
+| forced_hold | 5 | 5.20 | 4.63 |
+| offset | 30 | 4.36 | 4.10 |
+| flow | 1 | 2.24 | 2.06 |
+| function | 5 | 2.02 | 1.79 |
+| droop | 1 | 1.94 | 1.94 |
+| feedthrough | 5 | 1.55 | 1.53 |
+| settle | 5 | 1.16 | 1.19 |
+| ron (th_sampler) | 5 | 0.43 | 0.52 |
+| gm | 5 | 0.35 | 0.34 |
+| logic, and under each of its two planted faults | 3 | 0.96 | 0.96 |
+| power | 1 | 0.21 | 0.22 |
+| startup, and under its planted fault | 20 | 0.19 | 0.29 |
+| noise, bias_loop, testmux, the layout fault | 13 | 0.14 | 0.14 |
+| all runs | 138 | 109.71 | 107.24 |
 
 `make test` as a whole used 110.5 CPU minutes (109.1 user, 1.4 system), and
 the whole `.ci/run` took 19 min 22 s of wall time. An earlier clean-clone run
@@ -138,7 +142,7 @@ by `make sim`.
 The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 
 | Block | File | Contents |
-|---|---|---|
+|---|---|---|---|
 | th_sampler | `circuits/th_sampler.spice` | both bootstrapped nfet_01v8 switches with a cross-coupled dummy switch each, boost capacitors, a slow bottom-plate filter a side, 1 pF cap_mim_m3_1 hold capacitors in four units each; drawn by `layout/th_sampler.tcl` (`doc/th_sampler_layout.rst`) |
 | th_follower | `circuits/th_follower.spice` | two pfet_01v8_lvt followers with wide-swing cascode current sources |
 | th_bias | `circuits/th_bias.spice` | constant-gm reference (K = 4, res_high_po), start-up, cascode bias, test-current leg |
