@@ -4,6 +4,11 @@
 
 .include ../circuits/cunning_hold.spice
 
+* KLU solver
+* KLU runs these transient decks about a fifth faster than Sparse. It breaks
+* .noise, so a noise deck must not include this file.
+.options klu
+
 * supply
 vsup    vdd       0  {vdd}
 
