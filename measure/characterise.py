@@ -20,8 +20,15 @@ FREQUENCY = {tone: cycles / transistor_sfdr.RECORDS[tone] / PERIOD for tone, cyc
 FIRST_FALL = transistor_sfdr.FIRST_FALL
 WARMUP     = transistor_sfdr.WARMUP
 
-# Sampling edges of each tone. 61/128 lies within 1/2688 of 10/21 and 7/64
-# within 1/576 of 1/9, so these counts fall at nearly evenly spread phases.
+# The first edge after the warm-up is left out of the fit. th_clock can start
+# in a state that holds through every warm-up period, and that edge's track
+# phase then starts from the hold node's start value, 0.4 V away at
+# ff_100C_1v89_rlo, of which 0.5 mV is left at the edge.
+FIRST_EDGE = WARMUP + 1
+
+# Sampling edges of each tone in the short runs. 61/128 lies within 1/2688 of
+# 10/21 and 7/64 within 1/576 of 1/9, so these counts fall at nearly evenly
+# spread phases. A whole record gives every edge after the first.
 PHASES     = {"high": 21, "low": 9}
 
 # same order and names as the model's parameter table
@@ -372,16 +379,23 @@ def fit_leak(held_p, rate_p, input_p, held_n, rate_n, input_n):
 
 
 # ---------------------------------------------------------------- measurements
-def sampling_errors(plot, tone_name):
-    """Edges, levels, slopes, sides, errors, lags and frequencies of both sides from one tone run."""
+def sampling_errors(plot, tone_name, whole=False):
+    """Edges, levels, slopes, sides, errors, lags and frequencies of both sides from one tone run.
+
+    A short run gives exactly PHASES edges after the first. With whole, every
+    edge after the first whose hold ends inside the run is taken, and there
+    must be at least as many.
+    """
     frequency = FREQUENCY[tone_name]
     time = plot["time"]
     vdd = waves.supply(plot)
     _, falling = waves.clock_edges(time, plot["v(clk)"], vdd)
     count = PHASES[tone_name]
-    falling = falling[falling > FIRST_FALL + (WARMUP - 0.5) * PERIOD][:count]
+    falling = falling[(falling > FIRST_FALL + (FIRST_EDGE - 0.5) * PERIOD) & (falling + PERIOD / 2 < time[-1])]
     if len(falling) < count:
         raise waves.MeasureError(f"{len(falling)} sampling edges in the {tone_name} tone run, short of {count}")
+    if not whole:
+        falling = falling[:count]
     ends = falling + PERIOD / 2 - 0.15e-9
     before = falling - 0.1e-9
     levels, slopes = tone(falling, frequency)
@@ -406,9 +420,9 @@ def sampling_errors(plot, tone_name):
     return points
 
 
-def sampling_points(plots):
+def sampling_points(plots, whole=False):
     """The sampling points of every tone run, joined."""
-    each = [sampling_errors(plots[name], name) for name in FREQUENCY]
+    each = [sampling_errors(plots[name], name, whole) for name in FREQUENCY]
     return {name: np.concatenate([points[name] for points in each]) for name in each[0]}
 
 
@@ -447,8 +461,9 @@ def simulate(folder, plots=None):
     """Parameters and notes at the run's corner.
 
     plots may give the whole-circuit runs of both tones, as the agreement
-    bench makes them for its own records; otherwise each tone is run here
-    for its warm-up and sampling edges only.
+    bench makes them for its own records, and the sampler is then fitted to
+    every edge of them after the first. Otherwise each tone is run here for
+    its warm-up and PHASES sampling edges only.
     """
     header = ngspice.environment("SIGNOFF_HEADER")
     netlist = ngspice.environment("SIGNOFF_NETLIST")
@@ -470,9 +485,10 @@ def simulate(folder, plots=None):
     ron_fit = fit_ron(np.concatenate([levels for levels, _ in results]),
                       np.concatenate([values for _, values in results]))
 
-    if plots is None:
-        plots = {name: transistor_sfdr.run(folder, name, WARMUP + PHASES[name], outputs=False) for name in FREQUENCY}
-    points = sampling_points(plots)
+    whole = plots is not None
+    if not whole:
+        plots = {name: transistor_sfdr.run(folder, name, FIRST_EDGE + PHASES[name], outputs=False) for name in FREQUENCY}
+    points = sampling_points(plots, whole)
     sampler = fit_sampler(points, ron_fit[0])
     centre = held_common_mode(points)
     parameters = fit_follower(hold, sweep["v(outp)"], -sweep["i(vfol)"] / 2, centre=centre)

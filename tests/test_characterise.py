@@ -325,14 +325,18 @@ def test_incomplete_parameters_are_not_written(tmp_path):
 
 
 # ---------------------------------------------------------------- tone runs
-def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False, tone="high"):
+def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False, tone="high", edges=None,
+                 first_error=0.0):
     """A characterisation tone through an ideal sampler with a fixed pedestal, delay and track lag.
 
     swap_edge inverts the clock that the measurement sees, so it takes the
-    rising edges for the sampling ones.
+    rising edges for the sampling ones. The run holds edges sampling edges
+    after the warm-up, the first left out of the fit, and first_error is
+    added to the held value of that first one.
     """
     period = characterise.PERIOD
-    time = np.arange(0, characterise.FIRST_FALL + (characterise.WARMUP + characterise.PHASES[tone] + 1) * period, 10e-12)
+    edges = characterise.PHASES[tone] + 1 if edges is None else edges
+    time = np.arange(0, characterise.FIRST_FALL + (characterise.WARMUP + edges) * period, 10e-12)
     phase = np.mod(time - (characterise.FIRST_FALL - period / 2), period)
     tracking = phase < period / 2
     clock = np.where(tracking != swap_edge, 1.8, 0.0)
@@ -342,12 +346,13 @@ def dynamic_plot(pedestal=-0.01, delay=0.5e-9, tau=0.2e-9, swap_edge=False, tone
         level, slope = characterise.tone(time, frequency)
         source_wave = characterise.VCM + sign * level
         lagged = source_wave - sign * slope * tau
-        edges = time[1:][tracking[:-1] & ~tracking[1:]]
+        falling = time[1:][tracking[:-1] & ~tracking[1:]]
         held = np.copy(lagged)
-        for edge in edges:
+        for index, edge in enumerate(falling):
             after = (time >= edge) & (time < edge + period / 2)
             level_at, _ = characterise.tone(np.array([edge + delay]), frequency)
-            held[after] = characterise.VCM + sign * level_at[0] + pedestal
+            extra = first_error if index == characterise.WARMUP else 0.0
+            held[after] = characterise.VCM + sign * level_at[0] + pedestal + extra
         plot[source], plot[hold] = source_wave, held
     return raw.Plot("tran", plot)
 
@@ -363,6 +368,34 @@ def test_sampling_errors_give_pedestal_and_delay(tone):
     assert pedestal[0] == pytest.approx(-0.01, abs=2e-4)
     assert delay[0] == pytest.approx(0.5e-9, rel=0.05)
     assert tau[0] == pytest.approx(0.2e-9, rel=0.02)
+
+
+def test_first_edge_after_the_warm_up_is_left_out():
+    points = characterise.sampling_errors(dynamic_plot(first_error=0.4), "high")
+    assert len(points["edges"]) == 2 * characterise.PHASES["high"]
+    assert points["edges"].min() > characterise.FIRST_FALL + characterise.WARMUP * characterise.PERIOD
+    pedestal, _, _ = characterise.level_and_slope_fit(points["levels"], points["slopes"], points["errors"],
+                                                      points["sides"])
+    assert pedestal[0] == pytest.approx(-0.01, abs=2e-4)
+
+
+@pytest.mark.parametrize("tone", ["high", "low"])
+def test_whole_record_gives_every_complete_edge(tone):
+    edges = characterise.PHASES[tone] + 12
+    plot = dynamic_plot(tone=tone, edges=edges)
+    assert len(characterise.sampling_errors(plot, tone)["edges"]) == 2 * characterise.PHASES[tone]
+    points = characterise.sampling_errors(plot, tone, whole=True)
+    assert len(points["edges"]) == 2 * (edges - 1)
+    pedestal, delay, _ = characterise.level_and_slope_fit(points["levels"], points["slopes"], points["errors"],
+                                                          points["sides"])
+    assert pedestal[0] == pytest.approx(-0.01, abs=2e-4)
+    assert delay[0] == pytest.approx(0.5e-9, rel=0.05)
+
+
+def test_whole_record_shorter_than_the_short_run_fails():
+    plot = dynamic_plot(edges=characterise.PHASES["high"])
+    with pytest.raises(waves.MeasureError, match="short of"):
+        characterise.sampling_errors(plot, "high", whole=True)
 
 
 def test_sampling_errors_of_the_other_tone_fail():
