@@ -734,6 +734,44 @@ More sampling edges at 13/128 (not kept)
    -1.21 to +0.88 dB with 30 and -0.45 to +0.41 dB with 40. The model
    bench keeps 10 edges.
 
+First sampling edge after a held warm-up
+   With the tone runs on the KLU solver (section 1.11), the agreement bench
+   read 3.77 dB at ff_100C_1v89_rlo, over the 3 dB of model_agreement
+   (``signoff sim`` at revision b38aef7). The model gave 69.29 dB at 7/64
+   against 65.52 dB on transistors. In that run th_clock started in a state
+   that held through all three warm-up periods, so the hold node stayed at
+   its start value of 0.119 V and the first sampling edge's track phase
+   began 0.4 V away from the input. That edge read 0.47 mV off the Sparse
+   run, in which the sampler tracked from the first period. The 9-edge fit
+   took it as a cubic pedestal term of +0.0138 V/V³ (-0.0015 on Sparse),
+   which cancelled part of the followers' third harmonic in the model. The
+   same run with 50 ps and 10 ps steps read 3.18 and 3.39 dB, and with
+   trtol=1 3.45 dB, so the step was not the cause.
+
+   The first edge after the warm-up is now left out of every fit. The
+   agreement bench also fits every later edge of its own records (127 at
+   61/128 and 63 at 7/64), which costs no simulation. The model bench keeps
+   21 and 9 edges from short runs, each one period longer than before. The
+   table below gives model_agreement's figure in dB for each choice. The
+   first column is the bench on KLU at revision b38aef7, and the others are
+   the fit redone in Python on the same runs.
+
+   ================  ================  ==================  ==================
+   Corner            21 and 9 edges    21 and 9 edges,     Every edge,
+                                       first left out      first left out
+   ================  ================  ==================  ==================
+   tt_027C_1v80      0.11              0.08                0.12
+   ss_100C_1v71_rhi  0.16              0.23                0.15
+   ss_000C_1v71_rlo  2.21              2.11                0.40
+   ff_000C_1v89_rlo  2.04              0.77                0.04
+   ff_100C_1v89_rlo  3.77              0.72                0.70
+   ================  ================  ==================  ==================
+
+   The bench at revision 7dc4584 read 0.71 dB at ff_100C_1v89_rlo. The
+   model bench's short fit puts the model's SFDR at 61/128 up to 0.8 dB away
+   from the agreement bench's, so the typical parameters are now taken
+   from the agreement bench.
+
 1.10 th_sampler after the review of the built circuit
 -----------------------------------------------------
 
@@ -866,6 +904,39 @@ CI over its CPU budget after the cuts
    and the agreement bench's 61/128 run are the same simulation, and the
    model bench repeats the agreement bench's characterisation, but signoff
    shares no results between benches.
+
+KLU solver for the transient benches
+   Every whole-circuit transient deck now runs on KLU, set in
+   ``benches/harness.inc`` and ``benches/ctrl_harness.inc``. The noise deck,
+   which KLU breaks, and the small block decks stay on Sparse. Each bench
+   that moved was run at tt_027C_1v80 with ``signoff sim`` on both solvers,
+   eight runs at once on eight cores, at revision 2af979c and with only the
+   solver line added (revision b38aef7). The table below gives each figure
+   and the bench's run time in minutes, summed over its runs.
+
+   ===========  ======================  ==========  ==========  ======  ======
+   Bench        Figure                  Sparse      KLU         Sparse  KLU
+   ===========  ======================  ==========  ==========  ======  ======
+   function     gain                    0.960682    0.960681    0.43    0.36
+   sfdr         sfdr_db                 71.208      71.453      2.86    2.23
+   settle       settle_ns               2.4352      2.4352      0.30    0.24
+   feedthrough  feedthrough_db          -90.416     -90.416     0.42    0.32
+   droop        droop_mv                0.011497    0.011497    1.96    1.56
+   offset       offset_mv, 30 samples   -2.7105     -2.7089     3.92    3.20
+   power        power_mw                1.4788      1.4788      0.19    0.15
+   stress       stress_v, 0 C, 1.89 V   1.9248      1.9248      3.49    2.66
+   forced_hold  error_mv                0.01363     0.00294     0.99    0.74
+   testmode     hold_error_mv           0.38754     0.38754     9.52    7.81
+   model        sfdr_db                 70.798      71.567      1.39    1.16
+   agreement    sfdr_error_db           0.416       0.115       4.94    3.85
+   all                                                          30.39   24.29
+   ===========  ======================  ==========  ==========  ======  ======
+
+   KLU took 20 % less time. The sfdr figure moved by 0.25 dB, towards the
+   71.59 dB that 10 ps steps gave in the study above, and junction_forward
+   at 100 C by 0.6 mV. The model's figures moved by up to 4.4 dB at other
+   corners, which is the fault of its fit described in section 1.9 (first
+   sampling edge after a held warm-up).
 
 Forced-hold error at the default trtol
    The forced_hold bench read 0.0142 mV with steps of up to 100 ps, against
