@@ -91,7 +91,7 @@ ff_100C_1v89_rlo.
 
 The table below gives every row of the specification and of the project,
 from ``signoff run signoff/cunning_hold.toml`` in ``.ci/run`` on a clean
-clone at revision 4f7e0ca with an empty HOME, which ended in SIGNOFF PASS,
+clone at revision 9e19ada with an empty HOME, which ended in SIGNOFF PASS,
 with the switch_ron row of ``signoff/th_sampler.toml`` from the same run at
 the end. Each figure is the worst over the row's corners and conditions,
 and the margin is its distance from the limit. The basis column says what
@@ -106,8 +106,8 @@ Row                    Limit                   Worst       Where                
 =====================  ======================  ==========  ==================================  ========  ========================
 function_typical       0.90 to 1.05            0.9607      tt_027C_1v80                        0.0607    core extracted
 function               0.90 to 1.05            0.9597      ff_100C_1v89_rlo                    0.0597    core extracted
-sfdr                   at least 54 dB          64.90 dB    ff_100C_1v89_rlo                    10.90 dB  core extracted
-sfdr_stretch           at least 60 dB          64.90 dB    ff_100C_1v89_rlo                    4.90 dB   core extracted, stretch
+sfdr                   at least 54 dB          64.80 dB    ff_100C_1v89_rlo                    10.80 dB  core extracted
+sfdr_stretch           at least 60 dB          64.80 dB    ff_100C_1v89_rlo                    4.80 dB   core extracted, stretch
 settling               at most 4 ns            3.068 ns    ss_100C_1v71_rhi                    0.932 ns  core extracted
 feedthrough            at most -50 dB          -89.37 dB   ss_000C_1v71_rlo                    39.37 dB  core extracted, stretch
 droop                  at most 4 mV            0.286 mV    ff_100C_1v89_rlo                    3.71 mV   core extracted, th_ctrl
@@ -116,18 +116,18 @@ gm_spread              0.80 to 1.20            1.172       ss_000C_1v71_rlo     
 bias_stability         at most -2 dB           -5.46 dB    ff_100C_1v89_rlo                    3.46 dB   th_bias, th_follower
 startup                at most 2 us            0.0007 us   ss_000C_1v71_rlo, 1 us ramp         2.00 us   th_bias, th_follower
 power                  at most 3.2 mW          1.479 mW    tt_027C_1v80                        1.72 mW   core extracted
-model_agreement        at most 3 dB            1.42 dB     ss_000C_1v71_rlo                    1.58 dB   model against core extracted
+model_agreement        at most 3 dB            0.71 dB     ff_100C_1v89_rlo                    2.29 dB   model against core extracted
 logic_bench            0 failures              0           no corner                           0         RTL and model
 logic_reset            0 unknown outputs       0           no corner                           0         RTL
 flow_setup             at least 0 ns           10.09 ns    slow corner, 5 % derate             10.09 ns  routed th_ctrl
 flow_hold              at least 0 ns           0.182 ns    fast corner, 5 % derate             0.182 ns  routed th_ctrl
 flow_violations        0                       0           both corners                        0         routed th_ctrl
 device_stress          at most 1.95 V          1.925 V     ff_000C_1v89_rlo                    25 mV     core extracted
-device_stress_boost    at most 1.95 V          1.929 V     ss_100C_1v71_rhi, 0 C, 1.89 V       21 mV     core extracted
+device_stress_boost    at most 1.95 V          1.930 V     ss_100C_1v71_rhi, 0 C, 1.89 V       20 mV     core extracted
 junction_forward       at most 0.3 V           0.2068 V    ss_000C_1v71_rlo                    93 mV     core extracted
 feedthrough_cancelled  at most -66 dB          -89.37 dB   ss_000C_1v71_rlo                    23.37 dB  core extracted
 testmux_ron            at most 2000 ohm        817.3 ohm   ss_000C_1v71_rlo                    1183 ohm  th_testmux
-forced_hold_error      at most 1 mV            0.0136 mV   tt_027C_1v80                        0.986 mV  core extracted
+forced_hold_error      at most 1 mV            0.0127 mV   ff_000C_1v89_rlo                    0.987 mV  core extracted
 testmode_hold          at most 2 mV            0.388 mV    tt_027C_1v80, clk low               1.61 mV   core extracted, th_ctrl
 testmode_bias          at most 2 %             1.455 %     ss_000C_1v71_rlo, clk high          0.55 %    core extracted, th_ctrl
 testmode_stopped_clk   0 strobe rises          0           tt_027C_1v80 and ss_000C_1v71_rlo   0         core extracted, th_ctrl
@@ -135,24 +135,25 @@ flow_netlist           0 failures              0           no corner            
 flow_lvs               0 mismatches            0           no corner                           0         routed th_ctrl
 noise_poly             0.95 to 1.05            0.9941      ss_100C_1v71_rhi                    0.044     .noise estimate
 noise_held             at most 282 uV          215.3 uV    ss_100C_1v71_rhi                    67 uV     .noise estimate
-model_sfdr             at least 54 dB          64.81 dB    ff_100C_1v89_rlo                    10.81 dB  model
+model_sfdr             at least 54 dB          64.13 dB    ff_100C_1v89_rlo                    10.13 dB  model
 switch_ron             at most 180 ohm         137.8 ohm   ss_000C_1v71_rlo                    42.2 ohm  th_sampler extracted
 =====================  ======================  ==========  ==================================  ========  ========================
 
 SFDR at each corner is given in the table below, on transistors with the
 core extracted and from the model with its parameters characterised at the
-same corner, from the sfdr, agreement and model benches of the same run.
-The sfdr bench and the agreement bench's 61/128 tone are the same record.
+same corner, from the sfdr and agreement benches of the same run. The
+sfdr bench and the agreement bench's 61/128 tone are the same record, and
+the model is the agreement bench's, characterised from its whole records.
 The largest spur is the third harmonic (bin 55) at every corner.
 
 ================  =============  ==========  ==============  ==============
 Corner            sfdr bench     model       hold node       7/64, T / M
 ================  =============  ==========  ==============  ==============
-tt_027C_1v80      71.21 dB       70.80 dB    72.99 dB        75.65 / 75.24
-ss_100C_1v71_rhi  68.63 dB       68.76 dB    70.55 dB        75.13 / 75.69
-ss_000C_1v71_rlo  65.11 dB       66.53 dB    65.57 dB        72.49 / 72.05
-ff_000C_1v89_rlo  71.95 dB       71.81 dB    74.59 dB        75.93 / 74.57
-ff_100C_1v89_rlo  64.90 dB       64.81 dB    87.80 dB        65.11 / 64.85
+tt_027C_1v80      71.45 dB       71.42 dB    73.34 dB        76.19 / 76.30
+ss_100C_1v71_rhi  68.85 dB       68.81 dB    70.68 dB        74.99 / 75.13
+ss_000C_1v71_rlo  65.69 dB       65.68 dB    66.17 dB        72.88 / 73.26
+ff_000C_1v89_rlo  71.77 dB       71.75 dB    74.08 dB        75.96 / 75.99
+ff_100C_1v89_rlo  64.80 dB       64.44 dB    83.98 dB        65.52 / 64.82
 ================  =============  ==========  ==============  ==============
 
 The hold-node column is the SFDR of the differential hold node in the
@@ -160,8 +161,8 @@ agreement bench. It shows that the sampler sets the spur at four corners and
 the followers' third-order term at ff_100C_1v89_rlo. The last column gives
 the agreement bench's low tone, 7/64 of the clock on 64 samples, in dB on
 transistors (T) and from the model (M). The sfdr bench takes steps of up to
-100 ps, which read 0.4 to 0.6 dB below 10 ps steps (cunning_hold failures,
-section 1.11).
+100 ps on the KLU solver, which read 0.14 and 0.39 dB below 10 ps steps at
+tt_027C_1v80 and ss_100C_1v71_rhi (cunning_hold failures, section 1.11).
 
 Power at tt_027C_1v80 is 1.479 mW with the full-scale tone, within the
 architecture's 2.0 mW plan. The switch on-resistance of the extracted core
@@ -323,7 +324,8 @@ corners. This is the project's own row noise_held.
 Each block's benches were also run outside CI at the crossings of the
 operating ranges, and the offset and SFDR under mismatch, by ``make
 crossings`` and ``make mismatch`` at revision d660048 on the redrawn
-extracted core. Their full tables are in cunning_hold crossings and
+extracted core, with the Sparse solver before the benches moved to KLU.
+Their full tables are in cunning_hold crossings and
 mismatch, sections 1 and 2. Every row is met at all five crossings
 (ff_100C_1v71_rlo, ff_100C_1v89_rhi, ss_000C_1v71_rhi, sf_027C_1v80,
 fs_027C_1v80) and, for device stress, at ss_000C_1v89_rhi. The figures with
@@ -415,18 +417,15 @@ settle-png``).
 The items below are not met, not run, or run in a reduced form. Each is
 also kept in ``signoff/pending`` or in the document named.
 
-* The stress rows are met, but with 21 mV of margin (1.929 V against
+* The stress rows are met, but with 20 mV of margin (1.930 V against
   1.95 V at ss_100C_1v71_rhi, 0 C and 1.89 V, on the extracted core), where
   the review of the first circuit asked for 30 mV. The attempts are recorded
   in cunning_hold failures, section 2.4, and the target stays in
   ``signoff/pending``.
-* SFDR is 64.90 dB at ff_100C_1v89_rlo and 65.11 dB at ss_000C_1v71_rlo,
+* SFDR is 64.80 dB at ff_100C_1v89_rlo and 65.69 dB at ss_000C_1v71_rlo,
   where the project aims at 66 dB on the extracted core. Three attempts are
   recorded in cunning_hold failures, section 2.6, and the aim stays in
   ``signoff/pending``.
-* CI used 110.5 CPU minutes on eight cores (section 4's run) and 102.4 when
-  held to two cores, where 100 are allowed, and the item stays in
-  ``signoff/pending``. On two cores it took 56 minutes of wall time.
 * The agreement bench's low tone on transistors at ff_000C_1v89_rlo is not
   shown converged in its 100 ps step. At 13/128, 50 ps steps put the third
   harmonic 4.6 dB lower, and the 7/64 record was not run at 50 ps.

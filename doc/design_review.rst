@@ -274,12 +274,13 @@ came of it.
        with a turn-off term and two pedestal terms in the square of the
        slope, and the model carries them. The low tone is 7/64 of the clock
        on a 64-sample record, which halves its run against 13/128 on 128
-       samples. The agreement bench runs both tones and takes the larger
+       samples. The agreement bench runs both tones, fits the sampler to
+       every edge of its own records after the first, and takes the larger
        difference as its figure. The published SFDR curve spans 7/64 to
        61/128 only, where agreement is shown.
      - ``model_agreement`` row at every corner, at most 3 dB, the larger
-       of the two tones' differences (``measure/agreement.py``), 1.42 dB at
-       worst in the CI run at revision 4f7e0ca; ``make model-plots`` for
+       of the two tones' differences (``measure/agreement.py``), 0.71 dB at
+       worst in the CI run at revision 9e19ada; ``make model-plots`` for
        the curve.
    * - R4.2
      - In the extracted core inp couples 2.994 fF to hold_p and inn
@@ -291,7 +292,7 @@ came of it.
        from inn to hold_p), gate at vss, drawn by the same procedure as the
        real switch. Each input now couples 4.5 fF to both hold nodes alike,
        and the feedthrough is -89.4 to -91.4 dB at the five corners (CI run
-       at revision 4f7e0ca).
+       at revision 9e19ada).
      - ``feedthrough_cancelled`` row at every corner, at most -66 dB
        (``benches/feedthrough.sp``), beside ``feedthrough``.
    * - R4.3
@@ -304,10 +305,10 @@ came of it.
      - A slow phib filter a side (about 40 kohm) above its bottom-plate
        pull-down, the bottom-plate devices beside the switch with the boost
        capacitor between them and the top-plate devices, a 1/0.15 top-plate
-       keeper and 24/0.15 switches. In the CI run at revision 4f7e0ca SFDR
-       is 65.11 dB at ss_000C_1v71_rlo and 64.90 dB at ff_100C_1v89_rlo,
+       keeper and 24/0.15 switches. In the CI run at revision 9e19ada SFDR
+       is 65.69 dB at ss_000C_1v71_rlo and 64.80 dB at ff_100C_1v89_rlo,
        where the followers set the spur, settling 3.07 ns at
-       ss_100C_1v71_rhi, device_stress_boost 1.929 V and junction_forward
+       ss_100C_1v71_rhi, device_stress_boost 1.930 V and junction_forward
        0.207 V. The 66 dB aim stays open in
        ``signoff/pending`` with its attempts in the failure notes. The
        boost capacitor keeps its size: larger lowered the SFDR and smaller

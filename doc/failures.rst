@@ -889,18 +889,21 @@ CI over its CPU budget after the cuts
    a055142   bench cuts above, redrawn core, two tones   107.4
    4f7e0ca   sfdr at 100 ps, low tone at 7/64 on 64      110.5
    c67c82e   as 4f7e0ca, held to two cores (taskset)     102.4
+   9e19ada   KLU solver for the transient benches        84.8
    ========  ==========================================  ===========
 
-   The run held to two cores took 56 minutes of wall time.
+   The run held to two cores took 56 minutes of wall time, and the run at
+   9e19ada 14 min 49 s on eight cores. The budget is met from 9e19ada on
+   (KLU solver for the transient benches, below).
 
    The second run cut about 4 minutes from the sfdr bench and 3 from the
    agreement bench's low tone, but benches left unchanged between the two
    runs took 5 to 30 % longer in the second (stress 7.84 against
    10.19 minutes), so the figure moves by several minutes from run to run
-   on this machine, where eight runs share the cores. The budget is not
-   met, and it stays open in ``signoff/pending``. The longest benches are
-   the agreement (28.6 minutes), testmode (20.0), sfdr (14.9), stress
-   (10.2) and the model bench with its planted fault (15.2). The sfdr bench
+   on this machine, where eight runs share the cores. Until 9e19ada the
+   budget was not met. The longest benches at 4f7e0ca were the agreement
+   (28.6 minutes), testmode (20.0), sfdr (14.9), stress (10.2) and the
+   model bench with its planted fault (15.2). The sfdr bench
    and the agreement bench's 61/128 run are the same simulation, and the
    model bench repeats the agreement bench's characterisation, but signoff
    shares no results between benches.

@@ -122,12 +122,20 @@ with its wiring capacitance. It makes five runs.
    mode sets the hold capacitance below.
 3. The whole circuit with the extracted core and the bench harness, driven
    with the sfdr bench's own tone (1.0 Vppd at 61/128 of the clock) at a
-   100 ps step, for 3 warm-up holds and 21 sampling edges.
+   100 ps step, for 3 warm-up holds, one edge left out and 21 sampling
+   edges.
 4. The same with a 1.0 Vppd tone at 7/64 of the clock at a 100 ps step,
-   for 3 warm-up holds and 9 sampling edges. Both counts put the edges at
-   nearly evenly spread phases of their tone.
+   for 3 warm-up holds, one edge left out and 9 sampling edges. Both counts
+   put the edges at nearly evenly spread phases of their tone.
 5. The whole circuit in forced hold with each side held 0.5 V away from its
    input, for the leakage of each side over 50 ns.
+
+The first edge after the warm-up is left out because th_clock can start in
+a state that holds through every warm-up period. That edge's track phase
+then starts from the hold node's start value, and 0.5 mV of the 0.4 V step
+was left at the edge at ff_100C_1v89_rlo. The agreement bench passes its own
+whole records for runs 3 and 4, and the sampler is then fitted to every edge
+after the first, 127 at 61/128 and 63 at 7/64.
 
 Runs 3 and 4 give points of level x, slope and error at the end of hold on
 both sides. The slope term of the lag in track at 61/128 is tau(x). tau at
@@ -167,10 +175,12 @@ The agreement bench runs the whole circuit after 3 warm-up holds with the
 steps of section 4, on a 128-sample record at 61/128 with the sfdr bench's
 own sources and analysis, and on a 64-sample record at 7/64 with its own.
 The shorter low record halves that run, and its third harmonic (bin 21)
-lies apart from every other low-order product. The first holds of each
-record are those of the characterisation's tone runs, so the bench
-characterises from its own records and gives the same parameters as the
-model bench. It then runs the model on both tones and prints the magnitude
+lies apart from every other low-order product. The bench characterises
+from its own records, fitted to six times as many edges as the model
+bench's short runs hold. The fit's noise at 100 ps steps puts the model
+bench's SFDR at 61/128 up to 0.8 dB away from the agreement bench's
+(cunning_hold failures, section 1.9). It then runs the model on both tones
+and prints the magnitude
 of each difference, and the larger of the two as sfdr_error_db, which the
 row model_agreement holds to 3 dB. It also prints all four SFDRs and the
 SFDR of the differential hold node on transistors, which separates the
@@ -193,8 +203,9 @@ low_transistor_sfdr_db      whole circuit at 7/64, output
 \*_transistor_spur_bin      bin of the largest spur at the output
 ==========================  ==================================================
 
-``make model-params`` writes ``model/params_typical.txt`` from the model
-bench at tt_027C_1v80. ``make model-plots`` runs a 4096-point spectrum and
+``make model-params`` writes ``model/params_typical.txt`` from the
+agreement bench at tt_027C_1v80, whose fit the row model_agreement
+judges. ``make model-plots`` runs a 4096-point spectrum and
 SFDR against input frequency on those parameters, and writes
 ``doc/model_spectrum.png`` and ``doc/model_sfdr_frequency.png``. The
 frequency sweep runs from 7/64 to 61/128 of the clock (10.9 to 47.7 MHz),
@@ -206,7 +217,7 @@ model to the transistors. Outside it the model is not compared.
 
 The table below gives the agreement bench at the five corners, from
 ``signoff run signoff/cunning_hold.toml`` in ``.ci/run`` on a clean clone at
-revision 4f7e0ca with the redrawn extracted core. Every figure is in dB.
+revision 9e19ada with the redrawn extracted core. Every figure is in dB.
 Model figures come from the model with parameters characterised at the
 corner, and transistor figures from the whole circuit's output. The row's
 figure is the larger of the two errors.
@@ -216,51 +227,58 @@ Corner            61/128                     7/64                       Figure
 ----------------  -------------------------  -------------------------  ------
 \                 Model  Transistors  Error  Model  Transistors  Error
 ================  =====  ===========  =====  =====  ===========  =====  ======
-tt_027C_1v80      70.80  71.21        0.41   75.24  75.65        0.42   0.42
-ss_100C_1v71_rhi  68.76  68.63        0.13   75.69  75.13        0.56   0.56
-ss_000C_1v71_rlo  66.53  65.11        1.42   72.05  72.49        0.44   1.42
-ff_000C_1v89_rlo  71.81  71.95        0.14   74.57  75.93        1.36   1.36
-ff_100C_1v89_rlo  64.81  64.90        0.09   64.85  65.11        0.26   0.26
+tt_027C_1v80      71.42  71.45        0.03   76.30  76.19        0.11   0.11
+ss_100C_1v71_rhi  68.81  68.85        0.04   75.13  74.99        0.14   0.14
+ss_000C_1v71_rlo  65.68  65.69        0.01   73.26  72.88        0.38   0.38
+ff_000C_1v89_rlo  71.75  71.77        0.01   75.99  75.96        0.03   0.03
+ff_100C_1v89_rlo  64.44  64.80        0.36   64.82  65.52        0.71   0.71
 ================  =====  ===========  =====  =====  ===========  =====  ======
 
-The SFDR of the differential hold node on transistors is given in the table
-below, from the same runs. It separates the sampler from the followers.
+The model is fitted to the same records that it is compared with, so the
+table shows that the model's form holds the transistors' distortion, not
+that it predicts a record it was not fitted to. The SFDR of the
+differential hold node on transistors is given in the table below, from
+the same runs. It separates the sampler from the followers.
 
 ================  ======  ======
 Corner            61/128  7/64
 ================  ======  ======
-tt_027C_1v80      72.99   78.88
-ss_100C_1v71_rhi  70.55   79.76
-ss_000C_1v71_rlo  65.57   73.15
-ff_000C_1v89_rlo  74.59   80.49
-ff_100C_1v89_rlo  87.80   92.73
+tt_027C_1v80      73.34   79.68
+ss_100C_1v71_rhi  70.68   79.53
+ss_000C_1v71_rlo  66.17   73.56
+ff_000C_1v89_rlo  74.08   79.11
+ff_100C_1v89_rlo  83.98   84.87
 ================  ======  ======
 
 At ff_000C_1v89_rlo the low-tone transistor figure is not shown converged
 in the step. At 13/128 over the first 64 holds, 50 ps steps put the output's
 third harmonic at -79.9 dBc against -75.3 dBc at 100 ps (cunning_hold
-failures, section 1.9). The 7/64 record was not run at 50 ps.
+failures, section 1.9). The 7/64 record was not run at 50 ps there. At
+ff_100C_1v89_rlo it read 65.52, 65.47 and 65.61 dB at steps of up to 100,
+50 and 10 ps (``signoff sim`` at revision b38aef7 with the step changed).
 
 The table below gives the model bench from the same run. The model's figure
 is held to 54 dB by model_sfdr, and the last four columns give the model's
-SFDR with that mechanism alone.
+SFDR with that mechanism alone. The model bench fits 21 and 9 edges of short
+runs, so its figures differ from the agreement bench's model at 61/128 by
+up to 0.8 dB.
 
 ================  ======  =====  ========  ========  ========
 Corner            Model   Ron    Turn-off  Pedestal  Follower
 ================  ======  =====  ========  ========  ========
-tt_027C_1v80      70.80   78.50  78.85     75.89     84.64
-ss_100C_1v71_rhi  68.76   75.20  77.28     75.83     81.18
-ss_000C_1v71_rlo  66.53   66.39  86.17     68.97     89.97
-ff_000C_1v89_rlo  71.81   83.31  81.77     74.63     82.61
-ff_100C_1v89_rlo  64.81   77.08  80.08     85.94     65.33
+tt_027C_1v80      71.53   78.49  83.46     76.36     84.64
+ss_100C_1v71_rhi  68.82   75.17  77.62     75.94     81.18
+ss_000C_1v71_rlo  66.35   66.31  89.72     70.93     89.97
+ff_000C_1v89_rlo  72.54   83.67  78.18     79.63     82.61
+ff_100C_1v89_rlo  64.13   77.05  81.85     80.85     65.33
 ================  ======  =====  ========  ========  ========
 
-The pedestal dominates at tt_027C_1v80, ss_100C_1v71_rhi and
-ff_000C_1v89_rlo, the track-phase Ron variation at ss_000C_1v71_rlo, and
-the followers' third-order term at ff_100C_1v89_rlo. Current-source
-compression is not found at any corner (the follower current stays within
-1 % of its straight line up to 0.57 V in), so it is printed at the numerical
-floor of the model.
+The pedestal sets the model's spur at tt_027C_1v80, the track-phase Ron
+variation at ss_100C_1v71_rhi and ss_000C_1v71_rlo, the turn-off instant at
+ff_000C_1v89_rlo, and the followers' third-order term at ff_100C_1v89_rlo.
+Current-source compression is not found at any corner (the follower current
+stays within 1 % of its straight line up to 0.57 V in), so it is printed at
+the numerical floor of the model.
 
 The 4096-point spectrum on the typical parameters is shown below.
 
@@ -268,7 +286,7 @@ The 4096-point spectrum on the typical parameters is shown below.
 
 SFDR against input frequency on the typical parameters, from 7/64 to
 61/128 of the clock, is shown below (``make model-plots`` at revision
-4f7e0ca). At its ends it reads 75.24 and 70.80 dB, where the agreement bench
-gives 75.65 and 71.21 dB on transistors at tt_027C_1v80.
+828091a). At its ends it reads 76.30 and 71.42 dB, where the agreement bench
+gives 76.19 and 71.45 dB on transistors at tt_027C_1v80.
 
 .. image:: model_sfdr_frequency.png

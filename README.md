@@ -23,7 +23,7 @@ outputs and a copy of the bias current to tester pins.
 ## 1 Results
 
 The table below is condensed from `spec/table.md` of `signoff run
-signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision 4f7e0ca,
+signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision 9e19ada,
 2026-12-26, with an empty HOME. It ended in SIGNOFF PASS, as did
 `signoff/th_sampler.toml`, whose one row is added at the end. Every
 whole-circuit bench simulates the drawn th_sampler core extracted from its
@@ -32,7 +32,8 @@ schematics; signoff labels such a run "on the schematic", because four of its
 blocks are. The Simulated column says what each bench holds. The rows from
 device_stress on are the project's own. The datasheet (`doc/datasheet.rst`)
 gives the figures per corner. The crossings and the mismatch runs, made
-outside CI at revision d660048 on the redrawn core, are given in cunning_hold
+outside CI at revision d660048 on the redrawn core with the Sparse solver,
+before the benches moved to KLU, are given in cunning_hold
 crossings and mismatch (`make corners-doc`). Every row is met at the five
 crossings, and over 300 mismatch samples the offset lies between -3.25 and
 +3.22 mV as mean plus and minus 3 sigma.
@@ -41,28 +42,28 @@ crossings, and over 300 mismatch samples the offset lies between -3.25 and
 | --- | --- | --- | --- | --- | --- | --- |
 | function_typical | 0.9 to 1.05 | 0.96068 |  | tt_027C_1v80 | whole circuit, core extracted | met |
 | function | 0.9 to 1.05 | 0.95973 |  | ff_100C_1v89_rlo | whole circuit, core extracted | met |
-| sfdr | at least 54 | 64.9 | dB | ff_100C_1v89_rlo | whole circuit, core extracted | met |
-| sfdr_stretch | at least 60 | 64.9 | dB | ff_100C_1v89_rlo | whole circuit, core extracted | met (stretch) |
+| sfdr | at least 54 | 64.802 | dB | ff_100C_1v89_rlo | whole circuit, core extracted | met |
+| sfdr_stretch | at least 60 | 64.802 | dB | ff_100C_1v89_rlo | whole circuit, core extracted | met (stretch) |
 | settling | at most 4 | 3.0683 | ns | ss_100C_1v71_rhi | whole circuit, core extracted | met |
 | feedthrough | at most -50 | -89.371 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met (stretch) |
 | droop | at most 4 | 0.28553 | mV | ff_100C_1v89_rlo | whole circuit, core extracted, th_ctrl | met |
-| offset | -8 to 8 | -2.7105 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
+| offset | -8 to 8 | -2.7089 | mV | tt_027C_1v80, 3sigma of 30 samples | whole circuit, core extracted | met |
 | gm_spread | 0.8 to 1.2 | 1.1717 |  | ss_000C_1v71_rlo | th_bias, th_follower | met |
 | bias_stability | at most -2 | -5.46 | dB | ff_100C_1v89_rlo | th_bias, th_follower | met |
 | startup | at most 2 | 0.00074649 | us | ss_000C_1v71_rlo ramp_us=1 | th_bias, th_follower | met |
 | power | at most 3.2 | 1.4788 | mW | tt_027C_1v80 | whole circuit, core extracted | met |
-| model_agreement | at most 3 | 1.4216 | dB | ss_000C_1v71_rlo | model against whole circuit | met |
+| model_agreement | at most 3 | 0.70658 | dB | ff_100C_1v89_rlo | model against whole circuit | met |
 | logic_bench | at most 0 | 0 |  | no corner | th_ctrl RTL with the model | met |
 | logic_reset | at most 0 | 0 |  | no corner | th_ctrl RTL | met |
 | flow_setup | at least 0 | 10.09 | ns | slow corner, 5 % derate | routed th_ctrl | met |
 | flow_hold | at least 0 | 0.1822 | ns | fast corner, 5 % derate | routed th_ctrl | met |
 | flow_violations | at most 0 | 0 |  | both corners | routed th_ctrl | met |
 | device_stress | at most 1.95 | 1.9245 | V | ff_000C_1v89_rlo | whole circuit, core extracted | met |
-| device_stress_boost | at most 1.95 | 1.9289 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
+| device_stress_boost | at most 1.95 | 1.9296 | V | ss_100C_1v71_rhi temp=0 vdd=1.89 | whole circuit, core extracted | met |
 | junction_forward | at most 0.3 | 0.20677 | V | ss_000C_1v71_rlo | whole circuit, core extracted | met |
 | feedthrough_cancelled | at most -66 | -89.371 | dB | ss_000C_1v71_rlo | whole circuit, core extracted | met |
 | testmux_ron | at most 2000 | 817.33 | ohm | ss_000C_1v71_rlo | th_testmux | met |
-| forced_hold_error | at most 1 | 0.01363 | mV | tt_027C_1v80 | whole circuit, core extracted | met |
+| forced_hold_error | at most 1 | 0.012692 | mV | ff_000C_1v89_rlo | whole circuit, core extracted | met |
 | testmode_hold | at most 2 | 0.38754 | mV | tt_027C_1v80 mode=2 update_clk=0 | whole circuit, core extracted, th_ctrl | met |
 | testmode_bias | at most 2 | 1.4548 | % | ss_000C_1v71_rlo mode=3 update_clk=1 | whole circuit, core extracted, th_ctrl | met |
 | testmode_stopped_clk | at most 0 | 0 |  | tt_027C_1v80 and ss_000C_1v71_rlo | whole circuit, core extracted, th_ctrl | met |
@@ -70,67 +71,65 @@ crossings, and over 300 mismatch samples the offset lies between -3.25 and
 | flow_lvs | at most 0 | 0 |  | no corner | routed th_ctrl | met |
 | noise_poly | 0.95 to 1.05 | 0.9941 |  | ss_100C_1v71_rhi | .noise estimate | met |
 | noise_held | at most 282 | 215.31 | uV | ss_100C_1v71_rhi | .noise estimate, core extracted | met |
-| model_sfdr | at least 54 | 64.81 | dB | ff_100C_1v89_rlo | model | met |
+| model_sfdr | at least 54 | 64.126 | dB | ff_100C_1v89_rlo | model | met |
 | switch_ron (th_sampler sign-off) | at most 180 | 137.83 | ohm | ss_000C_1v71_rlo | th_sampler, extracted | met |
 
 The redrawn core has a cross-coupled dummy switch on each side, so each input
 couples alike to both hold nodes and the feedthrough is -89.4 dB at worst,
 where the first drawing gave -50.8 dB (th_sampler drawn core, section 4).
-Three figures stay open in `signoff/pending` while their rows are met. The
-stress rows leave 21 mV under 1.95 V, where the review of the first circuit
-asked for 30 mV. SFDR is 64.9 dB at ff_100C_1v89_rlo and 65.1 dB at
-ss_000C_1v71_rlo, where the project aims at 66 dB on the extracted core. And
-CI takes more than the 100 CPU minutes it is allowed, as section 1.1 gives.
+Two figures stay open in `signoff/pending` while their rows are met. The
+stress rows leave 20 mV under 1.95 V, where the review of the first circuit
+asked for 30 mV. SFDR is 64.8 dB at ff_100C_1v89_rlo and 65.7 dB at
+ss_000C_1v71_rlo, where the project aims at 66 dB on the extracted core. CI
+used 84.8 CPU minutes, within the 100 it is allowed (section 1.1).
 
 ### 1.1 CPU ledger
 
 The table below is the ledger that `make test` prints at its end
-(`runs/ledger.py`), from the same CI run on eight cores and from the last CI
-run, at c67c82e with the same benches, held to two cores (see below). Each
-figure is the time of a bench's run folders from first file to last, summed
-over its corners, conditions and
-samples, with the runs of a planted fault counted apart. Every ngspice run has
-one thread, and signoff ran as many at once as it had cores, so each figure
-is close to that bench's CPU time. The model bench under its planted fault
-read 12.88 minutes on two cores against 7.90 on eight, and the cause of that
-difference was not looked into.
+(`runs/ledger.py`), from the CI run of section 1 and from the clean-clone
+CI run at revision 4f7e0ca, both on eight cores. Each figure is the time of a
+bench's run folders from first file to last, summed over its corners,
+conditions and samples, with the runs of a planted fault counted apart.
+Every ngspice run has one thread, and signoff ran as many at once as it had
+cores, so each figure is close to that bench's CPU time. Between the two
+runs the whole-circuit transient benches moved from the Sparse solver to
+KLU (cunning_hold failures, section 1.11), and the characterisation
+dropped its first sampling edge and fits the agreement bench's whole
+records, which costs no simulation.
 
-| Bench | Runs | Minutes, 8 cores | Minutes, 2 cores |
+| Bench | Runs | Minutes, 9e19ada (KLU) | Minutes, 4f7e0ca (Sparse) |
 |---|---|---|---|
-| agreement | 5 | 28.64 | 23.67 |
-| testmode | 12 | 19.99 | 18.88 |
-| sfdr | 5 | 14.89 | 16.46 |
-| stress | 7 | 10.19 | 8.13 |
-| model, under the planted fault th_sampler_boost_width | 5 | 7.90 | 12.88 |
-| model | 5 | 7.34 | 7.52 |
-| forced_hold | 5 | 5.20 | 4.63 |
-| offset | 30 | 4.36 | 4.10 |
-| flow | 1 | 2.24 | 2.06 |
-| function | 5 | 2.02 | 1.79 |
-| droop | 1 | 1.94 | 1.94 |
-| feedthrough | 5 | 1.55 | 1.53 |
-| settle | 5 | 1.16 | 1.19 |
-| ron (th_sampler) | 5 | 0.43 | 0.52 |
-| gm | 5 | 0.35 | 0.34 |
-| logic, and under each of its two planted faults | 3 | 0.96 | 0.96 |
-| power | 1 | 0.21 | 0.22 |
-| startup, and under its planted fault | 20 | 0.19 | 0.29 |
-| noise, bias_loop, testmux, the layout fault | 13 | 0.14 | 0.14 |
-| all runs | 138 | 109.71 | 107.24 |
+| agreement | 5 | 18.91 | 28.64 |
+| sfdr | 5 | 14.21 | 14.89 |
+| testmode | 12 | 13.87 | 19.99 |
+| stress | 7 | 6.69 | 10.19 |
+| model | 5 | 6.09 | 7.34 |
+| model, under the planted fault th_sampler_boost_width | 5 | 5.81 | 7.90 |
+| offset | 30 | 3.59 | 4.36 |
+| forced_hold | 5 | 3.53 | 5.20 |
+| flow | 1 | 2.13 | 2.24 |
+| function | 5 | 1.99 | 2.02 |
+| feedthrough | 5 | 1.72 | 1.55 |
+| droop | 1 | 1.69 | 1.94 |
+| settle | 5 | 1.47 | 1.16 |
+| logic, and under each of its two planted faults | 3 | 0.95 | 0.96 |
+| ron (th_sampler) | 5 | 0.42 | 0.43 |
+| gm | 5 | 0.38 | 0.35 |
+| power | 1 | 0.19 | 0.21 |
+| startup, and under its planted fault | 20 | 0.17 | 0.19 |
+| noise, bias_loop, testmux, the layout fault | 13 | 0.15 | 0.14 |
+| all runs | 138 | 83.95 | 109.71 |
 
-`make test` as a whole used 110.5 CPU minutes (109.1 user, 1.4 system), and
-the whole `.ci/run` took 19 min 22 s of wall time. An earlier clean-clone run
-at a055142, before the sfdr step and the agreement bench's low tone were cut,
-took 107.4 CPU minutes: the same unchanged benches ran 5 to 30 % slower in
-the later run, so the figure moves by that much from run to run on this
-machine. Either is over the 100 CPU minutes that CI is allowed, and the item
-stays open in `signoff/pending`. The cuts made and tried, with the figure each
-moved, are in cunning_hold failures, section 1.11. The same CI, run again on
-a clean clone at c67c82e (the same benches and circuits) held to two cores
-with `taskset -c 0,1`, so that signoff ran two benches at once, passed in
-56 minutes of wall time with 102.4 CPU minutes for `make test` (101.1 user,
-1.3 system). A 2-core machine therefore runs CI within its 120 minutes, with
-about 60 minutes to spare for the interleaved pair.
+`make test` as a whole used 84.8 CPU minutes (83.3 user, 1.4 system), and
+the whole `.ci/run` took 14 min 49 s of wall time, where the run at 4f7e0ca
+used 110.5 CPU minutes. The same deck can take a third longer from one run
+to the next on this machine: the sfdr bench took 3.04 minutes at
+tt_027C_1v80 in this run, against 2.23 minutes in the solver comparison of
+the failure notes, also among eight runs at once. The budget therefore has
+about 15 minutes of margin, not more. An earlier run held
+to two cores with `taskset -c 0,1` (revision c67c82e, 102.4 CPU minutes)
+took 56 minutes of wall time, so a 2-core machine should finish the present
+CI in about 47 minutes of its 120.
 
 The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
@@ -171,9 +170,9 @@ and parts not yet built are listed in `signoff/pending`, and a run with open
 items ends in `SIGNOFF OPEN`. Both configurations end in `SIGNOFF PASS` in
 the run of section 1. The pending list holds only items of the project's
 own, which signoff does not judge: the 30 mV stress margin that the review of
-the first circuit asked for, the 66 dB SFDR aim, the CPU budget of CI, the
-low tone of the agreement bench not yet shown converged in its step, and the
-interleaved pair, which is not built.
+the first circuit asked for, the 66 dB SFDR aim, the low tone of the
+agreement bench not yet shown converged in its step, and the interleaved
+pair, which is not built.
 
 The commands are these.
 
@@ -186,7 +185,7 @@ The commands are these.
 | `make ctrl-image` | th_ctrl compiled by Icarus for the benches that run it through d_cosim |
 | `make logic-bench` | the controller's self-checking bench around the model, and its reset test |
 | `make flow-bench` | th_ctrl through the OpenROAD flow at the slow and fast corners, DRC and LVS |
-| `make model-params` | `model/params_typical.txt` by characterisation at tt_027C_1v80 |
+| `make model-params` | `model/params_typical.txt` by the agreement bench's characterisation at tt_027C_1v80 |
 | `make model-plots` | the model's 4096-point spectrum and its SFDR from 10.9 to 47.7 MHz (7/64 to 61/128 of the clock, where the agreement bench compares it), `doc/model_spectrum.png` and `doc/model_sfdr_frequency.png` |
 | `make test` | pytest, the layout, the controller image, then `signoff run` on every configuration in `signoff/`, then the pending list; at its end `runs/ledger.py` prints the CPU minutes of the whole target and the run time of each bench |
 | `make crossings` | outside CI: every transistor row's bench at the five crossings of `runs/crossings.toml`, and stress at ss_000C_1v89_rhi, in `build/crossings` and `build/crossings_stress` |
