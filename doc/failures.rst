@@ -745,8 +745,9 @@ First sampling edge after a held warm-up
    run, in which the sampler tracked from the first period. The 9-edge fit
    took it as a cubic pedestal term of +0.0138 V/V³ (-0.0015 on Sparse),
    which cancelled part of the followers' third harmonic in the model. The
-   same run with 50 ps and 10 ps steps read 3.18 and 3.39 dB, and with
-   trtol=1 3.45 dB, so the step was not the cause.
+   same run on KLU with 50 ps and 10 ps steps read 3.18 and 3.39 dB, and
+   with trtol=1 3.45 dB, where Sparse with 50 ps steps read 0.47 dB, so the
+   step was not the cause.
 
    The first edge after the warm-up is now left out of every fit. The
    agreement bench also fits every later edge of its own records (127 at
