@@ -11,8 +11,9 @@ vhold   hold_on   0  0
 
 * 3 warm-up holds, as th_clock's start state is flushed by three falling
 * edges, and 128 held samples
-* Steps of up to 100 ps read 0.4 to 0.6 dB below 10 ps steps, on the low
-* side, in about 80 % of the run time of 50 ps steps.
+* Steps of up to 100 ps on KLU read 0.14 and 0.39 dB below 10 ps steps at
+* tt_027C_1v80 and ss_100C_1v71_rhi, on the low side, in about 80 % of the
+* run time of 50 ps steps.
 .tran 100p 1313n
 .control
 save v(vdd) v(clk) v(outp) v(outn)
