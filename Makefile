@@ -18,7 +18,8 @@ STRESS_CROSSING := ss_000C_1v89_rhi
 
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim settle-png test test-steps pytest layout layout-png signoff pending clean crossings mismatch corners-doc ctrl-image
+.PHONY: sim settle-png test test-steps pytest layout layout-png signoff pending clean crossings mismatch corners-doc ctrl-image \
+        pair-skew-fault
 
 # main job: SFDR at one corner, with its spectrum
 sim: layout
@@ -77,7 +78,8 @@ crossings: layout ctrl-image
 	    --out build/crossings_stress || status=1; \
 	exit $$status
 
-# offset over 300 samples and SFDR over 20, at tt_027C_1v80
+# offset over 300 samples, SFDR of the channel and of the pair over 20 and the
+# sampling instant over 30, at tt_027C_1v80
 mismatch: layout
 	@mkdir -p build && git describe --always --dirty > build/mismatch.revision
 	@status=0; \
@@ -85,7 +87,25 @@ mismatch: layout
 	    -j $(JOBS) --out build/mismatch_offset || status=1; \
 	signoff sim runs/mismatch.toml sfdr --corner tt_027C_1v80 --samples 20 \
 	    -j $(JOBS) --out build/mismatch_sfdr || status=1; \
+	signoff sim runs/pair_mismatch.toml pair_sfdr --corner tt_027C_1v80 --samples 20 \
+	    -j $(JOBS) --out build/mismatch_pair_sfdr || status=1; \
+	signoff sim runs/mismatch.toml instant --corner tt_027C_1v80 --samples 30 \
+	    -j $(JOBS) --out build/mismatch_instant || status=1; \
 	exit $$status
+
+# pair_skew over 30 samples with the planted skew fault, in a patched copy of
+# the committed tree; the target fails unless the row is missed there
+PAIR_FAULT_COPY := build/pair_fault_copy
+
+pair-skew-fault: layout
+	rm -rf $(PAIR_FAULT_COPY) build/pair_skew_fault && mkdir -p $(PAIR_FAULT_COPY)/build
+	git ls-files | tar -cf - -T - | tar -xf - -C $(PAIR_FAULT_COPY)
+	cp -r build/layout $(PAIR_FAULT_COPY)/build/
+	cd $(PAIR_FAULT_COPY) && patch -p1 < tests/faults/pair_phib_driver.patch
+	-cd $(PAIR_FAULT_COPY) && signoff sim signoff/cunning_hold_pair.toml pair_mismatch \
+	    --corner tt_027C_1v80 --samples 30 -j $(JOBS) --out ../pair_skew_fault
+	grep -E '^\| Sampling instant of channel A minus channel B under mismatch.*missed' \
+	    build/pair_skew_fault/spec/table.md
 
 corners-doc:
 	$(PYTHON) runs/report.py --crossings build/crossings --crossings build/crossings_stress \

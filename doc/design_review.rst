@@ -316,3 +316,82 @@ came of it.
      - ``sfdr`` (54 dB), ``settling``, ``device_stress``,
        ``device_stress_boost`` and ``junction_forward`` rows at their
        corners, and ``switch_ron`` of ``signoff/th_sampler.toml``.
+
+5 Cases from the review of the pair's plan
+==========================================
+
+The plan of the two-way interleaved pair (architecture, section 11) was
+reviewed by reading and hand calculation before the pair was designed. The
+cases below were taken into the plan and then into the pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The skew budget left out the sampler's own clock filters. The
+       sampling edge passes each channel's phib gating and drivers and the
+       0.35 um res_high_po filter xrpb before the hold-down, which give one
+       channel 4.57 ps sigma of its sampling instant (30 samples at
+       tt_027C_1v80, extracted core), so two channels differ by 12 to 20 ps
+       at mean plus 3 sigma.
+     - high
+     - Not fixed. The shared turn-off edge of the architecture (section 11,
+       clocking) was built as an NMOS pull-down a side on the hold-down's
+       cascode node, driven by one driver for both channels. It matched
+       (pair_skew 2.49 ps in its first version), but none of nine versions
+       kept device_stress, device_stress_boost, junction_forward and sfdr
+       within their limits (failure notes, pair_skew and the shared
+       turn-off edge), so the sampler is unchanged. The pair_skew row is
+       open in ``signoff/pending``.
+     - ``make mismatch``, the single channel's sampling instant over 30
+       samples (doc/corners.rst); ``pair_skew`` (at most 8 ps, mean plus 3
+       sigma of 30 samples, missed) and ``pair_skew_nominal`` (systematic
+       skew, met), with the planted fault
+       ``tests/faults/pair_phib_driver.patch``.
+   * - P2
+     - CI was over its time before the pair, and the pair adds 40 to 80
+       CPU minutes.
+     - high
+     - The whole-circuit transient benches run on KLU, the pair's skew, gain
+       and offset come from one short fitted run a sample, pair_power from
+       the pair's tone run, the planted skew fault reruns one nominal run
+       rather than the 30 samples, and the pair has no loop-gain row. The
+       README keeps a ledger of each bench's CPU time.
+     - The CPU minutes that ``make test`` prints at its end, at most 150
+       with the pair (@@CPU@@ in the CI run of README section 1).
+   * - P3
+     - With the single channel's two-edge guard, after continuous track one
+       channel would enter forced hold with an unbootstrapped sample, and
+       the channel flop would keep toggling between frozen samples.
+     - medium-high
+     - th_pair_clock releases continuous track to each channel at its own
+       falling edge, enters forced hold three falling edges after the
+       first channel leaves continuous track, and stops the channel flop
+       while a test mode is in force.
+     - ``pair_forced_hold_error`` at every corner, entered from normal mode
+       and from continuous track at both states of the channel flop, both
+       channels (at most 1 mV).
+   * - P4
+     - Crosstalk worded as a step on the other channel measured hold
+       feedthrough, since both channels share the input.
+     - medium
+     - The input is held constant from the victim's track phase to its
+       read, the other channel tracks it from an older sample a full scale
+       away, and the victim is compared with a run without that step.
+     - ``pair_crosstalk`` at every corner (at most 0.25 mV).
+   * - P5
+     - Removing each channel's mean in the converter would also remove a DC
+       input such as a supply monitor.
+     - medium
+     - The converter removes each channel's deviation from the mean of both
+       channels, which leaves DC untouched. The README and the datasheet
+       say so.
+     - The datasheet's section on the pair; ``make mismatch`` prints the
+       pair's SFDR over 20 samples with the fs/2 bin left out and counted
+       (doc/corners.rst).

@@ -1468,3 +1468,93 @@ The last line is the design. With the same changes the stress bench at
 ss_100C_1v71_rhi at 0 C and 1.89 V gave 1.933 V with the 1/0.15 keeper at
 l = 40 um and 1.934 V with the 4/0.5 keeper at l = 24 um (hand runs on
 19441d1), and 1.932 V on 55dea2e, all under the row's 1.95 V.
+
+2.8 pair_skew and the shared turn-off edge
+------------------------------------------
+
+The pair's skew row asks for at most 8 ps of sampling-instant difference
+between channels A and B, as mean plus 3 sigma of 30 mismatch samples. Its
+limit needs the difference under about 2 ps sigma. The single channel's
+sampling instant was measured first with the instant bench
+(``benches/instant.sp``, a 25 MHz tone whose zero crossings fall at the
+sampling edges, 30 samples at tt_027C_1v80 on the extracted core, revision
+6faf6a6): 4.57 ps sigma. That edge passes th_clock's gating, the phib
+drivers and the 0.35 um res_high_po filter xrpb before the hold-down, and
+each of them differs between two channels.
+
+The fix taken from the architecture (section 11, clocking) was a turn-off
+edge shared by both channels. A driver block th_turnoff made a net off,
+high while clk is low, and each side of th_sampler got an NMOS pull-down
+from the hold-down's cascode node dp to vss on off, in series with an
+enable on the sampler's ctb, so that continuous track does not see it. The
+edge then set the instant about 0.2 ns earlier than the filtered hold-down.
+The pull-downs matched as intended, but each version moved the stress rows
+or the SFDR, because the gate is pulled down while the top-plate PMOS still
+ties it to the boost capacitor, and the stack's middle node couples the off
+edges into whatever holds it. The attempts are in the table below, each
+run with ``signoff sim`` at the corner named, on the schematic unless it
+says extracted. Stress means device_stress_boost at ss_100C_1v71_rhi at
+0 C and 1.89 V, or device_stress at ff_000C_1v89_rlo where that is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 36 20
+
+   * - Change
+     - Figures
+     - Limits
+   * - 8/0.3 pull-down below an 8/0.15 enable on ctb, kit clkinv_2 and
+       buf_8 as the driver
+     - in the pair, pair_skew 2.49 ps (30 samples) and pair_sfdr 64.48 dB
+       at ff_100C_1v89_rlo; device_stress 1.993 V and junction_forward
+       0.334 V at ff_000C_1v89_rlo, extracted
+     - 8 ps, 54 dB, 1.95 V, 0.3 V
+   * - 8/1.0 pull-down above the enable, kit driver
+     - device_stress 1.941 V and junction_forward 0.169 V at
+       ff_000C_1v89_rlo; stress 1.977 V (the top-plate PMOS gate xp is
+       pulled below vss); sfdr 65.57 dB at ff_100C_1v89_rlo
+     - 1.95 V, 0.3 V, 54 dB
+   * - as above with 4/0.15 top-plate gate pull-downs xxdp and xxdn
+     - stress 1.952 V (off above vdd), junction_forward 0.511 V at the
+       stack's middle node, device_stress 1.960 V at ff_000C_1v89_rlo,
+       sfdr 66.02 dB at ff_100C_1v89_rlo
+     - 1.95 V, 0.3 V
+   * - as the second with a 1/0.15 PMOS holding the middle node at vdd in
+       continuous track
+     - stress 2.006 V and device_stress 1.996 V, at that PMOS and the
+       pull-down's source
+     - 1.95 V
+   * - enable above the pull-down, a 2/0.15 keeper on the middle node
+       gated by the filtered ct, or by a local inverter from ctb
+     - stress 2.013 V (ct_local pulled below vss) and 2.011 V (keeper
+       drain to gate); device_stress 2.040 and 2.023 V
+     - 1.95 V
+   * - 8/0.3 pull-down, off delayed by a clkdlybuf4s25_1, and xrpb
+       lengthened to 8 um
+     - stress 2.048 and 1.992 V at ctb and the bottom-plate switch gate;
+       sfdr 61.84 dB at ss_000C_1v71_rlo
+     - 1.95 V, 54 dB
+   * - 8/1.0 pull-down, off delayed as above
+     - stress 2.045 V at the cascode, junction_forward 0.507 V
+     - 1.95 V, 0.3 V
+   * - 8/1.5 pull-down
+     - stress 1.945 V, junction_forward 0.581 V at the first clk edge,
+       device_stress 1.981 V at ff_000C_1v89_rlo
+     - 1.95 V, 0.3 V
+   * - a driver of its own wide devices in place of the kit cells, 6/0.75
+       pull-down and a 12/0.3 cascode, extracted
+     - instant 1.42 to 1.48 ps sigma a channel (the driver and the bias
+       shared by a pair carry most of it), sfdr 56.49 dB at
+       ff_100C_1v89_rlo and 53.56 to 54.18 dB at ss_000C_1v71_rlo, stress
+       1.998 V in the driver
+     - 54 dB, 1.95 V
+
+None of these keeps every row of the single channel, so the sampler is
+unchanged and the pair samples on each channel's own filtered phib. The
+pair_skew row is missed and stays open in ``signoff/pending``
+(section 5 of the review record, P1). What the runs show is that the
+pull-down must act only after the top-plate PMOS has let the gate go, so
+that it does not drain the boost capacitor, and that the stack's middle node
+needs a driven level in every mode. A turn-off stage that is drawn with the
+sampler's own gate clamp, rather than added to the hold-down's stack, is the
+next attempt.
