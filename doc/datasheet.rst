@@ -411,7 +411,89 @@ Full-scale steps on the hold nodes at ss_100C_1v71_rhi, the slowest corner,
 with the error against the source on a 1 mV band below (``make
 settle-png``).
 
-10 Items not met or not run
+10 Interleaved pair
+===================
+
+cunning_hold_pair is two channels of the track-and-hold, A and B, that
+share the input, the clock and th_bias, whose vbp and vbpc feed all four
+followers. A and B sample on alternate falling edges of the 100 MHz clock,
+each at 50 MS/s, and hold for one and a half clock cycles, so the converter
+has about 13 ns to read each held sample. th_pair_clock, in the same kit
+cells as th_clock, carries a channel flop on the falling clk edge and one
+gate and driver chain a channel, of the same cells and loads. The operating
+conditions of section 3 apply unchanged.
+
+The pair's pins that differ from the single channel's are listed below.
+
+===============  =========  ==============================================================
+Pin              Direction  Function
+===============  =========  ==============================================================
+outpa, outna     out        held outputs of channel A, 200 fF each
+outpb, outnb     out        held outputs of channel B, 200 fF each
+newest_b         out        high while channel B holds the newer sample
+===============  =========  ==============================================================
+
+The converter must read the channel that newest_b names, and must remove
+each channel's deviation from the mean of both channels (half the
+difference of the two channels' mean codes, subtracted from one and added
+to the other). That removes the fs/2 tone of the channels' offset
+difference and leaves a DC input, such as a supply monitor, untouched.
+Removing each channel's own mean would remove the DC input as well.
+
+Continuous track and forced hold act on both channels. Continuous track is
+released to each channel at its own falling edge, so neither turns off
+between sampling edges, and forced hold begins three falling edges after
+the first channel leaves continuous track, so that each channel holds a
+bootstrapped sample. The channel flop stops while a test mode is in force,
+and newest_b keeps naming the channel with the last normal sample. The pair
+has no test path and no controller channel yet.
+
+The table below gives the pair's rows from ``signoff/cunning_hold_pair.toml``
+in the CI run of revision b6c1f8c. Every run simulates both channels with
+the drawn th_sampler core extracted, and the other blocks from their
+schematics.
+
+======================  ============  ==========  ==================================  ========
+Row                     Limit         Worst       Where                               Status
+======================  ============  ==========  ==================================  ========
+pair_sfdr               min 54 dB     62.13 dB    ss_000C_1v71_rlo                    met
+pair_sfdr_stretch       min 60 dB     62.13 dB    ss_000C_1v71_rlo                    met
+pair_skew               +-8 ps        -20.53 ps   tt_027C_1v80, 3 sigma of 30         missed
+pair_gain_mismatch      +-0.2 %       -0.045 %    tt_027C_1v80, 3 sigma of 30         met
+pair_offset_mismatch    +-8 mV        3.71 mV     tt_027C_1v80, 3 sigma of 30         met
+pair_skew_nominal       +-8 ps        -0.49 ps    tt_027C_1v80                        met
+pair_crosstalk          max 0.25 mV   0.055 mV    ff_000C_1v89_rlo                    met
+pair_forced_hold_error  max 1 mV      0.109 mV    ff_100C_1v89_rlo                    met
+pair_power              max 3.2 mW    2.588 mW    tt_027C_1v80                        met
+pair_startup            max 2 us      0.165 us    ss_000C_1v71_rlo, 1 us ramp         met
+======================  ============  ==========  ==================================  ========
+
+SFDR of the interleaved outputs at each corner, with nominal devices, is
+given in the table below. The largest spur is the third harmonic (bin 55)
+at every corner, and the image of a channel difference (bin 3) and the fs/2
+tone stay far below it.
+
+================  ==========  ============  ==========  ========
+Corner            pair_sfdr   image (dBc)   fs/2 (dBc)  Power
+================  ==========  ============  ==========  ========
+tt_027C_1v80      69.52 dB    -82.8         -103.4      2.59 mW
+ss_100C_1v71_rhi  66.67 dB    -89.8         -109.7      2.29 mW
+ss_000C_1v71_rlo  62.13 dB    -76.9         -99.4       2.64 mW
+ff_000C_1v89_rlo  70.17 dB    -99.3         -109.7      3.18 mW
+ff_100C_1v89_rlo  63.28 dB    -89.6         -104.6      3.86 mW
+================  ==========  ============  ==========  ========
+
+The skew between the channels is not met under mismatch. Each channel's
+sampling edge passes its own gating, its own drivers and its sampler's
+hold-down filter, and the difference reaches -20.53 to +19.92 ps as mean
+plus and minus 3 sigma, which puts the image near -50 dBc at 47.66 MHz.
+The skew at nominal devices is -0.49 ps, and the gain and offset
+differences are met. Until the turn-off edge is shared between the
+channels, the pair is not fit for its SFDR under mismatch. Power is held
+at the typical corner only, and the figures at the other corners are for
+information.
+
+11 Items not met or not run
 ===========================
 
 The items below are not met, not run, or run in a reduced form. Each is
@@ -445,3 +527,14 @@ also kept in ``signoff/pending`` or in the document named.
   model_agreement).
 * The crossings and the mismatch runs are made outside CI by ``make
   crossings`` and ``make mismatch``.
+* pair_skew is missed (-20.53 to +19.92 ps against 8 ps) and stays open in
+  ``signoff/pending``. The attempts at a shared turn-off edge are recorded in
+  cunning_hold failures, section 2.8.
+* The pair's controller channel, test path, real-number model and drawn
+  top level are not built, and are listed in ``signoff/pending``.
+* ``make mismatch`` (the pair's SFDR over 20 samples and the single
+  channel's sampling instant over 30) and ``make pair-skew-fault`` were not
+  run on revision b6c1f8c, so doc/corners.rst gives no pair figures.
+* CI used 188.4 CPU minutes at b6c1f8c on a machine shared with other
+  simulations, over the 150 allowed with the pair; the item is open in
+  ``signoff/pending``.

@@ -350,10 +350,12 @@ cases below were taken into the plan and then into the pair.
        turn-off edge), so the sampler is unchanged. The pair_skew row is
        open in ``signoff/pending``.
      - ``make mismatch``, the single channel's sampling instant over 30
-       samples (doc/corners.rst); ``pair_skew`` (at most 8 ps, mean plus 3
-       sigma of 30 samples, missed) and ``pair_skew_nominal`` (systematic
-       skew, met), with the planted fault
-       ``tests/faults/pair_phib_driver.patch``.
+       samples (4.57 ps sigma with this bench at revision 6faf6a6, run by
+       hand; not yet in doc/corners.rst); ``pair_skew`` (at most 8 ps, mean
+       plus 3 sigma of 30 samples, -20.53 to +19.92 ps in the CI run at
+       b6c1f8c, missed) and ``pair_skew_nominal`` (systematic skew, -0.49
+       ps), with the planted fault ``tests/faults/pair_phib_driver.patch``
+       (-23.11 ps, caught).
    * - P2
      - CI was over its time before the pair, and the pair adds 40 to 80
        CPU minutes.
@@ -364,7 +366,9 @@ cases below were taken into the plan and then into the pair.
        rather than the 30 samples, and the pair has no loop-gain row. The
        README keeps a ledger of each bench's CPU time.
      - The CPU minutes that ``make test`` prints at its end, at most 150
-       with the pair (@@CPU@@ in the CI run of README section 1).
+       with the pair. Not yet shown: 188.4 in the CI run at b6c1f8c, on a
+       machine shared with two other simulations (README, section 1.1,
+       and ``signoff/pending``).
    * - P3
      - With the single channel's two-edge guard, after continuous track one
        channel would enter forced hold with an unbootstrapped sample, and

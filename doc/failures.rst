@@ -8,10 +8,11 @@ cunning_hold failures
 =======================
 
 Each failure met while designing is kept here with its cause and its fix.
-Section 2 records every attempt at a row that was missed. No row is missed
-today at the bench runs named here, on the schematic or on the extracted
-core. Two targets of the project's own are missed on the extracted core:
-the 30 mV of stress margin that the review of the first circuit asked for
+Section 2 records every attempt at a row that was missed. The single
+channel misses no row at the bench runs named here, on the schematic or on
+the extracted core. The interleaved pair misses pair_skew (section 2.8).
+Two targets of the project's own are missed on the extracted core: the
+30 mV of stress margin that the review of the first circuit asked for
 (section 2.4), and the 66 dB SFDR aim (section 2.6).
 
 The figures in sections 1.1 to 1.3 come from each block's own test decks,
@@ -976,6 +977,31 @@ Ledger run times of the th_ctrl benches
    last, and the d_cosim image that signoff links into the testmode and
    droop folders carries the time it was built, so each such run read
    about 2500 s. Links are now left out.
+
+1.12 The interleaved pair
+------------------------
+
+These came up while th_pair_clock and the pair's benches were built, each
+checked with ``signoff sim`` at tt_027C_1v80 on the schematic.
+
+* The channel flop did not advance at the falling edge where continuous
+  track was entered, so after a sample of channel A newest_b still named
+  B. Its advance term was the inverse of the continuous-track request
+  alone. It is now the inverse of forced hold or of the request together
+  with the selected channel's continuous-track register, so the flop
+  advances at every edge where the selected channel really samples.
+* Under mismatch the channel flop stood still at the first clk edge in 3 of
+  30 samples, so one channel sampled twice running and the pair's
+  measurements read the wrong order. The flop starts at random, and the
+  benches now leave out four edges and check the alternation after them.
+* The first forced-hold schedule of the pair_forced_hold bench met only one
+  state of the channel flop from continuous track, because the flop also
+  stops while continuous track is requested. The second request moved by one
+  clk period, and the measurement fails if any of the four cases is
+  missing.
+* The pair's first top level wrote a metal resistor's size with a ``u``
+  suffix, which the kit's scale applied again and gave a resistance near
+  zero. Sizes are written without it, as elsewhere.
 
 2 Attempts at missed rows
 =========================

@@ -23,9 +23,12 @@ outputs and a copy of the bias current to tester pins.
 ## 1 Results
 
 The table below is condensed from `spec/table.md` of `signoff run
-signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision 9e19ada,
+signoff/cunning_hold.toml` in `.ci/run` on a clean clone at revision b6c1f8c,
 2026-12-26, with an empty HOME. It ended in SIGNOFF PASS, as did
-`signoff/th_sampler.toml`, whose one row is added at the end. Every
+`signoff/th_sampler.toml`, whose one row is added at the end, and
+`signoff/cunning_hold_pair.toml` ended in SIGNOFF OPEN with pair_skew missed
+and listed (section 4). The single channel's circuit is the one of revision
+9e19ada, and every figure below equals that run's. Every
 whole-circuit bench simulates the drawn th_sampler core extracted from its
 layout (capacitance only) with the other four analog blocks from their
 schematics; signoff labels such a run "on the schematic", because four of its
@@ -80,56 +83,57 @@ where the first drawing gave -50.8 dB (th_sampler drawn core, section 4).
 Two figures stay open in `signoff/pending` while their rows are met. The
 stress rows leave 20 mV under 1.95 V, where the review of the first circuit
 asked for 30 mV. SFDR is 64.8 dB at ff_100C_1v89_rlo and 65.7 dB at
-ss_000C_1v71_rlo, where the project aims at 66 dB on the extracted core. CI
-used 84.8 CPU minutes, within the 100 it is allowed (section 1.1).
+ss_000C_1v71_rlo, where the project aims at 66 dB on the extracted core.
+With the pair in, CI used 188.4 CPU minutes, over the 150 it is allowed
+(section 1.1).
 
 ### 1.1 CPU ledger
 
 The table below is the ledger that `make test` prints at its end
-(`runs/ledger.py`), from the CI run of section 1 and from the clean-clone
-CI run at revision 4f7e0ca, both on eight cores. Each figure is the time of a
-bench's run folders from first file to last, summed over its corners,
-conditions and samples, with the runs of a planted fault counted apart.
-Every ngspice run has one thread, and signoff ran as many at once as it had
-cores, so each figure is close to that bench's CPU time. Between the two
-runs the whole-circuit transient benches moved from the Sparse solver to
-KLU (cunning_hold failures, section 1.11), and the characterisation
-dropped its first sampling edge and fits the agreement bench's whole
-records, which costs no simulation.
+(`runs/ledger.py`), from the CI run of section 1 (b6c1f8c) and from the
+clean-clone CI run at revision 9e19ada, both on eight cores. Each figure is
+the time of a bench's run folders from first file to last, summed over its
+corners, conditions and samples, with the runs of a planted fault counted
+apart. Every ngspice run has one thread, and signoff ran as many at once as
+it had cores. During the run at b6c1f8c two other ngspice runs of a design
+study shared the machine, and the single channel's benches, whose decks and
+figures did not change, took 30 to 80 % longer than at 9e19ada, so that
+run's figures are upper bounds and are not the quiet CPU time.
 
-| Bench | Runs | Minutes, 9e19ada (KLU) | Minutes, 4f7e0ca (Sparse) |
+| Bench | Runs | Minutes, b6c1f8c | Minutes, 9e19ada |
 |---|---|---|---|
-| agreement | 5 | 18.91 | 28.64 |
-| sfdr | 5 | 14.21 | 14.89 |
-| testmode | 12 | 13.87 | 19.99 |
-| stress | 7 | 6.69 | 10.19 |
-| model | 5 | 6.09 | 7.34 |
-| model, under the planted fault th_sampler_boost_width | 5 | 5.81 | 7.90 |
-| offset | 30 | 3.59 | 4.36 |
-| forced_hold | 5 | 3.53 | 5.20 |
-| flow | 1 | 2.13 | 2.24 |
-| function | 5 | 1.99 | 2.02 |
-| feedthrough | 5 | 1.72 | 1.55 |
-| droop | 1 | 1.69 | 1.94 |
-| settle | 5 | 1.47 | 1.16 |
-| logic, and under each of its two planted faults | 3 | 0.95 | 0.96 |
-| ron (th_sampler) | 5 | 0.42 | 0.43 |
-| gm | 5 | 0.38 | 0.35 |
-| power | 1 | 0.19 | 0.21 |
-| startup, and under its planted fault | 20 | 0.17 | 0.19 |
-| noise, bias_loop, testmux, the layout fault | 13 | 0.15 | 0.14 |
-| all runs | 138 | 83.95 | 109.71 |
+| pair_sfdr (pair) | 5 | 44.02 | not built |
+| pair_mismatch (pair), 30 samples and one run with nominal devices | 31 | 35.04 | not built |
+| pair_forced_hold (pair) | 5 | 11.23 | not built |
+| pair_crosstalk (pair) | 5 | 9.78 | not built |
+| pair_mismatch under the planted fault pair_phib_driver (pair) | 1 | 0.85 | not built |
+| pair_startup (pair) | 10 | 0.18 | not built |
+| agreement | 5 | 27.80 | 18.91 |
+| testmode | 12 | 25.16 | 13.87 |
+| sfdr | 5 | 21.05 | 14.21 |
+| stress | 7 | 9.63 | 6.69 |
+| model | 5 | 9.49 | 6.09 |
+| model, under the planted fault th_sampler_boost_width | 5 | 6.81 | 5.81 |
+| forced_hold | 5 | 5.41 | 3.53 |
+| offset | 30 | 5.37 | 3.59 |
+| flow | 1 | 2.97 | 2.13 |
+| function | 5 | 2.71 | 1.99 |
+| droop | 1 | 2.67 | 1.69 |
+| feedthrough | 5 | 2.46 | 1.72 |
+| settle | 5 | 1.61 | 1.47 |
+| logic, and under each of its two planted faults | 3 | 1.07 | 0.95 |
+| ron (th_sampler) | 5 | 0.54 | 0.42 |
+| gm | 5 | 0.39 | 0.38 |
+| power | 1 | 0.18 | 0.19 |
+| startup, and under its planted fault | 20 | 0.19 | 0.17 |
+| noise, bias_loop, testmux, the layout fault | 13 | 0.22 | 0.15 |
+| all runs | 195 | 226.83 | 83.95 |
 
-`make test` as a whole used 84.8 CPU minutes (83.3 user, 1.4 system), and
-the whole `.ci/run` took 14 min 49 s of wall time, where the run at 4f7e0ca
-used 110.5 CPU minutes. The same deck can take a third longer from one run
-to the next on this machine: the sfdr bench took 3.04 minutes at
-tt_027C_1v80 in this run, against 2.23 minutes in the solver comparison of
-the failure notes, also among eight runs at once. The budget therefore has
-about 15 minutes of margin, not more. An earlier run held
-to two cores with `taskset -c 0,1` (revision c67c82e, 102.4 CPU minutes)
-took 56 minutes of wall time, so a 2-core machine should finish the present
-CI in about 47 minutes of its 120.
+`make test` as a whole used 188.4 CPU minutes (186.3 user, 2.1 system) at
+b6c1f8c, and the whole `.ci/run` took 35 min 7 s of wall time. That is over
+the 150 CPU minutes that CI may use with the pair, and the item stays open
+in `signoff/pending` (ci_cpu_budget_pair) until a run on a quiet machine
+shows the figure. The pair's benches took 101 of the 227 ledger minutes.
 
 The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
@@ -148,6 +152,8 @@ The circuits are hand-written SPICE, one subcircuit a file in `circuits/`.
 | th_clock | `circuits/th_clock.spice` | clock buffers, two-flop synchronisers, falling-edge mode register, switch drivers, in sky130_fd_sc_hd cells |
 | th_testmux | `circuits/th_testmux.spice` | three transmission gates with their enable inverters |
 | top | `circuits/cunning_hold.spice` | the five blocks with estimated wire loads between them |
+| th_pair_clock | `circuits/th_pair_clock.spice` | the pair's clock: buffers, synchronisers, mode register, channel flop, a gate and driver chain a channel, in sky130_fd_sc_hd cells |
+| pair top | `circuits/cunning_hold_pair.spice` | two th_sampler and th_follower channels on one th_bias and one th_pair_clock (section 4) |
 | th_ctrl | `rtl/th_ctrl.sv` | serial test-mode controller in SystemVerilog, placed and routed by `flow/run.sh` on sky130_fd_sc_hd (`doc/th_ctrl.rst`) |
 | model | `model/cunning_hold_model.sv` | real-number model of the whole track-and-hold, its parameters characterised per corner by `measure/characterise.py` (`doc/model.rst`) |
 
@@ -167,12 +173,14 @@ The project needs `signoff`, the sign-off command installed on the machine
 `signoff/cunning_hold.limits.toml` and holds each figure to the specification.
 Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not yet met
 and parts not yet built are listed in `signoff/pending`, and a run with open
-items ends in `SIGNOFF OPEN`. Both configurations end in `SIGNOFF PASS` in
-the run of section 1. The pending list holds only items of the project's
-own, which signoff does not judge: the 30 mV stress margin that the review of
-the first circuit asked for, the 66 dB SFDR aim, the low tone of the
-agreement bench not yet shown converged in its step, and the interleaved
-pair, which is not built.
+items ends in `SIGNOFF OPEN`. In the run of section 1 the single channel and
+th_sampler end in `SIGNOFF PASS` and the pair in `SIGNOFF OPEN`, whose one
+open row is pair_skew. The pending list also holds items of the project's
+own, which signoff does not judge: the 30 mV stress margin that the review
+of the first circuit asked for, the 66 dB SFDR aim, the low tone of the
+agreement bench not yet shown converged in its step, CI's CPU time with the
+pair, and the pair's controller channel, test path, model and drawn top,
+which are not built.
 
 The commands are these.
 
@@ -189,7 +197,8 @@ The commands are these.
 | `make model-plots` | the model's 4096-point spectrum and its SFDR from 10.9 to 47.7 MHz (7/64 to 61/128 of the clock, where the agreement bench compares it), `doc/model_spectrum.png` and `doc/model_sfdr_frequency.png` |
 | `make test` | pytest, the layout, the controller image, then `signoff run` on every configuration in `signoff/`, then the pending list; at its end `runs/ledger.py` prints the CPU minutes of the whole target and the run time of each bench |
 | `make crossings` | outside CI: every transistor row's bench at the five crossings of `runs/crossings.toml`, and stress at ss_000C_1v89_rhi, in `build/crossings` and `build/crossings_stress` |
-| `make mismatch` | outside CI: the offset bench over 300 seeded samples and the sfdr bench over 20, at tt_027C_1v80 (`runs/mismatch.toml`) |
+| `make mismatch` | outside CI: the offset bench over 300 seeded samples, the sfdr bench over 20, the pair's SFDR over 20 (`runs/pair_mismatch.toml`) and the single channel's sampling instant over 30, at tt_027C_1v80 (`runs/mismatch.toml`) |
+| `make pair-skew-fault` | outside CI: the pair's skew over 30 samples in a copy of the committed tree with the planted skew fault, which must miss pair_skew there |
 | `make corners-doc` | writes `doc/corners.rst` from the run folders of the two targets above (`runs/report.py`) |
 
 `make crossings` took 17 minutes and `make mismatch` 23 minutes for the runs
@@ -200,3 +209,77 @@ at once.
 `.ci/run` installs the Python packages (scipy, pytest, matplotlib), checks
 that the simulators, logic and layout tools and the OpenROAD flow are on the
 machine, and calls `make test`. The datasheet is `doc/datasheet.rst`.
+
+## 4 The interleaved pair
+
+cunning_hold_pair (`circuits/cunning_hold_pair.spice`) is two channels of
+the track-and-hold, A and B, on one input, one clock and one th_bias, whose
+vbp and vbpc feed all four followers. The channels sample on alternate
+falling edges of the 100 MHz clock, so each runs at 50 MS/s and the pair
+delivers 100 MS/s. Each channel tracks in the high half of its own clock
+cycle and holds for the next one and a half cycles, so its held output is
+valid for about 13 ns after it settles, against about 3 ns in the single
+channel. The two channels are the same th_sampler (drawn) and th_follower
+as the single channel, and th_pair_clock replaces th_clock.
+
+```
+                50 ohm
+ inp ---/\/\---+------[th_sampler A]--hold_pa,na--[th_follower A]--outpa,outna--|| 200 fF
+ inn ---/\/\---|-+----[th_sampler B]--hold_pb,nb--[th_follower B]--outpb,outnb--|| 200 fF
+                          ^ phi_a, phib_a, ct_a        ^ vbp, vbpc, shared
+                          ^ phi_b, phib_b, ct_b        |
+ clk --[th_pair_clock: buffers, synchronisers, mode    [th_bias]--itest (no test path yet)
+        register, channel flop, gate and drivers a channel]--newest_b
+          ^ track_on, hold_on           ack_track, ack_hold
+```
+
+th_pair_clock has th_clock's input buffers, synchronisers and mode
+register, and a channel flop on the falling clk edge. Its select is
+settled through the low half of clk and gates which channel's track phase
+starts. Each channel has th_clock's phi and phib gating and buf_16 drivers,
+with the same cells and loads. newest_b is high while channel B holds the
+newer sample. Continuous track and forced hold act on both channels.
+Continuous track is released to each channel at its own falling edge, and
+forced hold begins three falling edges after the first channel leaves
+continuous track, so that each channel has had one bootstrapped track
+phase. The channel flop stops while a test mode is in force, so newest_b
+keeps naming the channel that holds the last normal sample.
+
+The converter must do two things with the pair's outputs.
+
+- Read the channel that newest_b names.
+- Remove each channel's deviation from the mean of both channels, that is,
+  subtract half the difference of the two channels' mean codes from one and
+  add it to the other. The channels' offsets differ by several millivolts
+  under mismatch, which puts a tone at fs/2. Removing each channel's own
+  mean would remove a DC input such as a supply monitor as well, while this
+  correction leaves DC untouched.
+
+The table below gives the pair's rows from `spec/table.md` of `signoff run
+signoff/cunning_hold_pair.toml` in the CI run of section 1. Both channels
+use the extracted th_sampler core, and the other blocks are schematics.
+
+| Row | Limit | Worst | Unit | Where | Status |
+| --- | --- | --- | --- | --- | --- |
+| pair_sfdr | at least 54 | 62.134 | dB | ss_000C_1v71_rlo | met |
+| pair_sfdr_stretch | at least 60 | 62.134 | dB | ss_000C_1v71_rlo | met (stretch) |
+| pair_skew | -8 to 8 | -20.53 | ps | tt_027C_1v80, 3sigma of 30 samples | missed, open |
+| pair_gain_mismatch | -0.2 to 0.2 | -0.0446 | % | tt_027C_1v80, 3sigma of 30 samples | met |
+| pair_offset_mismatch | -8 to 8 | 3.71 | mV | tt_027C_1v80, 3sigma of 30 samples | met |
+| pair_skew_nominal | -8 to 8 | -0.487 | ps | tt_027C_1v80 | met |
+| pair_crosstalk | at most 0.25 | 0.0551 | mV | ff_000C_1v89_rlo | met |
+| pair_forced_hold_error | at most 1 | 0.1085 | mV | ff_100C_1v89_rlo | met |
+| pair_power | at most 3.2 | 2.588 | mW | tt_027C_1v80 | met |
+| pair_startup | at most 2 | 0.165 | us | ss_000C_1v71_rlo ramp_us=1 | met |
+
+The planted fault `tests/faults/pair_phib_driver.patch` places channel B's
+phib drivers as buf_4, and pair_skew_nominal catches it (-23.11 ps at
+tt_027C_1v80 in the fault run of the CI run of section 1). pair_skew is missed: each
+channel's sampling edge still passes its own gating, drivers and the
+sampler's 0.35 um hold-down filter, and the shared turn-off edge that the
+architecture gives for this (section 11, clocking) moved the stress rows or
+the SFDR past their limits in each of nine versions (cunning_hold failures,
+section 2.8). Over 30 samples the skew lies between -20.53 and +19.92 ps as
+mean plus and minus 3 sigma, an image near -50 dBc at 47.66 MHz, so the
+pair is not yet fit for its SFDR under mismatch. `make mismatch` and `make
+pair-skew-fault` have not been run on this revision.
