@@ -1575,8 +1575,21 @@ says extracted. Stress means device_stress_boost at ss_100C_1v71_rhi at
        1.998 V in the driver
      - 54 dB, 1.95 V
 
-None of these keeps every row of the single channel, so the sampler is
-unchanged and the pair samples on each channel's own filtered phib. The
+A tenth version was drawn and run on the extracted core at one corner a
+row: a 6/0.75 pull-down above the 8/0.15 enable (enable at vss), the
+cascode back at 6/0.15, a driver of its own skewed inverters with MIM loads
+on its inner nodes, both new devices placed outside the hold-downs and the
+off track between the middle-node track and vss. It gave 1.37 ps sigma of
+the instant, sfdr 62.86 dB at ss_000C_1v71_rlo and 60.70 dB at
+ff_100C_1v89_rlo, device_stress 1.938 V, device_stress_boost 1.945 V,
+junction_forward at most 0.257 V, switch_ron 150.6 ohm at ss_000C_1v71_rlo,
+and testmode_hold 0.440 mV at tt_027C_1v80. Its rows were met where they
+were run, but it was not run at the other corners or in the pair, and it
+costs 2.8 to 4.1 dB of SFDR, 13 ohm of on-resistance and most of the
+stress margin, so it was not taken.
+
+None of these was taken, so the sampler is unchanged and the pair samples
+on each channel's own filtered phib. The
 pair_skew row is missed and stays open in ``signoff/pending``
 (section 5 of the review record, P1). What the runs show is that the
 pull-down must act only after the top-plate PMOS has let the gate go, so
