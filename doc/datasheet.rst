@@ -127,7 +127,7 @@ device_stress_boost    at most 1.95 V          1.930 V     ss_100C_1v71_rhi, 0 C
 junction_forward       at most 0.3 V           0.2068 V    ss_000C_1v71_rlo                    93 mV     core extracted
 feedthrough_cancelled  at most -66 dB          -89.37 dB   ss_000C_1v71_rlo                    23.37 dB  core extracted
 testmux_ron            at most 2000 ohm        817.3 ohm   ss_000C_1v71_rlo                    1183 ohm  th_testmux
-forced_hold_error      at most 1 mV            0.0127 mV   ff_000C_1v89_rlo                    0.987 mV  core extracted
+forced_hold_error      at most 1 mV            0.0127 mV   ff_000C_1v89_rlo, test gates off    0.987 mV  core extracted
 testmode_hold          at most 2 mV            0.388 mV    tt_027C_1v80, clk low               1.61 mV   core extracted, th_ctrl
 testmode_bias          at most 2 %             1.455 %     ss_000C_1v71_rlo, clk high          0.55 %    core extracted, th_ctrl
 testmode_stopped_clk   0 strobe rises          0           tt_027C_1v80 and ss_000C_1v71_rlo   0         core extracted, th_ctrl
@@ -138,6 +138,13 @@ noise_held             at most 282 uV          215.3 uV    ss_100C_1v71_rhi     
 model_sfdr             at least 54 dB          64.13 dB    ff_100C_1v89_rlo                    10.13 dB  model
 switch_ron             at most 180 ohm         137.8 ohm   ss_000C_1v71_rlo                    42.2 ohm  th_sampler extracted
 =====================  ======================  ==========  ==================================  ========  ========================
+
+forced_hold_error and testmode_hold are differential. Each compares outp
+minus outn, or test_p minus test_n, with outp minus outn in normal mode, at
+0.5 and 0.1 V on the inputs. forced_hold_error is taken with the test gates
+off (out_sel low), because its bench drives the mode lines directly and not
+through th_ctrl. In forced hold through th_ctrl the gates are on and the
+tester's load is attached, and that reading is the one of testmode_hold.
 
 SFDR at each corner is given in the table below, on transistors with the
 core extracted and from the model with its parameters characterised at the
@@ -257,10 +264,19 @@ forced hold            320 ns        702 ns
 =====================  ============  ============
 
 Wait = 0 is enough for the test pins. With 20 pF on test_p and test_n
-starting from 0 V, the forced-hold reading at the rise of strobe is within
-0.39 mV of the normal-mode held output at both corners and both clk phases
-(row testmode_hold). It is 14.4 to 15.7 mV below the input itself, which is
-the follower gain of about 0.96.
+starting from 0 V, test_p minus test_n at the rise of strobe is within
+0.39 mV of outp minus outn in normal mode at both corners and both clk phases
+(row testmode_hold). It is 14.4 to 15.7 mV below the differential input,
+which is the follower gain of about 0.96.
+
+Each pin alone reads 0.76 to 1.45 mV above its own side's normal-mode held
+output, mostly in common mode, so the pins must be read
+differentially. This error comes from the tester's 20 pF, which loads each
+follower while out_sel is high. With 1 fF on the pins instead, each side reads
+within 0.02 mV of its normal-mode output. These figures are from the testmode
+bench in ``signoff sim`` at revision 03561fc, at tt_027C_1v80 and
+ss_000C_1v71_rlo and both clk phases, and the 1 fF figure from a copy of that
+bench with the pin capacitors changed, at tt_027C_1v80 and clk low only.
 
 The first sample after continuous track ends is taken with the switch gates
 falling from vdd and not from their bootstrapped level, and it is 8.97 to
