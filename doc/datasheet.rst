@@ -274,9 +274,10 @@ output, mostly in common mode, so the pins must be read
 differentially. This error comes from the tester's 20 pF, which loads each
 follower while out_sel is high. With 1 fF on the pins instead, each side reads
 within 0.02 mV of its normal-mode output. These figures are from the testmode
-bench in ``signoff sim`` at revision 03561fc, at tt_027C_1v80 and
-ss_000C_1v71_rlo and both clk phases, and the 1 fF figure from a copy of that
-bench with the pin capacitors changed, at tt_027C_1v80 and clk low only.
+bench in ``signoff sim`` at revision 03561fc with the core extracted, at
+tt_027C_1v80 and ss_000C_1v71_rlo and both clk phases, and the 1 fF figure
+from a copy of that bench with the pin capacitors changed, at tt_027C_1v80
+and clk low only.
 
 The first sample after continuous track ends is taken with the switch gates
 falling from vdd and not from their bootstrapped level, and it is 8.97 to

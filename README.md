@@ -84,56 +84,65 @@ Two figures stay open in `signoff/pending` while their rows are met. The
 stress rows leave 20 mV under 1.95 V, where the review of the first circuit
 asked for 30 mV. SFDR is 64.8 dB at ff_100C_1v89_rlo and 65.7 dB at
 ss_000C_1v71_rlo, where the project aims at 66 dB on the extracted core.
-With the pair in, CI used 188.4 CPU minutes, over the 150 it is allowed
-(section 1.1).
+With the pair in, CI used 188.4 CPU minutes at b6c1f8c and 216.3 at
+8b77f02, over the 150 it is allowed (section 1.1).
 
 ### 1.1 CPU ledger
 
 The table below is the ledger that `make test` prints at its end
-(`runs/ledger.py`), from the CI run of section 1 (b6c1f8c) and from the
-clean-clone CI run at revision 9e19ada, both on eight cores. Each figure is
+(`runs/ledger.py`), from the CI run of section 1 (b6c1f8c), from a
+clean-clone CI run at revision 8b77f02, whose circuits and benches are those
+of b6c1f8c, and from the clean-clone CI run at revision 9e19ada, all on eight
+cores. Each figure is
 the time of a bench's run folders from first file to last, summed over its
 corners, conditions and samples, with the runs of a planted fault counted
 apart. Every ngspice run has one thread, and signoff ran as many at once as
 it had cores. During the run at b6c1f8c two other ngspice runs of a design
 study shared the machine, and the single channel's benches, whose decks and
 figures did not change, took 30 to 80 % longer than at 9e19ada, so that
-run's figures are upper bounds and are not the quiet CPU time.
+run's figures are upper bounds and are not the quiet CPU time. No other
+simulation was started on the machine beside the run at 8b77f02.
 
-| Bench | Runs | Minutes, b6c1f8c | Minutes, 9e19ada |
-|---|---|---|---|
-| pair_sfdr (pair) | 5 | 44.02 | not built |
-| pair_mismatch (pair), 30 samples and one run with nominal devices | 31 | 35.04 | not built |
-| pair_forced_hold (pair) | 5 | 11.23 | not built |
-| pair_crosstalk (pair) | 5 | 9.78 | not built |
-| pair_mismatch under the planted fault pair_phib_driver (pair) | 1 | 0.85 | not built |
-| pair_startup (pair) | 10 | 0.18 | not built |
-| agreement | 5 | 27.80 | 18.91 |
-| testmode | 12 | 25.16 | 13.87 |
-| sfdr | 5 | 21.05 | 14.21 |
-| stress | 7 | 9.63 | 6.69 |
-| model | 5 | 9.49 | 6.09 |
-| model, under the planted fault th_sampler_boost_width | 5 | 6.81 | 5.81 |
-| forced_hold | 5 | 5.41 | 3.53 |
-| offset | 30 | 5.37 | 3.59 |
-| flow | 1 | 2.97 | 2.13 |
-| function | 5 | 2.71 | 1.99 |
-| droop | 1 | 2.67 | 1.69 |
-| feedthrough | 5 | 2.46 | 1.72 |
-| settle | 5 | 1.61 | 1.47 |
-| logic, and under each of its two planted faults | 3 | 1.07 | 0.95 |
-| ron (th_sampler) | 5 | 0.54 | 0.42 |
-| gm | 5 | 0.39 | 0.38 |
-| power | 1 | 0.18 | 0.19 |
-| startup, and under its planted fault | 20 | 0.19 | 0.17 |
-| noise, bias_loop, testmux, the layout fault | 13 | 0.22 | 0.15 |
-| all runs | 195 | 226.83 | 83.95 |
+| Bench | Runs | Minutes, b6c1f8c | Minutes, 8b77f02 | Minutes, 9e19ada |
+|---|---|---|---|---|
+| pair_sfdr (pair) | 5 | 44.02 | 42.87 | not built |
+| pair_mismatch (pair), 30 samples and one run with nominal devices | 31 | 35.04 | 33.27 | not built |
+| pair_forced_hold (pair) | 5 | 11.23 | 11.10 | not built |
+| pair_crosstalk (pair) | 5 | 9.78 | 9.45 | not built |
+| pair_mismatch under the planted fault pair_phib_driver (pair) | 1 | 0.85 | 0.77 | not built |
+| pair_startup (pair) | 10 | 0.18 | 0.10 | not built |
+| agreement | 5 | 27.80 | 30.44 | 18.91 |
+| testmode | 12 | 25.16 | 20.93 | 13.87 |
+| sfdr | 5 | 21.05 | 18.84 | 14.21 |
+| stress | 7 | 9.63 | 11.01 | 6.69 |
+| model | 5 | 9.49 | 6.52 | 6.09 |
+| model, under the planted fault th_sampler_boost_width | 5 | 6.81 | 5.51 | 5.81 |
+| forced_hold | 5 | 5.41 | 6.48 | 3.53 |
+| offset | 30 | 5.37 | 5.25 | 3.59 |
+| flow | 1 | 2.97 | 2.29 | 2.13 |
+| function | 5 | 2.71 | 2.41 | 1.99 |
+| droop | 1 | 2.67 | 2.62 | 1.69 |
+| feedthrough | 5 | 2.46 | 2.25 | 1.72 |
+| settle | 5 | 1.61 | 1.46 | 1.47 |
+| logic, and under each of its two planted faults | 3 | 1.07 | 0.89 | 0.95 |
+| ron (th_sampler) | 5 | 0.54 | 0.46 | 0.42 |
+| gm | 5 | 0.39 | 0.42 | 0.38 |
+| power | 1 | 0.18 | 0.23 | 0.19 |
+| startup, and under its planted fault | 20 | 0.19 | 0.18 | 0.17 |
+| noise, bias_loop, testmux, the layout fault | 13 | 0.22 | 0.14 | 0.15 |
+| all runs | 195 | 226.83 | 215.89 | 83.95 |
 
 `make test` as a whole used 188.4 CPU minutes (186.3 user, 2.1 system) at
-b6c1f8c, and the whole `.ci/run` took 35 min 7 s of wall time. That is over
-the 150 CPU minutes that CI may use with the pair, and the item stays open
-in `signoff/pending` (ci_cpu_budget_pair) until a run on a quiet machine
-shows the figure. The pair's benches took 101 of the 227 ledger minutes.
+b6c1f8c, and the whole `.ci/run` took 35 min 7 s of wall time. At 8b77f02,
+with no other simulation started beside it, `make test` used 216.3 CPU
+minutes (213.8 user, 2.5 system) and `.ci/run` took 32 min 43 s, so sharing
+the machine does not account for the excess. Both are over the 150 CPU
+minutes that CI may use with the pair. CI held to two cores was last run at
+c67c82e, before the pair, and took 56 minutes for 102.4 CPU minutes. Scaled
+to 216 CPU minutes that is about 118 minutes, at the edge of the 120 allowed,
+and no two-core run with the pair has been made. The item stays open in
+`signoff/pending` (ci_cpu_budget_pair). The pair's benches took 98 of the
+216 ledger minutes at 8b77f02.
 
 The spectrum below is the sfdr bench at tt_027C_1v80 with the extracted core, written
 by `make sim`.
